@@ -1,0 +1,51 @@
+PYTHON ?= python3
+BUILD := build
+RTL := rtl/rowseq.sv
+
+.PHONY: all cosim copies logic gmid column test clean
+
+all: cosim copies
+
+# SEQUENCER
+$(BUILD)/rowseq_cosim.vvp: $(RTL) rtl/rowseq_cosim.sv
+	@mkdir -p $(BUILD)
+	iverilog -g2012 -o $@ $^
+
+$(BUILD)/rowseq_tb.vvp: $(RTL) tests/rtl/rowseq_tb.sv
+	@mkdir -p $(BUILD)
+	iverilog -g2012 -o $@ $^
+
+cosim: $(BUILD)/rowseq_cosim.vvp
+
+logic: $(BUILD)/rowseq_tb.vvp
+	vvp -n $<
+
+# LOAD COPIES
+# The other 319 columns and the 15 idle pixels, with m on every device (ngspice drops m on a subcircuit instance).
+CELLS := $(wildcard cells/*.spice)
+
+$(BUILD)/copy319_column.spice: $(CELLS) scripts/scaled.py
+	$(PYTHON) scripts/scaled.py --top column --factor 319 --out $@ $(CELLS)
+
+$(BUILD)/copy319_pixel3t.spice: cells/pixel3t.spice scripts/scaled.py
+	$(PYTHON) scripts/scaled.py --top pixel3t --factor 319 --out $@ cells/pixel3t.spice
+
+$(BUILD)/copy15_pixel3t.spice: cells/pixel3t.spice scripts/scaled.py
+	$(PYTHON) scripts/scaled.py --top pixel3t --factor 15 --out $@ cells/pixel3t.spice
+
+copies: $(BUILD)/copy319_column.spice $(BUILD)/copy319_pixel3t.spice $(BUILD)/copy15_pixel3t.spice
+
+# SIZING TABLES
+gmid:
+	$(PYTHON) scripts/gmid.py --out $(BUILD)/gmid
+
+# WHOLE COLUMN AT TYPICAL
+column: all
+	signoff sim signoff/aurcol.toml column --corner tt
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/aurcol.toml
+
+clean:
+	rm -rf $(BUILD)

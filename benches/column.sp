@@ -1,0 +1,210 @@
+aurcol whole column, one frame reset and one row read with the sequencer in the loop
+
+.param iph=0
+* The default gmin across the kit photodiode drains about 1.8 pA, as much as the dark current at tt.
+.option gmin=1e-15
+
+.include "cells/column.spice"
+.include "cells/core.spice"
+.include "benches/photodiode.spice"
+.include "build/copy319_column.spice"
+.include "build/copy319_pixel3t.spice"
+
+* SUPPLIES
+* The column under test, its pixels and its pick logic have their own source, so the row current is theirs alone.
+VDD vdd 0 {vdd}
+VCOL vddc 0 {vdd}
+VCOPY vddm 0 {vdd}
+VBIAS vddb 0 {vdd}
+
+* REFERENCE CURRENT
+IREF vddb iref 1u
+RREF vddb iref 10meg
+CREF iref 0 1p
+
+* BIAS, ONE PER ARRAY
+XBIAS vddb 0 iref vbn vbnc vbp vbpc vcl vth colbias
+
+* RESET AND START
+* The 16 MHz clock runs inside the co-simulation, since it reaches no analog node.
+VRSTS rsts 0 PWL(0 0 100n 0 101n {vdd})
+VSTARTS starts 0 PWL(0 0 160n 0 161n {vdd} 230n {vdd} 231n 0)
+XBRST rsts 0 0 vdd vdd rstn sky130_fd_sc_hd__buf_2
+XBSTART starts 0 0 vdd vdd start sky130_fd_sc_hd__buf_2
+
+* SEQUENCER IN ICARUS
+* Equal thresholds on the input bridge, because a level between them reaches Verilog as x and x to 1 is a second rising edge.
+AIN [rstn start sat] [d_rstn d_start d_sat] tologic
+.model tologic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
+ASEQ [d_rstn d_start d_sat] [d_pwr d_park d_sel d_rst_b d_cl_l d_hd_l d_cl_s d_hd_s d_cmp d_orst d_oph1 d_oph2 d_adc d_lf d_busy] rowseq
+* Icarus can't step back in time, so the model is irreversible, and the 4 ns step limit keeps the solver from
+* rejecting a time point that Icarus has already passed (seen as "time reversal in Icarus Shim VPI").
+.model rowseq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rowseq_cosim.vvp"] irreversible=1
+AOUT [d_pwr d_park d_sel d_rst_b d_cl_l d_hd_l d_cl_s d_hd_s d_cmp d_orst d_oph1 d_oph2 d_adc d_lf] [s_pwr s_park s_sel s_rst_b s_cl_l s_hd_l s_cl_s s_hd_s s_cmp s_orst s_oph1 s_oph2 s_adc lf] toanalog
+.model toanalog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n)
+
+* LINE DRIVERS, ONE PER ARRAY
+.subckt driver in out out_b vdd vss
+XB in vss vss vdd vdd out sky130_fd_sc_hd__buf_8
+XI in vss vss vdd vdd out_b sky130_fd_sc_hd__inv_8
+.ends driver
+XDPWR s_pwr pwr pwr_b vdd 0 driver
+XDPARK s_park park park_n vdd 0 driver
+XDSEL s_sel sel sel_n vdd 0 driver
+XDRST s_rst_b rst_b rst_n vdd 0 driver
+XDCLL s_cl_l cl_l cl_l_b vdd 0 driver
+XDHDL s_hd_l hd_l hd_l_b vdd 0 driver
+XDCLS s_cl_s cl_s cl_s_b vdd 0 driver
+XDHDS s_hd_s hd_s hd_s_b vdd 0 driver
+XDCMP s_cmp cmp cmp_n vdd 0 driver
+XDORST s_orst orst orst_b vdd 0 driver
+XDOPH1 s_oph1 oph1 oph1_n vdd 0 driver
+XDOPH2 s_oph2 oph2 oph2_n vdd 0 driver
+XDADC s_adc adc adc_b vdd 0 driver
+
+* IDLE ROW LINES
+XSELOFF vdd 0 0 vdd vdd sel_idle sky130_fd_sc_hd__inv_1
+XRSTOFF 0 0 0 vdd vdd rst_idle sky130_fd_sc_hd__inv_1
+
+* READ PIXEL AND 15 IDLE PIXELS
+XPIX vddc 0 pd sel rst_b col pixel3t
+XLIGHT pd 0 photo iph={iph}
+XIDLE1 vddc 0 pdi1 sel_idle rst_idle col pixel3t
+XIDLE2 vddc 0 pdi2 sel_idle rst_idle col pixel3t
+XIDLE3 vddc 0 pdi3 sel_idle rst_idle col pixel3t
+XIDLE4 vddc 0 pdi4 sel_idle rst_idle col pixel3t
+XIDLE5 vddc 0 pdi5 sel_idle rst_idle col pixel3t
+XIDLE6 vddc 0 pdi6 sel_idle rst_idle col pixel3t
+XIDLE7 vddc 0 pdi7 sel_idle rst_idle col pixel3t
+XIDLE8 vddc 0 pdi8 sel_idle rst_idle col pixel3t
+XIDLE9 vddc 0 pdi9 sel_idle rst_idle col pixel3t
+XIDLE10 vddc 0 pdi10 sel_idle rst_idle col pixel3t
+XIDLE11 vddc 0 pdi11 sel_idle rst_idle col pixel3t
+XIDLE12 vddc 0 pdi12 sel_idle rst_idle col pixel3t
+XIDLE13 vddc 0 pdi13 sel_idle rst_idle col pixel3t
+XIDLE14 vddc 0 pdi14 sel_idle rst_idle col pixel3t
+XIDLE15 vddc 0 pdi15 sel_idle rst_idle col pixel3t
+XDARK1 pdi1 0 photo
+XDARK2 pdi2 0 photo
+XDARK3 pdi3 0 photo
+XDARK4 pdi4 0 photo
+XDARK5 pdi5 0 photo
+XDARK6 pdi6 0 photo
+XDARK7 pdi7 0 photo
+XDARK8 pdi8 0 photo
+XDARK9 pdi9 0 photo
+XDARK10 pdi10 0 photo
+XDARK11 pdi11 0 photo
+XDARK12 pdi12 0 photo
+XDARK13 pdi13 0 photo
+XDARK14 pdi14 0 photo
+XDARK15 pdi15 0 photo
+
+* COLUMN UNDER TEST
+XCOL vddc 0 col bus aout x_l x_s sat vbn vbnc vbp vbpc vcl vth pwr pwr_b park
++ cl_l cl_l_b hd_l hd_l_b cl_s cl_s_b hd_s hd_s_b cmp orst orst_b oph1 oph2 column
+
+* ADC SAMPLING LOAD
+.subckt adcload aout adc adc_b cap vdd vss
+XN aout adc cap vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP aout adc_b cap vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XC cap vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+.ends adcload
+XADC aout adc adc_b adcap vddc 0 adcload
+
+* OTHER 319 COLUMNS
+* One copy with every device multiplied by 319 loads every shared line with the others' gates, clamps and gated branches.
+XPIXM vddm 0 pdm sel rst_b colm copy319_pixel3t
+XDARKM pdm 0 photo m=319
+XCOLM vddm 0 colm busm aoutm x_lm x_sm satm vbn vbnc vbp vbpc vcl vth pwr pwr_b park
++ cl_l cl_l_b hd_l hd_l_b cl_s cl_s_b hd_s hd_s_b cmp orst orst_b oph1 oph2 copy319_column
+XADCMN aoutm adc adcapm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=319
+XADCMP aoutm adc_b adcapm vddm sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=319
+XADCMC adcapm 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 m=319
+
+* SATURATED PREVIOUS ROW
+.ic v(x_l)=1.5 v(x_s)=1.5 v(bus)=1.5 v(adcap)=1.5 v(x_lm)=1.5 v(x_sm)=1.5 v(busm)=1.5 v(adcapm)=1.5
+.ic v(pdi1)=1.2 v(pdi2)=1.2 v(pdi3)=1.2 v(pdi4)=1.2 v(pdi5)=1.2 v(pdi6)=1.2 v(pdi7)=1.2 v(pdi8)=1.2
+.ic v(pdi9)=1.2 v(pdi10)=1.2 v(pdi11)=1.2 v(pdi12)=1.2 v(pdi13)=1.2 v(pdi14)=1.2 v(pdi15)=1.2
+
+.control
+set num_threads=1
+save v(vdd) v(col) v(bus) v(aout) v(adcap) v(x_l) v(x_s) v(sat) v(lf) v(pd) v(vcl) v(pwr) v(sel) v(rst_b) v(cl_l) v(hd_l) v(cl_s) v(hd_s) v(cmp) v(adc) v(xcol.out_l) v(xcol.out_s) i(vcol)
+tran 1n 40.5u 0 4n
+
+* EDGES
+let half = v(vdd)[0] / 2
+meas tran t_frame_release when v(rst_b)=$&half rise=1 td=300n
+meas tran t_clamp_l when v(cl_l)=$&half fall=1 td=300n
+meas tran t_release_l when v(rst_b)=$&half rise=2 td=300n
+meas tran t_hold_l when v(hd_l)=$&half fall=1 td=300n
+meas tran t_clamp_s when v(cl_s)=$&half fall=1 td=300n
+meas tran t_release_s when v(rst_b)=$&half rise=3 td=300n
+meas tran t_hold_s when v(hd_s)=$&half fall=1 td=300n
+meas tran t_row when v(pwr)=$&half rise=1 td=300n
+meas tran t_row_end when v(pwr)=$&half fall=2 td=300n
+meas tran t_cmp when v(cmp)=$&half fall=1 td=300n
+meas tran t_s0 when v(adc)=$&half fall=1 td=300n
+meas tran t_s1 when v(adc)=$&half fall=2 td=300n
+meas tran t_s2 when v(adc)=$&half fall=3 td=300n
+
+* EFFECTIVE CAPTURES IN CLOCKS
+let long_clocks = ((t_clamp_l - t_frame_release) - (t_hold_l - t_release_l)) / 62.5e-9
+let short_clocks = ((t_clamp_s - t_release_l) - (t_hold_s - t_release_s)) / 62.5e-9
+echo "long_capture_clocks = $&long_clocks"
+echo "short_capture_clocks = $&short_clocks"
+
+* DELIVERED SAMPLES
+* Each sample is read 20 ns after its switch opens, and three earlier points of the tracking waveform give its settling.
+let t_s0_read = t_s0 + 20e-9
+let t_s1_read = t_s1 + 20e-9
+let t_s2_read = t_s2 + 20e-9
+meas tran s0 find v(adcap) at=$&t_s0_read
+meas tran s1 find v(adcap) at=$&t_s1_read
+meas tran s2 find v(adcap) at=$&t_s2_read
+let t_a = t_s0 - 500e-9
+let t_b = t_s0 - 250e-9
+let t_c = t_s0 - 1e-9
+meas tran s0_a find v(adcap) at=$&t_a
+meas tran s0_b find v(adcap) at=$&t_b
+meas tran s0_c find v(adcap) at=$&t_c
+let t_a = t_s1 - 500e-9
+let t_b = t_s1 - 250e-9
+let t_c = t_s1 - 1e-9
+meas tran s1_a find v(adcap) at=$&t_a
+meas tran s1_b find v(adcap) at=$&t_b
+meas tran s1_c find v(adcap) at=$&t_c
+let t_a = t_s2 - 500e-9
+let t_b = t_s2 - 250e-9
+let t_c = t_s2 - 1e-9
+meas tran s2_a find v(adcap) at=$&t_a
+meas tran s2_b find v(adcap) at=$&t_b
+meas tran s2_c find v(adcap) at=$&t_c
+
+* PICK
+let t_mid1 = t_s1 - 750e-9
+let t_mid2 = t_s2 - 750e-9
+meas tran sat_level find v(sat) at=$&t_s0
+meas tran long_first_level find v(lf) at=$&t_s2
+meas tran out_l_phase1 find v(xcol.out_l) at=$&t_mid1
+meas tran out_s_phase1 find v(xcol.out_s) at=$&t_mid1
+meas tran out_l_phase2 find v(xcol.out_l) at=$&t_mid2
+meas tran out_s_phase2 find v(xcol.out_s) at=$&t_mid2
+meas tran x_l_held find v(x_l) at=$&t_cmp
+meas tran x_s_held find v(x_s) at=$&t_cmp
+meas tran vcl_level find v(vcl) at=$&t_cmp
+let t_row_start = t_row
+echo "row_start_s = $&t_row_start"
+echo "s2_edge_s = $&t_s2"
+
+* SUPPLY AND LIMITS
+meas tran i_row avg i(vcol) from=$&t_row to=$&t_row_end
+let row_current = -i_row * 1e6
+echo "row_current_ua = $&row_current"
+meas tran x_l_max max v(x_l) from=$&t_row to=$&t_row_end
+meas tran x_s_max max v(x_s) from=$&t_row to=$&t_row_end
+meas tran bank_min min v(x_l) from=$&t_row to=$&t_row_end
+meas tran pd_min min v(pd) from=$&t_row to=$&t_row_end
+.endc
+.meas tran iph_a param='iph'
+.end

@@ -1,0 +1,77 @@
+column supply current in power-down
+.param tstop=20u
+.param tavg=2u
+.csparam tstop={tstop}
+.csparam tavg={tavg}
+
+.include "cells/column.spice"
+.include "cells/core.spice"
+.include "benches/photodiode.spice"
+
+* SUPPLIES
+* The column under test has its own source, so its idle current is read alone. The pixels, the bias and the adc switch sit on others.
+VCOL vddc 0 {vdd}
+VDD vdd 0 {vdd}
+VBIAS vddb 0 {vdd}
+
+* REFERENCE CURRENT
+IREF vddb iref 1u
+RREF vddb iref 10meg
+CREF iref 0 1p
+
+* BIAS, ONE PER ARRAY
+XBIAS vddb 0 iref vbn vbnc vbp vbpc vcl vth colbias
+
+* LINE DRIVERS
+* Power-down as at the end of a row: pwr off, park on, sel off, banks holding, bus held at vcl.
+.subckt driver in out out_b vdd vss
+XB in vss vss vdd vdd out sky130_fd_sc_hd__buf_2
+XI in vss vss vdd vdd out_b sky130_fd_sc_hd__inv_2
+.ends driver
+VHI hi 0 {vdd}
+VLO lo 0 0
+XDPWR lo pwr pwr_b vdd 0 driver
+XDPARK hi park park_b vdd 0 driver
+XDSEL lo sel sel_b vdd 0 driver
+XDRST hi rst_b rst vdd 0 driver
+XDCLL lo cl_l cl_l_b vdd 0 driver
+XDHDL lo hd_l hd_l_b vdd 0 driver
+XDCLS lo cl_s cl_s_b vdd 0 driver
+XDHDS lo hd_s hd_s_b vdd 0 driver
+XDCMP lo cmp cmp_b vdd 0 driver
+XDORST hi orst orst_b vdd 0 driver
+XDOPH1 lo oph1 oph1_b vdd 0 driver
+XDOPH2 lo oph2 oph2_b vdd 0 driver
+XDADC lo adc adc_b vdd 0 driver
+
+* PIXELS
+XPIX vdd 0 pd sel rst_b col pixel3t m=16
+XDARK pd 0 photo m=16
+
+* COLUMN UNDER TEST
+XCOL vddc 0 col bus aout x_l x_s sat vbn vbnc vbp vbpc vcl vth pwr pwr_b park
++ cl_l cl_l_b hd_l hd_l_b cl_s cl_s_b hd_s hd_s_b cmp orst orst_b oph1 oph2 column
+
+* ADC SAMPLING LOAD
+XSN aout adc adcap 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSP aout adc_b adcap vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCADC adcap 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+* The saturation latch is started in a state, because a symmetric operating point leaves it metastable with its output at mid-rail.
+.ic v(pd)=1.0 v(x_l)=0.9 v(x_s)=0.9 v(adcap)=0.9
+.ic v(sat)=0 v(xcol.xcore.xc.sat_b)=1.7
+.tran 10n {tstop} 0 50n
+
+.control
+set num_threads=1
+save vcol#branch vbias#branch
+run
+let t_from = tstop - tavg
+meas tran i_col avg vcol#branch from=$&t_from to=$&tstop
+meas tran i_bias avg vbias#branch from=$&t_from to=$&tstop
+let idle = -i_col * 1e9
+let bias = -i_bias * 1e6
+echo "idle_na = $&idle"
+echo "bias_ua = $&bias"
+.endc
+.end

@@ -1,0 +1,113 @@
+ota unity-gain loop stability with the adc sampling load
+.param cside=31.6
+.param vbus=0.95
+.param tstep=1u
+.param tclip=4u
+.param tback={tclip+2u}
+.param tnext={tclip+2u+62.5n}
+.param tstop={tclip+2u+62.5n+3u}
+.param settle_band=0.5m
+.csparam tstep={tstep}
+.csparam tclip={tclip}
+.csparam tnext={tnext}
+.csparam tstop={tstop}
+.csparam settle_band={settle_band}
+
+* SUPPLY AND BIAS
+VDD vdd 0 {vdd}
+IREF vdd iref 1u
+RREF vdd iref 10meg
+CREF vdd iref 1p
+XBIAS vdd 0 iref vbn vbnc vbp vbpc vcl vth colbias
+
+* CONTROLS
+VHI hi 0 {vdd}
+VLO lo 0 0
+XBPWR hi 0 0 vdd vdd pwr sky130_fd_sc_hd__buf_2
+XBPWRB lo 0 0 vdd vdd pwr_b sky130_fd_sc_hd__buf_2
+XBORST lo 0 0 vdd vdd orst sky130_fd_sc_hd__buf_2
+XBORSTB hi 0 0 vdd vdd orst_b sky130_fd_sc_hd__buf_2
+XBADC hi 0 0 vdd vdd adc sky130_fd_sc_hd__buf_2
+XBADCB lo 0 0 vdd vdd adc_b sky130_fd_sc_hd__buf_2
+
+* BUS
+VBUS src 0 {vbus}
+RBUS src inp 10k
+XCH inp 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+* LOOP BREAK
+* The inductor closes the loop at DC and the capacitor injects the test signal above a few uHz.
+LBRK out inn 1G
+CBRK inn drive 1
+VAC drive 0 dc 0 ac 1
+
+* DEVICE UNDER TEST
+XOTA vdd 0 inp inn out vbp vbpc vbn vbnc pwr pwr_b orst orst_b vcl ota
+
+* ADC SAMPLING SWITCH AND LOAD
+XSN out adc aout 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSP out adc_b aout vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCADC aout 0 sky130_fd_pr__cap_mim_m3_1 w={cside} l={cside}
+
+* SETTLING COPY
+* A second buffer, closed directly, takes a 0.3 V step from vcl, then an input clipped at vcl + 0.7 V, one clock back at vcl as after orst, and a 0.3 V level.
+VSTEP steps 0 PWL(0 0.8 {tstep} 0.8 {tstep+1n} 1.1 {tclip} 1.1 {tclip+1n} 1.5 {tback} 1.5 {tback+1n} 0.8 {tnext} 0.8 {tnext+1n} 1.1)
+RSTEP steps inp2 10k
+XCH2 inp2 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XOTA2 vdd 0 inp2 out2 out2 vbp vbpc vbn vbnc pwr pwr_b orst orst_b vcl ota
+XSN2 out2 adc aout2 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSP2 out2 adc_b aout2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCADC2 aout2 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+.tran 1n {tstop} 0 2n
+
+.control
+set num_threads=1
+save out inn aout aout2
+op
+let vout_dc = v(out)
+echo "out_v = $&vout_dc"
+
+ac dec 40 1k 1g
+let lg = -v(out)/v(inn)
+let lg_db = db(lg)
+let lg_ph = 180/pi*cph(lg)
+meas ac ugf when lg_db=0 fall=1
+meas ac ph_ugf find lg_ph at=ugf
+meas ac gain_lf find lg_db at=1k
+let pm = 180 + ph_ugf
+let ugf_mhz = ugf/1e6
+echo "phase_margin_deg = $&pm"
+echo "ugf_mhz = $&ugf_mhz"
+echo "dc_gain_db = $&gain_lf"
+
+alterparam cside=10
+reset
+ac dec 40 1k 1g
+let lgl = -v(out)/v(inn)
+let lgl_db = db(lgl)
+let lgl_ph = 180/pi*cph(lgl)
+meas ac ugf_light when lgl_db=0 fall=1
+meas ac ph_light find lgl_ph at=ugf_light
+let pml = 180 + ph_light
+echo "phase_margin_light_deg = $&pml"
+
+* SETTLING
+* Each settled level is read at the end of its 3 us window.
+alterparam cside=31.6
+reset
+run
+let t_clip = tclip - 2e-9
+let t_end = tstop - 2e-9
+meas tran step_final find v(aout2) at=$&t_clip
+meas tran back_final find v(aout2) at=$&t_end
+let win_step = (time gt tstep) * (time lt t_clip)
+let win_back = time gt tnext
+let off_step = abs(v(aout2) - step_final) gt settle_band
+let off_back = abs(v(aout2) - back_final) gt settle_band
+let settle = (vecmax(off_step * win_step * time) - tstep) * 1e6
+let recover = (vecmax(off_back * win_back * time) - tnext) * 1e6
+echo "settle_us = $&settle"
+echo "recover_us = $&recover"
+.endc
+.end

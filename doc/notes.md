@@ -1,0 +1,138 @@
+# Design notes
+
+Each design failure met while building the column, with what was seen, its cause and the fix. A failure that
+is still open is also a row in signoff/pending.
+
+## Sequencer in d_cosim counted extra clocks
+
+- Seen: in a first co-simulation the long capture measured 451 clocks instead of 482, and the count moved with
+  the transient step (482 at 1 ns and 3 ns, 451 at 2, 5 and 10 ns).
+- Cause: the adc_bridge had in_low = 0.6 V and in_high = 1.2 V. A time point that fell between them passed x to
+  Icarus, and 0 to x and then x to 1 are two rising edges in Verilog.
+- Fix: both thresholds at vdd/2 on every input bridge. The logic bench and the column bench both check the
+  clock counts between the reset release and the clamp.
+
+## m on a subcircuit instance
+
+- Seen: `X... pixel3t m=319` gave the current of one pixel, and `X... column m=319` stopped ngspice with
+  "Mismatch: 0 formal but 1 actual params".
+- Cause: this ngspice passes m down as a parameter instead of multiplying. It is dropped silently where the
+  children are kit device subcircuits, and refused where they are subcircuits without parameters. m on a kit
+  device itself works.
+- Fix: scripts/scaled.py writes the 319-column copy with m on every kit device (build/copy319_*.spice, made by
+  `make copies`). Benches never put m on an instance of a project cell.
+
+## gmin drained the photodiode
+
+- Seen: the pixel bench's dark current at tt was twice the corner's idark.
+- Cause: ngspice's default gmin of 1e-12 S across the kit photodiode at 1.8 V draws about 1.8 pA, as much as
+  idark at tt.
+- Fix: benches with the photodiode set gmin to 1e-15 or lower.
+
+## Select saturated at the reset level
+
+- Seen: with the select sized like the follower, the column gain at the reset level fell to about 0.55, which
+  broke the 1 % straight-line test of the swing bench.
+- Cause: with pd and the select gate both at vdd the select left triode.
+- Fix: a narrow, long follower (w 0.42, l 1) and a wide select (w 4, l 0.35), so the select stays a switch.
+
+## Selected pixel drove current into vcl in the mid-row sleep
+
+- Seen: during clocks 36 to 49 the follower pushed 3.0, 6.5 and 10 uA a column (ss, tt, ff) through the park
+  switch into vcl, 1 to 3.3 mA over 320 columns.
+- Cause: sel stayed high while park held the column at vcl.
+- Fix: the sequencer drives sel low whenever park is on.
+
+## Photodiode rules against the pixel pitch
+
+- Seen: the kit photodiode is a deep-nwell device with a 3 um minimum width and 5 um spacing, so the pixel pitch
+  is at least 8 um, against the 4.4 um that an 8.8 um two-pixel core assumes.
+- Cause: the plan took the pitch before the kit's photodiode rules were read.
+- Fix: none yet. The core's drawn width follows the real pitch when it is drawn, and the layout is listed in
+  signoff/pending.
+
+## Dark leakage at 70 C
+
+- Seen: with the smallest legal junction the kit photodiode leaks 2.1 pA at ff_hot, which fills 62 % of the
+  40000 e- well in the 1.875 ms short capture and the long capture about ten times over. The long capture
+  saturates in the dark near 52 C and the short one near 74 C.
+- Cause: the junction's edge leakage grows about a hundredfold from 27 C to 70 C, and the junction can't be made
+  smaller than the rules allow.
+- Fix: none in the pixel. The project row on the short capture's dark share stays unmet and listed.
+
+## Noise of the column integrated to 10 GHz
+
+- Seen: the first read-noise estimate took the column-line spectrum up to 10 GHz and gave 790 uV for the
+  column alone.
+- Cause: the column line itself is not what is sampled. The charge frozen on C_C is the column seen through the
+  hold switch, which limits the bandwidth.
+- Fix: the noise output is the voltage across C_C with the clamp closed, weighted by the CDS difference of the
+  two samples.
+
+## Kit photodiode stopped the transient in forward bias
+
+- Seen: every column run with a saturating pixel (iph = 20 nA) stopped with "timestep too small" as pd passed
+  -0.267 V, at every corner. A pixel alone with an ideal current source into pd did the same.
+- Cause: the kit photodiode's model changes the form of its junction charge at FC times PB (0.5 x 0.5348 V), and
+  ngspice can't follow it with an ideal current source on the node.
+- Fix: the bench photodiode model tapers its photo and dark current to zero as pd nears -0.25 V, so a saturated
+  pixel settles there instead of near -0.4 V. The column's reading of a saturated pixel does not depend on it,
+  because the follower is already off below 0 V.
+
+## Braced sum in a B-source
+
+- Seen: with `I = {iph+idark} * (taper)` the taper had no effect and pd ran on past -0.25 V.
+- Cause: ngspice pastes the braced sum into the expression without parentheses, so only idark was tapered.
+- Fix: photo and dark current each have their own B-source.
+
+## Gain bench without the ADC switch
+
+- Seen: the first gain bench read both banks on an OTA output tied to 2 pF at all times and showed a systematic
+  long-to-short gain error of 1 % (1.84 % at ff_hot).
+- Cause: with 2 pF always on its output the OTA could not return to vcl within the one-clock orst between the
+  output phases, so the second bank shared charge with a bus that still carried the first read.
+- Fix: the fpn and gain benches carry the ADC's sampling switch with the sequencer's adc timing, as the column
+  bench does. The systematic error fell to about -0.1 % and its sigma to 0.10 % at tt.
+
+## ADC switch at ss_cold
+
+- Seen: with an nfet_01v8 of w 2 in the ADC switch the 2 pF load dropped out near mid-range at ss_cold.
+- Cause: at 1.7 V and 0 C neither half of the switch conducts well at 0.9 V.
+- Fix: the ADC switch in every bench is an nfet_01v8_lvt (w 4, l 0.35) with a pfet_01v8 (w 4).
+
+## Read-noise estimate took the wrong nodes
+
+- Seen: the buffer term was 570 uV, and then 0.15 uV.
+- Cause: the buffer's noise was read at its output node, where its output devices' noise runs up to 30 MHz, and the
+  vcl line's noise reached the bus through the input source. The 0.15 uV came from an ADC switch drawn with its
+  gates swapped (both halves off).
+- Fix: the bus is held by a quiet source, the noise is read on the ADC capacitor behind a conducting switch, and
+  it is weighted by the S1 - S0 difference. The estimate is 413 uV at tt.
+
+## Select turn-on kicks the photodiode
+
+- Seen: a dark pixel delivers about 30 mV (S1 - S0) at tt, where its dark charge accounts for about 2 mV.
+- Cause: sel rises at the row start, after the frame reset, and the follower's source moving to the column level
+  kicks pd through the follower's gate capacitance by about 57 mV. The reset level is taken with sel already on,
+  so CDS does not remove the kick.
+- Fix: none yet. It is a fixed offset of every pixel that takes about 12 % of the linear swing, and the model has to
+  carry it.
+
+## Reset pfet leaked into the photodiode
+
+- Seen: the model bench's sweep of the net current out of pd, with the reset off, showed 2.3 pA flowing into pd at
+  mid-swing at tt and 0.29 nA at ff_hot. On silicon 2.3 pA is about ten times the long capture's full-well
+  photocurrent of 213.6 fA, so a dim pixel would never integrate. Compressed benches hid it, because this leakage is
+  not scaled up 1000 times as the photocurrent is.
+- Cause: the reset pfet had minimum length, and its drain-induced leakage at 1 V across it is 5 pA at tt and
+  0.6 nA at ff 70 C.
+- Fix: the reset pfet is 0.5 um long. Its off current at 1 V falls to 0.7 fA at tt and 80 fA at ff 70 C.
+
+## Bias reference noise reached every column
+
+- Seen: the read-noise estimate was 495 uV at ff_hot against 450 uV. Of the column term, the largest part between
+  100 kHz and 10 MHz came from colbias's reference unit, then the sink's own mirror device, then the follower.
+- Cause: the reference unit's noise current is copied 50 times into the line diodes, so the vbn line carries a
+  unit's full noise voltage, and each sink of four units turns it back into current at the column.
+- Fix: the mirror gates see the reference through a 220 kOhm and 20 pF low-pass (35 kHz). The estimate fell to
+  444 uV at ff_hot and 352 uV at tt.
