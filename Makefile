@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 RTL := rtl/rowseq.sv
 
-.PHONY: all cosim copies logic gmid column test clean
+.PHONY: all deps cosim copies logic gmid column test clean
 
 all: cosim copies
 
@@ -43,7 +43,10 @@ gmid:
 column: all
 	signoff sim signoff/aurcol.toml column --corner tt
 
-test: all
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+test: deps all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/aurcol.toml
 

@@ -21,12 +21,15 @@ NAMES = ["iph_a", "sat_level", "long_first_level", "out_l_phase1", "out_s_phase1
 def residual(first, second, third):
     """Error left at the third of three equally spaced points of an exponential approach, and its time constant.
 
-    A ratio of steps outside (0, 1) is ringing or drift, which is taken as no settling (infinite time constant)."""
+    A ratio of steps outside (0, 1) is ringing or a drift (the leakage of a held node). Both steps under half the
+    band count as settled with the last step as the error, and anything larger as no settling at all."""
     early, late = second - first, third - second
     if abs(late) < 1e-7:
         return abs(late), 0.0
     ratio = late / early if early else math.inf
     if not 0 < ratio < 1:
+        if max(abs(early), abs(late)) <= SETTLE_BAND / 2:
+            return abs(late), 0.0
         return max(abs(early), abs(late)), math.inf
     return abs(late) * ratio / (1 - ratio), -SPACING / math.log(ratio)
 

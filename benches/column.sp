@@ -37,11 +37,13 @@ XBSTART starts 0 0 vdd vdd start sky130_fd_sc_hd__buf_2
 AIN [rstn start sat] [d_rstn d_start d_sat] tologic
 .model tologic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
 ASEQ [d_rstn d_start d_sat] [d_pwr d_park d_sel d_rst_b d_cl_l d_hd_l d_cl_s d_hd_s d_cmp d_orst d_oph1 d_oph2 d_adc d_lf d_busy] rowseq
-* Icarus can't step back in time, so the model is irreversible, and the 4 ns step limit keeps the solver from
-* rejecting a time point that Icarus has already passed (seen as "time reversal in Icarus Shim VPI").
-.model rowseq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rowseq_cosim.vvp"] irreversible=1
+* Icarus can't step back in time. An output that Icarus makes more than the model's delay before the solver's
+* time point makes d_cosim cut that step short, and a rejected retry then lands behind Icarus ("time reversal in
+* Icarus Shim VPI"). The 5 ns delay is longer than the 4 ns step limit, so every output is placed directly, and
+* all lines move 5 ns after their clock edge.
+.model rowseq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rowseq_cosim.vvp"] irreversible=1 delay=5n
 AOUT [d_pwr d_park d_sel d_rst_b d_cl_l d_hd_l d_cl_s d_hd_s d_cmp d_orst d_oph1 d_oph2 d_adc d_lf] [s_pwr s_park s_sel s_rst_b s_cl_l s_hd_l s_cl_s s_hd_s s_cmp s_orst s_oph1 s_oph2 s_adc lf] toanalog
-.model toanalog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n)
+.model toanalog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=5n t_fall=5n)
 
 * LINE DRIVERS, ONE PER ARRAY
 .subckt driver in out out_b vdd vss

@@ -74,13 +74,13 @@ XBORST_B orst_b_in 0 0 vdd vdd orst_b sky130_fd_sc_hd__buf_2
 XADCN aout adc adcap 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XADCP aout adc_b adcap vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XADC adcap 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   $ 2 pF
-VPADC adc_in 0 PWL(0 0 {70*tc} 0 {70*tc+tr} {vdd} {86*tc} {vdd} {86*tc+tr} 0 {87*tc} 0 {87*tc+tr} {vdd}
-+ {111*tc} {vdd} {111*tc+tr} 0 {113*tc} 0 {113*tc+tr} {vdd} {137*tc} {vdd} {137*tc+tr} 0 {row+70*tc} 0
-+ {row+70*tc+tr} {vdd} {row+86*tc} {vdd} {row+86*tc+tr} 0 {row+87*tc} 0 {row+87*tc+tr} {vdd} {row+111*tc}
+VPADC adc_in 0 PWL(0 0 {50*tc} 0 {50*tc+tr} {vdd} {86*tc} {vdd} {86*tc+tr} 0 {87*tc} 0 {87*tc+tr} {vdd}
++ {111*tc} {vdd} {111*tc+tr} 0 {113*tc} 0 {113*tc+tr} {vdd} {137*tc} {vdd} {137*tc+tr} 0 {row+50*tc} 0
++ {row+50*tc+tr} {vdd} {row+86*tc} {vdd} {row+86*tc+tr} 0 {row+87*tc} 0 {row+87*tc+tr} {vdd} {row+111*tc}
 + {vdd} {row+111*tc+tr} 0 {row+113*tc} 0 {row+113*tc+tr} {vdd} {row+137*tc} {vdd} {row+137*tc+tr} 0)
-VPADC_B adc_b_in 0 PWL(0 {vdd} {70*tc} {vdd} {70*tc+tr} 0 {86*tc} 0 {86*tc+tr} {vdd} {87*tc} {vdd} {87*tc+tr}
-+ 0 {111*tc} 0 {111*tc+tr} {vdd} {113*tc} {vdd} {113*tc+tr} 0 {137*tc} 0 {137*tc+tr} {vdd} {row+70*tc} {vdd}
-+ {row+70*tc+tr} 0 {row+86*tc} 0 {row+86*tc+tr} {vdd} {row+87*tc} {vdd} {row+87*tc+tr} 0 {row+111*tc} 0
+VPADC_B adc_b_in 0 PWL(0 {vdd} {50*tc} {vdd} {50*tc+tr} 0 {86*tc} 0 {86*tc+tr} {vdd} {87*tc} {vdd} {87*tc+tr}
++ 0 {111*tc} 0 {111*tc+tr} {vdd} {113*tc} {vdd} {113*tc+tr} 0 {137*tc} 0 {137*tc+tr} {vdd} {row+50*tc} {vdd}
++ {row+50*tc+tr} 0 {row+86*tc} 0 {row+86*tc+tr} {vdd} {row+87*tc} {vdd} {row+87*tc+tr} 0 {row+111*tc} 0
 + {row+111*tc+tr} {vdd} {row+113*tc} {vdd} {row+113*tc+tr} 0 {row+137*tc} 0 {row+137*tc+tr} {vdd})
 XBADC adc_in 0 0 vdd vdd adc sky130_fd_sc_hd__buf_2
 XBADC_B adc_b_in 0 0 vdd vdd adc_b sky130_fd_sc_hd__buf_2

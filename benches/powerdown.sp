@@ -7,6 +7,7 @@ column supply current in power-down
 .include "cells/column.spice"
 .include "cells/core.spice"
 .include "benches/photodiode.spice"
+.include "build/copy15_pixel3t.spice"
 
 * SUPPLIES
 * The column under test has its own source, so its idle current is read alone. The pixels, the bias and the adc switch sit on others.
@@ -45,8 +46,10 @@ XDOPH2 lo oph2 oph2_b vdd 0 driver
 XDADC lo adc adc_b vdd 0 driver
 
 * PIXELS
-XPIX vdd 0 pd sel rst_b col pixel3t m=16
-XDARK pd 0 photo m=16
+XPIX vdd 0 pd sel rst_b col pixel3t
+XDARK pd 0 photo
+XPIXI vdd 0 pdi sel rst_b col copy15_pixel3t
+XDARKI pdi 0 photo m=15
 
 * COLUMN UNDER TEST
 XCOL vddc 0 col bus aout x_l x_s sat vbn vbnc vbp vbpc vcl vth pwr pwr_b park
@@ -58,7 +61,7 @@ XSP aout adc_b adcap vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 XCADC adcap 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * The saturation latch is started in a state, because a symmetric operating point leaves it metastable with its output at mid-rail.
-.ic v(pd)=1.0 v(x_l)=0.9 v(x_s)=0.9 v(adcap)=0.9
+.ic v(pd)=1.0 v(pdi)=1.0 v(x_l)=0.9 v(x_s)=0.9 v(adcap)=0.9
 .ic v(sat)=0 v(xcol.xcore.xc.sat_b)=1.7
 .tran 10n {tstop} 0 50n
 

@@ -1,8 +1,8 @@
 .subckt cdsbank vdd vss col x bus vcl cl cl_b hd hd_b out out_b
 
 * HOLD SWITCH
-XHN col hd side vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size, C_C settles in a few ns against a 1 us window
-XHP col hd_b side vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ equal to the nfet so that channel charge cancels
+XHN col hd side vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ lvt, because at ss_cold near 0.8 V neither nfet_01v8 nor pfet_01v8 conducts; about 20 kOhm, C_C settles in tens of ns
+XHP col hd_b side vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ equal to the nfet so that channel charge cancels
 
 * COUPLING CAPACITOR C_C
 XCC1 x side sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6   $ 150 fF unit, top plate on the held node
@@ -15,10 +15,10 @@ XCH1 x vss sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
 XCH2 x vss sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
 
 * CLAMP SWITCH
-XCN x cl vcl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size for least injection, tau 10 ns on 900 fF
-XCP x cl_b vcl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ symmetric with the nfet
+XCN x cl vcl vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ smallest lvt for least injection, lvt to conduct at vcl at ss_cold
+XCP x cl_b vcl vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ symmetric with the nfet
 
 * OUTPUT SWITCH
-XON x out bus vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ 300 fF into 30 fF settles in tens of ns
-XOP x out_b bus vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ carries a saturated x near 1.5 V
+XON x out bus vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ 300 fF into 30 fF settles in tens of ns, lvt for ss_cold
+XOP x out_b bus vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ carries a saturated x near 1.5 V
 .ends cdsbank

@@ -50,7 +50,7 @@ module rowseq #(
   localparam int OPH2_START = ORST_AT + 1;
   localparam int S2_AT = OPH2_START + PHASE_CLOCKS;
   localparam int ROW_END = S2_AT + 1;
-  localparam int ADC_S0_START = S0_AT - 16;
+  localparam int ADC_S0_START = SLEEP_END + 1;    // the ADC capacitor tracks from the wake, as it may hold a saturated sample
 
   // FRAME TABLE
   // The frame reset is released FRAME_RELEASE clocks into the frame, and the row starts so that

@@ -40,6 +40,15 @@ def test_ringing_counts_as_unsettled():
     assert column.settled_us([(0.80, 0.81, 0.79)], 0.0, 8.5e-6) == column.UNSETTLED_US
 
 
+def test_small_drift_counts_as_settled():
+    # a held node leaking 0.3 mV/us moves less than half the band between the points
+    assert column.settled_us([(0.928966, 0.928975, 0.929049)], 0.0, 8.5e-6) == pytest.approx(8.5)
+
+
+def test_large_drift_counts_as_unsettled():
+    assert column.settled_us([(0.9290, 0.9293, 0.9300)], 0.0, 8.5e-6) == column.UNSETTLED_US
+
+
 LOW, HIGH = 0.0, 1.8
 
 

@@ -40,7 +40,7 @@ module rowseq_tb;
     hds = c >= 36 && c < 84;
     cm = c == 85;
     o = !((c >= 87 && c < 112) || (c >= 113 && c < 138));
-    a = (c >= 70 && c < 86) || (c >= 87 && c < 111) || (c >= 113 && c < 137);
+    a = (c >= 50 && c < 86) || (c >= 87 && c < 111) || (c >= 113 && c < 137);
     return {p, pk, s, r, cll, hdl, cls, hds, cm, o, a, 2'b00};
   endfunction
 

@@ -136,3 +136,40 @@ is still open is also a row in signoff/pending.
   unit's full noise voltage, and each sink of four units turns it back into current at the column.
 - Fix: the mirror gates see the reference through a 220 kOhm and 20 pF low-pass (35 kHz). The estimate fell to
   444 uV at ff_hot and 352 uV at tt.
+
+## Hold, clamp and output switches did not conduct at ss_cold
+
+- Seen: under mismatch at ss_cold the bank gain mismatch had a sigma of 4.3 %, with single samples losing up to
+  16 % of one bank's gain, while tt and ff_hot stayed near 0.1 %.
+- Cause: at 1.7 V and 0 C a column near 0.8 V leaves the nfet_01v8 and pfet_01v8 halves of the minimum
+  transmission gates barely on (about 0.86 V of gate drive against thresholds near 0.9 V with body effect), so C_C
+  did not settle in some draws.
+- Fix: the three transmission gates of the bank are nfet_01v8_lvt and pfet_01v8_lvt, 0.42 by 0.35 um. The nominal
+  long-to-short mismatch at ss_cold fell from 0.72 % to 0.08 %.
+
+## Model against transistors at ss_cold
+
+- Seen: model_agreement was 0.30 % at ss_cold when the model bench was written and 1.22 % after the reset pfet was
+  lengthened (tt 0.16 %, ff_hot 0.18 %). The transistors read up to 2.4 mV more than the model at a third of the
+  well and agree at the top, so their response bends the other way from the straight line the model takes.
+- Attempt 1: the model took a second-order conversion gain fitted to the pixel's ramp. The fit bent the wrong way
+  (+3 % over a well), and the error rose to 1.44 % at ss_cold and 0.92 % at tt. The change was taken out.
+- Open: the ramp and the CDS reads see different curvature at ss_cold. The row is listed in signoff/pending.
+
+## Time reversal in the Icarus shim
+
+- Seen: column runs stopped on "time reversal in Icarus Shim VPI" (5 of 9 in the first whole run, then 3 of 9
+  with slower bridge edges), always at a clock edge where the sequencer changed an output.
+- Cause: d_cosim runs Icarus only after a time step is accepted. When Icarus makes an output more than the model's
+  delay (1 ns by default) before that step's end, d_cosim cuts the step back to the output, and if the solver then
+  rejects the shortened step its retry lands behind Icarus, which can't go back.
+- Fix: the model's delay is 5 ns, longer than the bench's 4 ns step limit, so every output is placed directly and
+  no step is ever cut back. All lines move 5 ns after their clock edge, which shifts no interval of the row table.
+
+## ADC capacitor did not reach vcl for S0 at ss_cold
+
+- Seen: row_time was 15 us at ss_cold, from S0. The ADC capacitor, holding the previous row's saturated 1.5 V,
+  was still slewing toward vcl 250 ns before the S0 sample.
+- Cause: the ADC window for S0 opened at clock 70, 1 us before the sample, and the OTA slews 2 pF at about
+  1 V/us at ss_cold.
+- Fix: the ADC window for S0 opens as the column wakes from the mid-row sleep (clock 50), 2.25 us before S0.
