@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 RTL := rtl/rowseq.sv
 
-.PHONY: all deps cosim copies logic gmid column test clean
+.PHONY: all deps cosim copies logic gmid column plots test clean
 
 all: cosim copies
 
@@ -42,6 +42,11 @@ gmid:
 # WHOLE COLUMN AT TYPICAL
 column: all
 	signoff sim signoff/aurcol.toml column --corner tt
+
+# DATASHEET CURVES AND README RESULTS, FROM THE LAST WHOLE RUN
+plots:
+	PYTHONPATH=. $(PYTHON) scripts/plots.py
+	$(PYTHON) scripts/results.py
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt

@@ -43,6 +43,32 @@ between rows and must wake fast.
 No sign-off run has been recorded yet.
 <!-- RESULTS END -->
 
+## Verification
+
+Each row of the specification has a plain ngspice bench in benches/, run by `signoff` at tt, ss_cold (ss, 1.7 V,
+0 C) and ff_hot (ff, 1.9 V, 70 C) with fixed-seed mismatch where the row asks for it. The whole-column bench reads
+one frame reset and one row of a dark pixel, one saturating only the long capture and one saturating both, with the
+sequencer RTL running in Icarus through d_cosim and every line driven by kit buffers. The other 319 columns hang on
+the shared lines as one copy with every device multiplied (scripts/scaled.py, because ngspice drops m on a
+subcircuit instance).
+
+| Bench | Rows | What it runs |
+|---|---|---|
+| column | row_time, row_current, column_typical, column_corners | frame reset and one row, sequencer in the loop |
+| noise | read_noise | .noise of the column onto C_C and of the buffer onto the ADC capacitor, CDS-weighted, plus sampled kT/C |
+| swing | linear_swing | a photocurrent ramp through the pixel, straight-line fit (aurcol/swing.py) |
+| fpn, gain | offset_fpn, bank_gain_mismatch | one read per bank through the ADC switch, 30 mismatch samples a corner |
+| wake | wake_up | both wakes of a row with the 319-column copy on the bias lines |
+| powerdown | powerdown_current | supply current of one column asleep, from a transient |
+| stability, biasstab | ota_phase_margin and project rows | loop gain of the output buffer and of the vcl and vth buffers |
+| pixel, comparator | project rows | node capacitance, follower gain, photodiode leakage, comparator decision |
+| model | model_agreement | block runs for the model's parameters, then 12 reads of the transfer curve |
+| logic, flow | logic and flow rows | the sequencer's testbench in Icarus, and the stock OpenROAD flow at slow and fast corners |
+
+Two bench limits must be kept in mind. The kit photodiode's model stops ngspice at about 0.22 to 0.27 V of
+forward bias, so the bench photodiode model tapers its current near -0.18 V and a saturated pixel settles there
+rather than near -0.4 V. Read noise is an estimate from .noise, because ngspice has no periodic noise analysis.
+
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice

@@ -149,12 +149,14 @@ is still open is also a row in signoff/pending.
 
 ## Model against transistors at ss_cold
 
-- Seen: model_agreement was 0.30 % at ss_cold when the model bench was written and 1.22 % after the reset pfet was
-  lengthened (tt 0.16 %, ff_hot 0.18 %). The transistors read up to 2.4 mV more than the model at a third of the
-  well and agree at the top, so their response bends the other way from the straight line the model takes.
+- Seen: model_agreement was 0.30 % at ss_cold when the model bench was written and 1.22 % in the first whole run
+  (tt 0.16 %, ff_hot 0.18 %). The transistors read up to 2.4 mV more than the model at a third of the well and
+  agreed at the top.
 - Attempt 1: the model took a second-order conversion gain fitted to the pixel's ramp. The fit bent the wrong way
-  (+3 % over a well), and the error rose to 1.44 % at ss_cold and 0.92 % at tt. The change was taken out.
-- Open: the ramp and the CDS reads see different curvature at ss_cold. The row is listed in signoff/pending.
+  (+3 % over a well), and the error rose to 1.44 % at ss_cold and 0.92 % at tt, so the change was taken out.
+- Cause, not isolated further: the error went away with the bank's lvt switches (above). The minimum-size
+  switches settled C_C at ss_cold by an amount that depended on the column level.
+- Fix: the lvt switches. The error is now 0.12 % at ss_cold.
 
 ## Time reversal in the Icarus shim
 
