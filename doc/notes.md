@@ -175,3 +175,12 @@ is still open is also a row in signoff/pending.
 - Cause: the ADC window for S0 opened at clock 70, 1 us before the sample, and the OTA slews 2 pF at about
   1 V/us at ss_cold.
 - Fix: the ADC window for S0 opens as the column wakes from the mid-row sleep (clock 50), 2.25 us before S0.
+
+## Read noise had no margin at ff_hot
+
+- Seen: after the bank's switches became lvt the estimate was 446.7 uV at ff_hot against 450 uV, with the column
+  term at 294 uV.
+- Cause: the column line carried only the idle pixels, the banks and its wiring, so the sink's and follower's
+  thermal noise reached C_C over a wide band.
+- Fix: a 1 pF MIM capacitor on the column in colsink. The column term fell to 220 uV and the estimate to 398 uV at
+  ff_hot and 337 uV at tt. Wake-up at ss_cold moved from 0.71 to 0.73 us and row_time did not move.
