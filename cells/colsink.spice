@@ -12,5 +12,5 @@ XSW col pwr d2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 XPK col park vcl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ holds col at vcl while the sink is off
 * COLUMN BAND LIMIT
 * The banks sample the column through their hold switches, so its bandwidth sets the read noise of sink and follower.
-XCB col vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ 1 pF, column noise from 294 to 220 uV at ff_hot, column still settles in 1 us
+XCB col vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6   $ 0.5 pF, column noise from 294 to 247 uV at ff_hot, column settles within the 2 clocks after a reset release
 .ends colsink

@@ -71,9 +71,9 @@ def scaled(library, top, factor):
 
     The prefix keeps a copied kit cell from passing for the kit's own cell of that name."""
     prefix = f"copy{factor}_"
-    done, order, todo = set(), [], [top.lower()]
-    while todo:
-        name = todo.pop()
+    done, order, queue = set(), [], [top.lower()]
+    while queue:
+        name = queue.pop()
         if name in done:
             continue
         if name not in library:
@@ -102,7 +102,7 @@ def scaled(library, top, factor):
                 at = len(words) - 1 - words[::-1].index(model)
                 words[at] = prefix + model
                 out.append(" ".join(words))
-                todo.append(model.lower())
+                queue.append(model.lower())
         out.append(f".ends {prefix}{header[1]}")
         order.append("\n".join(out))
     return "\n\n".join(order) + "\n"

@@ -182,5 +182,7 @@ is still open is also a row in signoff/pending.
   term at 294 uV.
 - Cause: the column line carried only the idle pixels, the banks and its wiring, so the sink's and follower's
   thermal noise reached C_C over a wide band.
-- Fix: a 1 pF MIM capacitor on the column in colsink. The column term fell to 220 uV and the estimate to 398 uV at
-  ff_hot and 337 uV at tt. Wake-up at ss_cold moved from 0.71 to 0.73 us and row_time did not move.
+- Attempt with 1 pF of MIM on the column in colsink: the estimate fell to 398 uV at ff_hot, but model_agreement
+  rose to 1.09 % at ss_cold. The column no longer settled within the 2 clocks between a reset release and the hold,
+  so every read carried a 2 mV offset that the model's bank run does not see.
+- Fix: 0.5 pF instead. The estimate is 414 uV at ff_hot and model_agreement 0.35 % at ss_cold.
