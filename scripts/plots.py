@@ -48,7 +48,8 @@ def main():
         points, parameters = read_run(log)
     except (OSError, BenchError, model.ModelError) as error:
         sys.exit(f"plots: {error}")
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    commit = subprocess.run(["git", "-C", str(log.parent), "rev-parse", "--short", "HEAD"], capture_output=True,
+                            text=True).stdout.strip()
     stamp = datetime.datetime.fromtimestamp(log.stat().st_mtime, datetime.timezone.utc).strftime("%Y-%m-%d")
     source = f"model bench, signoff run of {stamp} on {commit or 'an uncommitted tree'}, {arguments.corner}"
 
