@@ -1,8 +1,12 @@
 aurcol whole column, one frame reset and one row read with the sequencer in the loop
 
+.include "benches/wire.spice"
+
 .param iph=0
-* The default gmin across the kit photodiode drains about 1.8 pA, as much as the dark current at tt.
-.option gmin=1e-15
+* The default gmin of 1e-12 S across the kit photodiode draws pA, as much as a dark current.
+.option gmin=1e-16
+* Gear integration, because the trapezoidal rule rang the supply current by 7 uA at every step of the output phases.
+.option method=gear
 
 .include "cells/column.spice"
 .include "cells/core.spice"
@@ -103,6 +107,7 @@ XDARK14 pdi14 0 photo
 XDARK15 pdi15 0 photo
 
 * COLUMN UNDER TEST
+XWIRE col 0 colwire
 XCOL vddc 0 col bus aout x_l x_s sat vbn vbnc vbp vbpc vcl vth pwr pwr_b park
 + cl_l cl_l_b hd_l hd_l_b cl_s cl_s_b hd_s hd_s_b cmp orst orst_b oph1 oph2 column
 
@@ -115,6 +120,7 @@ XC cap vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XADC aout adc adc_b adcap vddc 0 adcload
 
 * OTHER 319 COLUMNS
+CWIREM colm 0 {319*240f}   $ their column lines' estimated wire
 * One copy with every device multiplied by 319 loads every shared line with the others' gates, clamps and gated branches.
 XPIXM vddm 0 pdm sel rst_b colm copy319_pixel3t
 XDARKM pdm 0 photo m=319

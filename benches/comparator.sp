@@ -34,7 +34,7 @@ VCK ckin 0 PWL(0 0 0.5u 0 0.501u {vdd} {0.5u+tclk} {vdd} {0.501u+tclk} 0
 XCK ckin 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
 * DEVICE UNDER TEST
-XDUT vdd 0 inp inn clk sat satcomp
+XDUT vdd 0 inp inn clk 0 sat satcomp
 
 * LOAD
 XLD sat 0 0 vdd vdd satload sky130_fd_sc_hd__inv_2

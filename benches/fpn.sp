@@ -1,5 +1,10 @@
 cds bank offset referred to the column line
 
+.include "benches/wire.spice"
+
+* The default gmin of 1e-12 S across the kit photodiode draws pA, as much as a dark current.
+.option gmin=1e-16
+
 .param tc=62.5n
 .param tr=1n
 .param row={144*tc}
@@ -32,6 +37,7 @@ VSEL selsrc 0 {vdd}
 
 * COLUMN SINK
 XSINK vdd 0 col vbn vbnc pwr park vcl colsink
+XWIRE col 0 colwire
 
 * BANK UNDER TEST
 XDUT vdd 0 col x bus vcl cl cl_b hd hd_b out out_b cdsbank

@@ -1,5 +1,10 @@
 long-to-short cds bank gain mismatch
 
+.include "benches/wire.spice"
+
+* The default gmin of 1e-12 S across the kit photodiode draws pA, as much as a dark current.
+.option gmin=1e-16
+
 .param tc=62.5n
 .param tr=1n
 .param row={144*tc}
@@ -33,11 +38,12 @@ VSEL selsrc 0 {vdd}
 
 * COLUMN SINK
 XSINK vdd 0 col vbn vbnc pwr park vcl colsink
+XWIRE col 0 colwire
 
 * CORE UNDER TEST
 .include "cells/core.spice"
 XDUT vdd 0 col x_l x_s bus vcl vth cl_l cl_l_b hd_l hd_l_b cl_s cl_s_b hd_s hd_s_b out_l out_l_b out_s out_s_b
-+ cmp sat core
++ cmp pwr_b sat core
 XSAT sat 0 0 vdd vdd sat_load sky130_fd_sc_hd__inv_2
 
 * OUTPUT BUFFER

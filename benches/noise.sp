@@ -1,5 +1,10 @@
 aurcol read noise at the column line, estimated from .noise and sampling kT/C
 
+.include "benches/wire.spice"
+
+* The default gmin of 1e-12 S across the kit photodiode draws pA, as much as a dark current.
+.option gmin=1e-16
+
 .param vidle=1.2
 
 .include "cells/core.spice"
@@ -21,7 +26,8 @@ XIDLE vdd 0 pdi 0 vdd col copy15_pixel3t
 
 * SINK AND BOTH BANKS, BANK L SAMPLING
 XSINK vdd 0 col vbn vbnc vdd 0 vcl colsink
-XCORE vdd 0 col x_l x_s bus vcl vth vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 vdd 0 sat core
+XWIRE col 0 colwire
+XCORE vdd 0 col x_l x_s bus vcl vth vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 vdd 0 0 sat core
 
 * OUTPUT BUFFER WITH A QUIET BUS
 * The bus is held by the noise input source at the clamp level, so the buffer's own noise is read alone. The vcl
@@ -42,7 +48,7 @@ XBOFF vdd 0 colk xoff boff vcl 0 vdd 0 vdd 0 vdd cdsbank
 
 * BUS CAPACITANCE, OTA FOLLOWING
 VBB busc 0 dc 0.8 ac 1
-XCOREB vdd 0 colk xlb xsb busc vcl vth 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 satb core
+XCOREB vdd 0 colk xlb xsb busc vcl vth 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 0 satb core
 XOTAB vdd 0 busc aoutb aoutb vbp vbpc vbn vbnc vdd 0 0 vdd vcl ota
 
 .control

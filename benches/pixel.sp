@@ -1,5 +1,7 @@
 pixel bench: node capacitance, follower gain and dark leakage of the read pixel on a loaded column
 
+.include wire.spice
+
 .include photodiode.spice
 
 .param iph_read=1n   $ 62.5 mV/us on 16 fF, so the window moves pd by 50 mV
@@ -8,7 +10,7 @@ pixel bench: node capacitance, follower gain and dark leakage of the read pixel 
 .csparam full_well=6.4e-15 t_short=1.875e-3 t_long=30e-3
 .csparam i_light={iph_read+idark}
 
-* The default gmin across the kit diode draws 1.8 pA from pd, as much as idark at tt, and is read as part of its current.
+* The default gmin of 1e-12 S across the kit photodiode draws pA, as much as a dark current.
 .option gmin=1e-18
 
 * SUPPLY AND BIAS
@@ -71,7 +73,7 @@ XPI15 pdi15 0 photo
 
 * COLUMN SINK AND LINE
 XSINK vdd 0 col vbn vbnc pwr park vcl colsink
-CWIRE col 0 150f   $ 1 mm of column line, 240 rows at 4.4 um
+XWIRE col 0 colwire
 
 * NEXT STAGE
 * Both banks track with their clamps closed, so col carries the two 600 fF coupling capacitors to vcl.

@@ -1,4 +1,11 @@
 column supply current in power-down
+.include "benches/wire.spice"
+
+* The default gmin of 1e-12 S across the kit photodiode draws pA, as much as a dark current.
+.option gmin=1e-16
+* Gear integration, because the trapezoidal rule rang the supply current by 7 uA at every step of the output phases.
+.option method=gear
+
 .param tstop=20u
 .param tavg=2u
 .csparam tstop={tstop}
@@ -49,6 +56,7 @@ XDADC lo adc adc_b vdd 0 driver
 XPIX vdd 0 pd sel rst_b col pixel3t
 XDARK pd 0 photo
 XPIXI vdd 0 pdi sel rst_b col copy15_pixel3t
+XWIRE col 0 colwire
 XDARKI pdi 0 photo m=15
 
 * COLUMN UNDER TEST
@@ -62,7 +70,6 @@ XCADC adcap 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * The saturation latch is started in a state, because a symmetric operating point leaves it metastable with its output at mid-rail.
 .ic v(pd)=1.0 v(pdi)=1.0 v(x_l)=0.9 v(x_s)=0.9 v(adcap)=0.9
-.ic v(sat)=0 v(xcol.xcore.xc.sat_b)=1.7
 .tran 10n {tstop} 0 50n
 
 .control

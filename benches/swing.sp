@@ -1,5 +1,10 @@
 swing bench: photodiode node against column line over a constant photocurrent
 
+.include wire.spice
+
+* The default gmin of 1e-12 S across the kit photodiode draws pA, as much as a dark current.
+.option gmin=1e-16
+
 .include photodiode.spice
 
 .param iph_ramp=0.5n   $ 31 mV/us on 16 fF, slow enough that the column lags by under 1 mV
@@ -66,7 +71,7 @@ XPI15 pdi15 0 photo
 
 * COLUMN SINK AND LINE
 XSINK vdd 0 col vbn vbnc pwr park vcl colsink
-CWIRE col 0 150f   $ 1 mm of column line, 240 rows at 4.4 um
+XWIRE col 0 colwire
 
 * NEXT STAGE
 * Both banks track with their clamps closed, so col carries the two 600 fF coupling capacitors to vcl.

@@ -1,4 +1,9 @@
 column and output buffer wake-up from power-down, both wakes of a row
+.include "benches/wire.spice"
+
+* The default gmin of 1e-12 S across the kit photodiode draws pA, as much as a dark current.
+.option gmin=1e-16
+
 .param tclk=62.5n
 .param trow=4u
 .param tdown={trow+36*tclk}
@@ -66,8 +71,9 @@ XDARKI pdi 0 photo m=15
 
 * COLUMN UNDER TEST
 XSINK vdd 0 col vbn vbnc pwr park vcl colsink
+XWIRE col 0 colwire
 XCORE vdd 0 col x_l x_s bus vcl vth cl_l cl_l_b hd_l hd_l_b cl_s cl_s_b hd_s hd_s_b
-+ off off_b off off_b off sat core
++ off off_b off off_b off pwr_b sat core
 XOTA vdd 0 bus out out vbp vbpc vbn vbnc pwr pwr_b orst orst_b vcl ota
 XSN out adc adcap 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSP out adc_b adcap vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -85,7 +91,7 @@ XDARKM pdm 0 photo m=319
 XSINKM vdd 0 colm vbn vbnc pwr park vcl copy319_colsink
 XBLM vdd 0 colm x_lm busm vcl cl_l cl_l_b hd_l hd_l_b off off_b copy319_cdsbank
 XBSM vdd 0 colm x_sm busm vcl cl_s cl_s_b hd_s hd_s_b off off_b copy319_cdsbank
-XCMPM vdd 0 x_lm vth off satm copy319_satcomp
+XCMPM vdd 0 x_lm vth off pwr_b satm copy319_satcomp
 XOTAM vdd 0 busm outm outm vbp vbpc vbn vbnc pwr pwr_b orst orst_b vcl copy319_ota
 
 * DARK PIXELS AFTER THE LONG CAPTURE

@@ -6,7 +6,7 @@ XSINK vdd vss col vbn vbnc pwr park vcl colsink
 
 * CDS BANKS AND COMPARATOR
 XCORE vdd vss col x_l x_s bus vcl vth cl_l cl_l_b hd_l hd_l_b cl_s cl_s_b hd_s hd_s_b
-+ out_l out_l_b out_s out_s_b cmp sat core
++ out_l out_l_b out_s out_s_b cmp pwr_b sat core
 
 * OUTPUT BUFFER
 XOTA vdd vss bus aout aout vbp vbpc vbn vbnc pwr pwr_b orst orst_b vcl ota

@@ -1,4 +1,4 @@
-.subckt satcomp vdd vss inp inn clk sat
+.subckt satcomp vdd vss inp inn clk clr sat
 
 * TAIL
 XT tail clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak tail near 15 uA keeps the pair in saturation while it integrates, for little kickback
@@ -30,4 +30,8 @@ XRP3 sat_b lon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XRP4 sat_b sat vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRN4 sat_b sat sres vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XRN3 sres lon vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* CLEAR
+* clr is high whenever the column is powered down, so the latch starts every row and every power-up with sat low.
+XCLR sat clr vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ twice the NAND pull-up, the latch then holds sat low once clr falls
 .ends satcomp

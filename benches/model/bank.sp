@@ -1,5 +1,10 @@
 model block: gain and offset of one cds bank through the output buffer into the adc load
 
+.include @ROOT@/benches/wire.spice
+
+* The default gmin of 1e-12 S across the kit photodiode draws pA, as much as a dark current.
+.option gmin=1e-16
+
 .include @HEADER@
 .include @NETLIST@
 
@@ -33,7 +38,7 @@ VPD pdsrc 0 PWL(0 {pd_reset} {row+8*tc} {pd_reset} {row+8*tc+tr} {pd_signal} {ro
 RPD pdsrc pd 20k   $ drives the photodiode node with reset held off
 XPIX vdd 0 pd sel rst_b col pixel3t
 XSINK vdd 0 col vbn vbnc pwr park vcl colsink
-CWIRE col 0 150f
+XWIRE col 0 colwire
 
 * BANK AND OUTPUT BUFFER
 XBANK vdd 0 col x bus vcl cl cl_b hd hd_b out out_b cdsbank

@@ -1,10 +1,12 @@
 model block: net current out of the photodiode node against its voltage, reset off
 
+.include @ROOT@/benches/wire.spice
+
 .include @HEADER@
 .include @NETLIST@
 
-* The default gmin across the kit diode drains pd by as much as the corner's dark current.
-.option gmin=1e-15
+* The default gmin of 1e-12 S across the kit photodiode draws pA, as much as a dark current.
+.option gmin=1e-16
 
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}
@@ -23,6 +25,7 @@ VPD pdsrc 0 {vdd}
 RPD pdsrc pd 1
 XPIX vdd 0 pd sel rst_b col pixel3t
 XSINK vdd 0 col vbn vbnc pwr park vcl colsink
+XWIRE col 0 colwire
 VPWR pwr 0 {vdd}
 VPARK park 0 0
 

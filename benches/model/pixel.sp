@@ -1,5 +1,7 @@
 model block: photodiode leakage and charge-to-column curve of the read pixel on a loaded column
 
+.include @ROOT@/benches/wire.spice
+
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/photodiode.spice
@@ -8,8 +10,8 @@ model block: photodiode leakage and charge-to-column curve of the read pixel on 
 .param t_release=2u t_sample=2.125u t_stop=@STOP@
 .csparam t_sample={t_sample} t_stop={t_stop}
 
-* The default gmin across the kit diode drains pd by as much as the corner's dark current.
-.option gmin=1e-15
+* The default gmin of 1e-12 S across the kit photodiode draws pA, as much as a dark current.
+.option gmin=1e-16
 
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}
@@ -38,7 +40,7 @@ XPH pd 0 photo iph={iph_ramp}
 
 * COLUMN SINK AND LINE
 XSINK vdd 0 col vbn vbnc pwr park vcl colsink
-CWIRE col 0 150f   $ 1 mm of column line
+XWIRE col 0 colwire
 
 * NEXT STAGE
 * Both banks track with their clamps closed, as during a capture.

@@ -1,5 +1,7 @@
 model point: one read of the whole chain, pixel to adc load, collecting the charge of one point
 
+.include @ROOT@/benches/wire.spice
+
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/photodiode.spice
@@ -7,8 +9,8 @@ model point: one read of the whole chain, pixel to adc load, collecting the char
 .param tc=62.5n
 .param tr=1n
 
-* The default gmin across the kit diode drains pd by as much as the corner's dark current.
-.option gmin=1e-15
+* The default gmin of 1e-12 S across the kit photodiode draws pA, as much as a dark current.
+.option gmin=1e-16
 
 * SUPPLIES AND BIAS
 VDD vdd 0 {vdd}
@@ -40,7 +42,7 @@ ILIGHT pd 0 PWL(0 0 {16*tc} 0 {16*tc+tr} @LIGHT@ {40*tc} @LIGHT@ {40*tc+tr} 0)
 
 * COLUMN SINK AND LINE
 XSINK vdd 0 col vbn vbnc pwr park vcl colsink
-CWIRE col 0 150f   $ 1 mm of column line
+XWIRE col 0 colwire
 
 * BANK AND OUTPUT BUFFER
 XBANK vdd 0 col x bus vcl cl cl_b hd hd_b out out_b cdsbank
