@@ -7,17 +7,12 @@ saturation comparator decision at 5 mV overdrive
 * SUPPLIES
 VDD vdd 0 {vdd}
 
-* THRESHOLD LINE
-* All 320 comparators kick vth at once, so one column sees 320 times the 300 Ohm buffer
-* and a 1/320 share of the 300 pF line decoupling (six MIM units here).
+* SAMPLED THRESHOLD
+* The core samples vth onto two MIM units as bank L holds, so inn is a held node like inp.
 VTH vthsrc 0 {vth}
-RTH vthsrc inn 96k
+RTH vthsrc inn 100k
 XT1 inn 0 sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
 XT2 inn 0 sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
-XT3 inn 0 sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
-XT4 inn 0 sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
-XT5 inn 0 sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
-XT6 inn 0 sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
 
 * HELD INPUT NODE
 * A holding bank leaves only C_H on x_l, because C_C floats on the col side.

@@ -89,9 +89,8 @@ XSINKR vdd 0 colr vbn vbnc hi lo vcl colsink
 XPIXM vdd 0 pdm sel rst_b colm copy319_pixel3t
 XDARKM pdm 0 photo m=319
 XSINKM vdd 0 colm vbn vbnc pwr park vcl copy319_colsink
-XBLM vdd 0 colm x_lm busm vcl cl_l cl_l_b hd_l hd_l_b off off_b copy319_cdsbank
-XBSM vdd 0 colm x_sm busm vcl cl_s cl_s_b hd_s hd_s_b off off_b copy319_cdsbank
-XCMPM vdd 0 x_lm vth off pwr_b satm copy319_satcomp
+XCOREM vdd 0 colm x_lm x_sm busm vcl vth cl_l cl_l_b hd_l hd_l_b cl_s cl_s_b hd_s hd_s_b
++ off off_b off off_b off pwr_b satm copy319_core
 XOTAM vdd 0 busm outm outm vbp vbpc vbn vbnc pwr pwr_b orst orst_b vcl copy319_ota
 
 * DARK PIXELS AFTER THE LONG CAPTURE
