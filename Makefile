@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 RTL := rtl/rowseq.sv
 
-.PHONY: all deps cosim copies logic gmid column plots test clean
+.PHONY: all deps cosim copies logic gmid column crossings plots test clean
 
 all: cosim copies
 
@@ -42,6 +42,19 @@ gmid:
 # WHOLE COLUMN AT TYPICAL
 column: all
 	signoff sim signoff/aurcol.toml column --corner tt
+
+# CROSSINGS OF THE SPECIFICATION'S RANGES
+# Each block's shortest bench once at each crossing corner, nominal only, outside CI. doc/crossings.md records them.
+CROSS_CORNERS := ss_cold_nominal_rc ff_hot_low_supply ss_cold_rc_low ff_hot_rc_high
+CROSS_BENCHES := pixel swing droop gain comparator cmpoffset stability biasstab noise wake powerdown
+
+crossings: all
+	@mkdir -p $(BUILD)/crossings
+	@for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do \
+	  signoff sim crossings/aurcol-crossings.toml $$bench --corner $$corner --samples 0 \
+	    > $(BUILD)/crossings/$$bench.$$corner.log 2>&1; \
+	  grep -E '^(row |$$bench )' $(BUILD)/crossings/$$bench.$$corner.log; \
+	done; done
 
 # DATASHEET CURVES AND README RESULTS, FROM THE LAST WHOLE RUN
 plots:

@@ -137,7 +137,7 @@ XADCMC adcapm 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 m=319
 
 .control
 set num_threads=1
-save v(vdd) v(col) v(bus) v(aout) v(adcap) v(x_l) v(x_s) v(sat) v(lf) v(pd) v(vcl) v(pwr) v(sel) v(rst_b) v(cl_l) v(hd_l) v(cl_s) v(hd_s) v(cmp) v(adc) v(xcol.out_l) v(xcol.out_s) i(vcol)
+save v(vdd) v(col) v(bus) v(aout) v(adcap) v(x_l) v(x_s) v(sat) v(lf) v(pd) v(vcl) v(pwr) v(sel) v(rst_b) v(cl_l) v(hd_l) v(cl_s) v(hd_s) v(cmp) v(adc) v(xcol.out_l) v(xcol.out_s) i(vcol) i(vbias)
 tran 1n 40.5u 0 4n
 
 * EDGES
@@ -206,8 +206,14 @@ echo "row_start_s = $&t_row_start"
 echo "s2_edge_s = $&t_s2"
 
 * SUPPLY AND LIMITS
+* colbias serves 320 columns, so each carries a 320th of its supply current.
 meas tran i_row avg i(vcol) from=$&t_row to=$&t_row_end
-let row_current = -i_row * 1e6
+meas tran i_bias avg i(vbias) from=$&t_row to=$&t_row_end
+let column_current = -i_row * 1e6
+let bias_share = -i_bias * 1e6 / 320
+let row_current = column_current + bias_share
+echo "column_current_ua = $&column_current"
+echo "bias_share_ua = $&bias_share"
 echo "row_current_ua = $&row_current"
 meas tran x_l_max max v(x_l) from=$&t_row to=$&t_row_end
 meas tran x_s_max max v(x_s) from=$&t_row to=$&t_row_end

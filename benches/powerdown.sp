@@ -81,7 +81,9 @@ meas tran i_col avg vcol#branch from=$&t_from to=$&tstop
 meas tran i_bias avg vbias#branch from=$&t_from to=$&tstop
 let idle = -i_col * 1e9
 let bias = -i_bias * 1e6
+let array_sleep = idle + 1e3 * bias / 320
 echo "idle_na = $&idle"
 echo "bias_ua = $&bias"
+echo "array_sleep_na_per_column = $&array_sleep"
 .endc
 .end

@@ -186,3 +186,36 @@ is still open is also a row in signoff/pending.
   rose to 1.09 % at ss_cold. The column no longer settled within the 2 clocks between a reset release and the hold,
   so every read carried a 2 mV offset that the model's bank run does not see.
 - Fix: 0.5 pF instead. The estimate is 414 uV at ff_hot and model_agreement 0.35 % at ss_cold.
+
+## Held node drooped over the real sleep
+
+- Seen: the droop bench (bank L holding for the real 1.875 ms sleep at ff_hot) lost 1.3 mV on x_l against 0.25 mV.
+- Cause: in the held state the clamp, output and hold switches each put one n+ and one p+ junction on the x and side
+  nodes. At 70 C and the fast corner an n+ drain of 0.42 um takes about 73 fA from its node while the matching p+
+  drain returns about 12 fA, and both nodes' currents end on C_H.
+- First try: drawing the p+ drains of the clamp and output pfets 1 um long on x. The droop only fell to 1.06 mV.
+- Fix: an off pfet (0.42/0.15) with both diffusions on x and its gate and well at vdd returns the missing current.
+  With 0.21 um2 on each side the droop is 0.005 to 0.1 mV at every corner, mid-swing and near saturation.
+
+## Comparator offset against the seam band
+
+- Seen: 300 mismatch samples of the comparator at tt gave 10.5 mV sigma, and 5 of them flipped outside a 40 mV
+  window. The seam band of 0.85 to 1.1 of the well is about 54 mV wide at x_l.
+- Cause: an input pair of 0.5 um2 and a minimum-length latch.
+- Fix: a 2/1 input pair and a 2/0.3 latch. The offset is now 4 mV sigma and 14.4 mV at 3 sigma about the mean.
+
+## Kickback on unequal inputs
+
+- Seen: after the larger input pair, the comparator bench decided a +5 mV overdrive the wrong way at ff_hot.
+- Cause: when the clock rises the pair's common source falls by about 0.45 V, and its gate capacitance (about 16 fF)
+  kicks both inputs. The held x_l carries about 300 fF and the vth line's share of a column about 900 fF, so the
+  kick differs by several millivolts while the latch decides.
+- Fix: each column samples vth onto its own two MIM units through a copy of the hold switch, driven by hd_l. Both
+  inputs are then held nodes of equal capacitance, the kick is common-mode, and the shared vth line no longer sees
+  320 comparators decide at once.
+
+## Supply current rang under the trapezoidal rule
+
+- Seen: the column bench's supply current alternated between 8 and 15 uA at every time point of the output phases.
+- Cause: trapezoidal integration rings on the 4 ns step limit where a node is stiff.
+- Fix: Gear integration in the benches that measure a supply current (column, powerdown, droop).
