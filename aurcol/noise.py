@@ -3,7 +3,8 @@
 ngspice has no periodic noise analysis, so this is an estimate. The column's spectrum, filtered by its path
 through the hold switch onto C_C, is weighted by the CDS difference of the two samples, the buffer's spectrum on
 the ADC capacitor by the difference S1 - S0, and each switch release adds the kT/C charge of the capacitance it
-leaves.
+leaves. vcl is frozen on x when a bank's clamp opens and put on the bus again for S0, so its spectrum is weighted
+by the difference of those two samples, for each bank, and the worse bank counts.
 """
 
 import math
@@ -17,6 +18,7 @@ BOLTZMANN = 1.380649e-23
 CLOCK = 62.5e-9
 CDS_INTERVAL = 19 * CLOCK            # bank L clamps the signal at clock 16 and holds the reset level at clock 35
 OUTPUT_INTERVAL = 25 * CLOCK         # the ADC takes S0 at clock 86 and S1 at clock 111
+VCL_INTERVALS = {"long": 70 * CLOCK, "short": 21 * CLOCK}   # cl_l opens at clock 16 and cl_s at 65, S0 at 86
 
 
 def spectrum(path):
@@ -63,7 +65,18 @@ def filtered(rows, path):
     return [(frequency, density * gain) for (frequency, density), (_, gain) in zip(rows, path)]
 
 
-def budget(column_rows, ota_rows, c_on, c_off, c_bus, kelvin):
+def vcl_terms(rows, gain, intervals=None):
+    """vcl's share at the column line for each bank, in V, and the name of the worse bank."""
+    if not gain > 0:
+        raise BenchError(f"bank gain {gain} is not positive")
+    intervals = VCL_INTERVALS if intervals is None else intervals
+    if not intervals:
+        raise BenchError("no clamp-to-S0 interval")
+    shares = {name: math.sqrt(integrate(rows, interval)) / gain for name, interval in intervals.items()}
+    return shares, max(shares, key=shares.get)
+
+
+def budget(column_rows, ota_rows, vcl_rows, c_on, c_off, c_bus, kelvin):
     """Each term's rms at the column line, in V, and their root sum of squares."""
     kt = BOLTZMANN * kelvin
     c_couple = c_on - c_off
@@ -79,8 +92,10 @@ def budget(column_rows, ota_rows, c_on, c_off, c_bus, kelvin):
         "bus_reset": math.sqrt(kt * c_bus) / (c_bus + c_off) / shared,
         "buffer": math.sqrt(integrate(ota_rows, OUTPUT_INTERVAL)) / shared,
     }
+    shares, worse = vcl_terms(vcl_rows, gain)
+    terms["vcl"] = shares[worse]
     terms["total"] = math.sqrt(sum(value ** 2 for value in terms.values()))
-    return terms, gain, shared
+    return terms, gain, shared, shares
 
 
 def main():
@@ -89,13 +104,19 @@ def main():
         kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
         found = values((folder / "run.log").read_text(), ["c_x_on_f", "c_x_off_f", "c_bus_f"])
         column = filtered(spectrum(folder / "noise_col.txt"), spectrum(folder / "transfer_col.txt"))
-        terms, gain, shared = budget(column, spectrum(folder / "noise_ota.txt"),
-                                     found["c_x_on_f"], found["c_x_off_f"], found["c_bus_f"], kelvin)
+        vcl_rows = spectrum(folder / "noise_vcl.txt")
+        terms, gain, shared, shares = budget(column, spectrum(folder / "noise_ota.txt"), vcl_rows, found["c_x_on_f"],
+                                             found["c_x_off_f"], found["c_bus_f"], kelvin)
     except (KeyError, OSError, ValueError, BenchError) as error:
         print(f"noise figures: {error}", file=sys.stderr)
         return 1
     for name, value in terms.items():
         print(f"{name}_uv = {value * 1e6:.4g}")
+
+    # vcl is shared by every column, so its term is row noise, the same in every column of a row
+    for name, value in shares.items():
+        print(f"vcl_row_{name}_uv = {value * 1e6:.4g}")
+    print(f"vcl_line_rms_uv = {math.sqrt(integrate(vcl_rows)) * 1e6:.4g}")
     print(f"read_noise_uv = {terms['total'] * 1e6:.4g}")
     print(f"bank_gain = {gain:.4g}")
     print(f"bank_gain_shared = {shared:.4g}")

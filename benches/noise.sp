@@ -8,7 +8,10 @@ aurcol read noise at the column line, estimated from .noise and sampling kT/C
 .param vidle=1.2
 
 .include "cells/core.spice"
+.include "cells/column.spice"
 .include "build/copy15_pixel3t.spice"
+.include "build/copy319_column.spice"
+.include "build/copy319_pixel3t.spice"
 
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}
@@ -37,6 +40,13 @@ XOTA vdd 0 busn aoutn aoutn vbp vbpc vbn vbnc vdd 0 0 vdd vcl ota
 XADCN aoutn vdd adcn 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XADCP aoutn 0 adcn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCADC adcn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+* OTHER 319 COLUMNS AT S0
+* vcl's noise is read with the array as it stands at S0: every clamp and park switch open, the buffers' inputs on vcl.
+XCOLM vdd 0 colm busm aoutm x_lm x_sm satm vbn vbnc vbp vbpc vcl vth vdd 0 0
++ 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 0 0 copy319_column
+CWIREM colm 0 {319*240f}
+XPIXM vdd 0 pdi vdd vdd colm copy319_pixel3t
 
 * NODE CAPACITANCE OF A BANK, HOLD CLOSED AND OPEN
 * Read at 1 kHz, because at ss_cold the hold switch near mid-rail is slow enough to hide C_C at 1 MHz.
@@ -74,5 +84,8 @@ wrdata noise_col.txt onoise_spectrum
 noise v(adcn) vbus dec 20 1 1e10
 setplot previous
 wrdata noise_ota.txt onoise_spectrum
+noise v(vcl) vpd dec 20 1 1e10
+setplot previous
+wrdata noise_vcl.txt onoise_spectrum
 .endc
 .end

@@ -40,37 +40,92 @@ XMPCB pcmid vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 m=50 ad=0.58 as=0.58 p
 XMPCA vbpc vbpc pcmid vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=50 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ replica of a unit-size P cascode
 
 * DIVIDER
-* Tap ratios 4:1:4 give vcl = 0.444 vdd and vth = 0.556 vdd, 0.8 V and 1.0 V at 1.8 V.
+* Tap ratios give vcl = 4/9 vdd (0.8 V at 1.8 V) and the replica's well step of 2/9 vdd (0.4 V at 1.8 V).
 XR1 vss rd1 vss sky130_fd_pr__res_high_po_0p35 l=40   $ about 37 kOhm a unit, 5 uA through the string
 XR2 rd1 rd2 vss sky130_fd_pr__res_high_po_0p35 l=40
 XR3 rd2 rd3 vss sky130_fd_pr__res_high_po_0p35 l=40
 XR4 rd3 refcl vss sky130_fd_pr__res_high_po_0p35 l=40
-XR5 refcl refth vss sky130_fd_pr__res_high_po_0p35 l=40
-XR6 refth rd6 vss sky130_fd_pr__res_high_po_0p35 l=40
-XR7 rd6 rd7 vss sky130_fd_pr__res_high_po_0p35 l=40
-XR8 rd7 rd8 vss sky130_fd_pr__res_high_po_0p35 l=40
+XR5 refcl rd5 vss sky130_fd_pr__res_high_po_0p35 l=40
+XR6 rd5 rd6 vss sky130_fd_pr__res_high_po_0p35 l=40
+XR7 rd6 refwell vss sky130_fd_pr__res_high_po_0p35 l=40
+XR8 refwell rd8 vss sky130_fd_pr__res_high_po_0p35 l=40
 XR9 rd8 vdd vss sky130_fd_pr__res_high_po_0p35 l=40
-XCRC refcl vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF, filters the tap
-XCRT refth vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF, filters the tap
+XCRW refwell vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF, filters the replica's lower gate
+
+* VCL REFERENCE FILTER
+* vcl is frozen on every x node at a clamp opening and read again at S0 up to 4.4 us later, so only its noise above
+* about 30 kHz survives the difference. The tap sees vcl's buffer through a 7 kHz low-pass.
+XRV1 refcl rv1 vss sky130_fd_pr__res_high_po_0p35 l=200   $ about 185 kOhm a unit, 1.1 MOhm in all
+XRV2 rv1 rv2 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRV3 rv2 rv3 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRV4 rv3 rv4 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRV5 rv4 rv5 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRV6 rv5 refclf vss sky130_fd_pr__res_high_po_0p35 l=200
+XCV1 refclf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50   $ four 5 pF units, 20 pF, kT/C of 14 uV
+XCV2 refclf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCV3 refclf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCV4 refclf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * VCL BUFFER
-XCT1 cta1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 2 uA tail from vbn
-XCI1 cd1 vcl cta1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ feedback input, lvt pair at gm/ID 22 leaves 0.3 V for the tail
-XCI2 cg1 refcl cta1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ reference input
-XCL1 cd1 cd1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ mirror load at P unit density
-XCL2 cg1 cd1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ mirror load
-XCO1 vcl cg1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=64 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 640 uA at gm/ID 14, 9 mS, puts the 288 pF output pole near 5 MHz
-XCS1 vcl vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=640 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 640 uA sink from vbn, sets the sinking slew
-XCC1 cg1 vcl sky130_fd_pr__cap_mim_m3_1 w=35 l=35   $ Miller 2.5 pF, loop crossover near 1.4 MHz, under the 288 pF output pole
+* One stage into a large line capacitance, so the line is the dominant pole whatever the array adds to it (20 to
+* 600 pF), and the buffer's own noise is the kT/C of about 0.5 nF.
+XCT1 cta1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=1200 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 1.2 mA tail from vbn, slews 200 pC of clamp charge in about 0.2 us
+XCI1 cd1 refclf cta1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=200 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ reference input, 0.3 uA/um, weak inversion leaves the tail 0.2 V at ss_cold
+XCI2 vcl vcl cta1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=200 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ feedback input, gm near 15 mS, 1.2 MHz into the parked array
+XCL1 cd1 cd1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=60 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ mirror at 1 uA/um, gm/ID 13, its pole near 400 MHz
+XCL2 vcl cd1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=60 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCD1 vss vcl vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 m=600 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ MOS decoupling near 0.5 nF, inverted at 0.75 V
+
+* WELL REPLICA
+* Two copies of the pixel's follower and select on column sinks, gates at the reset level (vdd) and one well lower.
+XWFA vdd vdd wsa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ the pixel follower
+XWSA wsa vdd wca vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ the pixel select, on
+XWKA wca vbnc wka vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ the column sink's cascode
+XWMA wka vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ the column sink, 4 uA
+XWFB vdd refwell wsb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWSB wsb vdd wcb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWKB wcb vbnc wkb vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWMB wkb vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* WELL STEP TO CURRENT
+* The loop holds the top of RWS at the upper replica's column level, so RWS carries the replicas' difference. That
+* current leaves the lower replica's follower about 20 % short of 4 uA, a few mV of error.
+XVT1 vta1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 2 uA tail
+XVI1 vd1 wtop vta1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ top of RWS, fed back
+XVI2 vg1 wca vta1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ column level of the upper replica
+XVL1 vd1 vd1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ mirror at P unit density
+XVL2 vg1 vd1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XVCC vg1 vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF, dominant pole of the loop
+XVP1 wtop vg1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ carries the well current, near 1 uA
+XVP2 vthref vg1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ its copy into RTH, drain near the same level
+XRWS1 wtop rws1 vss sky130_fd_pr__res_high_po_0p35 l=40   $ ten units, RWS
+XRWS2 rws1 rws2 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRWS3 rws2 rws3 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRWS4 rws3 rws4 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRWS5 rws4 rws5 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRWS6 rws5 rws6 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRWS7 rws6 rws7 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRWS8 rws7 rws8 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRWS9 rws8 rws9 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRWS10 rws9 wcb vss sky130_fd_pr__res_high_po_0p35 l=40
+
+* BANK REPLICA
+* RTH over RWS stands for the bank's gain k_eff from the column to x, so vthref sits a well above vcl as x_l does.
+XRTH1 vthref rth1 vss sky130_fd_pr__res_high_po_0p35 l=40   $ seven units, RTH
+XRTH2 rth1 rth2 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRTH3 rth2 rth3 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRTH4 rth3 rth4 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRTH5 rth4 rth5 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRTH6 rth5 rth6 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRTH7 rth6 vcl vss sky130_fd_pr__res_high_po_0p35 l=40
+XCTH vthref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ 1.8 pF, filters the threshold
 
 * VTH BUFFER
-XTT1 tta1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 2 uA tail from vbn
-XTI1 td1 vth tta1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ feedback input, lvt pair at gm/ID 22
-XTI2 tg1 refth tta1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ reference input
-XTL1 td1 td1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ mirror load at unit density
-XTL2 tg1 td1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ mirror load
-XTO1 vth tg1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=32 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 320 uA at gm/ID 14, 4.5 mS, about 250 Ohm above the loop crossover
-XTS1 vth vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=320 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 320 uA sink from vbn
-XTC1 tg1 vth sky130_fd_pr__cap_mim_m3_1 w=35 l=35 m=2   $ Miller 4.9 pF, crossover near 0.7 MHz, the vth line needs less speed than vcl
+XTT1 tta1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=500 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 0.5 mA tail from vbn
+XTI1 td1 vthref tta1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=80 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ reference input, weak inversion as in the vcl buffer
+XTI2 vth vth tta1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=80 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ feedback input, gm near 6 mS, under 200 Ohm
+XTL1 td1 td1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=25 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ mirror at 1 uA/um
+XTL2 vth td1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XTD1 vss vth vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 m=400 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ MOS decoupling near 0.35 nF, holds the kick of 320 comparators
 
 .ends colbias
