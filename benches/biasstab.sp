@@ -82,8 +82,12 @@ VDP dp 0 0.9
 * INJECTION
 * Each buffer's reference input is driven through 1 F, and the loop gain follows from the closed-loop response as
 * T = H/(1-H), exact for a follower whose two inputs match.
-CIC x1.refclf dcl 1
+CIC x1.refbuf dcl 1
 VIC dcl 0 dc 0 ac 0
+CIR x1.refclf dref 1
+VIR dref 0 dc 0 ac 0
+CIW x1.wca dwell 1
+VIW dwell 0 dc 0 ac 0
 CIT x1.vthref dth 1
 VIT dth 0 dc 0 ac 0
 IZC 0 vcl dc 0 ac 0
@@ -91,7 +95,7 @@ IZT 0 vth dc 0 ac 0
 
 .control
 set num_threads=1
-save vbn vbnc vbp vbpc vcl vth nmid pmid vdd x1.refclf x1.vthref x1.wca x1.wcb
+save vbn vbnc vbp vbpc vcl vth nmid pmid vdd x1.refclf x1.refbuf x1.vthref x1.wca x1.wcb x1.wtop
 save vbias#branch vdn#branch vdp#branch
 op
 let ncas = v(nmid)
@@ -122,7 +126,7 @@ echo "pcas_vsd_v = $&pcas"
 * PARKED ARRAY
 alter vic ac = 1
 ac dec 40 100 1g
-let tvcl = v(vcl)/v(x1.refclf) / (1 - v(vcl)/v(x1.refclf))
+let tvcl = v(vcl)/v(x1.refbuf) / (1 - v(vcl)/v(x1.refbuf))
 let tvcl_db = db(tvcl)
 let tvcl_ph = 180/pi*cph(tvcl)
 meas ac vcl_ugf_heavy when tvcl_db=0 fall=1
@@ -150,7 +154,7 @@ echo "bias_ua = $&ibias"
 alter vic ac = 1
 alter vit ac = 0
 ac dec 40 100 1g
-let tvcl = v(vcl)/v(x1.refclf) / (1 - v(vcl)/v(x1.refclf))
+let tvcl = v(vcl)/v(x1.refbuf) / (1 - v(vcl)/v(x1.refbuf))
 let tvcl_db = db(tvcl)
 let tvcl_ph = 180/pi*cph(tvcl)
 meas ac vcl_ugf_light when tvcl_db=0 fall=1
@@ -168,8 +172,33 @@ meas ac vth_ph_light find tvth_ph at=vth_ugf_light
 let pm = 180 + vth_ph_light
 echo "vth_pm_light_deg = $&pm"
 
-* LINE IMPEDANCE
+* INNER LOOPS
+* The reference amplifier that drives the vcl buffer, and the loop that copies the replicas' well step into a current.
+* The vcl buffer's injection capacitor would ground the reference amplifier's output, so it is made negligible here.
 alter vit ac = 0
+alter vir ac = 1
+alter cic = 1e-18
+ac dec 40 100 1g
+let tref = v(x1.refbuf)/v(x1.refclf) / (1 - v(x1.refbuf)/v(x1.refclf))
+let tref_db = db(tref)
+let tref_ph = 180/pi*cph(tref)
+meas ac ref_ugf when tref_db=0 fall=1
+meas ac ref_ph find tref_ph at=ref_ugf
+let pm = 180 + ref_ph
+echo "ref_pm_deg = $&pm"
+alter vir ac = 0
+alter viw ac = 1
+ac dec 40 100 1g
+let twell = v(x1.wtop)/v(x1.wca) / (1 - v(x1.wtop)/v(x1.wca))
+let twell_db = db(twell)
+let twell_ph = 180/pi*cph(twell)
+meas ac well_ugf when twell_db=0 fall=1
+meas ac well_ph find twell_ph at=well_ugf
+let pm = 180 + well_ph
+echo "well_loop_pm_deg = $&pm"
+
+* LINE IMPEDANCE
+alter viw ac = 0
 alter izc ac = 1
 alter izt ac = 1
 ac dec 40 100 1g

@@ -66,11 +66,23 @@ XCV2 refclf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCV3 refclf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCV4 refclf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
+* REFERENCE AMPLIFIER
+* The vcl buffer's input pair has about 4.5 pF of gate. Driven straight from the filter, a vcl kick moved the filter
+* node by a few mV through that gate, and the 7 kHz filter took tens of us to forget it, so a small follower drives
+* the pair and the filter sees only its 0.1 pF gate.
+XRT1 rta1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 20 uA tail from vbn
+XRI1 rrd refclf rta1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ filter input, 0.5 uA/um, gm near 0.2 mS
+XRI2 refbuf refbuf rta1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ feedback input
+XRL1 rrd rrd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=3 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ mirror at 0.65 uA/um
+XRL2 refbuf rrd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRC1 refbuf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50   $ 5 pF each, with the pair's gate about 15 pF, 2 MHz
+XRC2 refbuf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
 * VCL BUFFER
 * One stage into a large line capacitance, so the line is the dominant pole whatever the array adds to it (20 to
 * 600 pF), and the buffer's own noise is the kT/C of about 0.5 nF.
 XCT1 cta1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=1200 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 1.2 mA tail from vbn, slews 200 pC of clamp charge in about 0.2 us
-XCI1 cd1 refclf cta1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=200 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ reference input, 0.3 uA/um, weak inversion leaves the tail 0.2 V at ss_cold
+XCI1 cd1 refbuf cta1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=200 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ reference input, 0.3 uA/um, weak inversion leaves the tail 0.2 V at ss_cold
 XCI2 vcl vcl cta1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=200 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ feedback input, gm near 15 mS, 1.2 MHz into the parked array
 XCL1 cd1 cd1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=60 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ mirror at 1 uA/um, gm/ID 13, its pole near 400 MHz
 XCL2 vcl cd1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=60 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -95,10 +107,10 @@ XVI1 vd1 wtop vta1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.
 XVI2 vg1 wca vta1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ column level of the upper replica
 XVL1 vd1 vd1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ mirror at P unit density
 XVL2 vg1 vd1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XVCC vg1 vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF, dominant pole of the loop
+XVCC vg1 vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45   $ 4 pF, dominant pole of the loop, well under the pole at the top of RWS
 XVP1 wtop vg1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ carries the well current, near 1 uA
 XVP2 vthref vg1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ its copy into RTH, drain near the same level
-XRWS1 wtop rws1 vss sky130_fd_pr__res_high_po_0p35 l=40   $ ten units, RWS
+XRWS1 wtop rws1 vss sky130_fd_pr__res_high_po_0p35 l=40   $ nine units, RWS
 XRWS2 rws1 rws2 vss sky130_fd_pr__res_high_po_0p35 l=40
 XRWS3 rws2 rws3 vss sky130_fd_pr__res_high_po_0p35 l=40
 XRWS4 rws3 rws4 vss sky130_fd_pr__res_high_po_0p35 l=40
@@ -106,8 +118,7 @@ XRWS5 rws4 rws5 vss sky130_fd_pr__res_high_po_0p35 l=40
 XRWS6 rws5 rws6 vss sky130_fd_pr__res_high_po_0p35 l=40
 XRWS7 rws6 rws7 vss sky130_fd_pr__res_high_po_0p35 l=40
 XRWS8 rws7 rws8 vss sky130_fd_pr__res_high_po_0p35 l=40
-XRWS9 rws8 rws9 vss sky130_fd_pr__res_high_po_0p35 l=40
-XRWS10 rws9 wcb vss sky130_fd_pr__res_high_po_0p35 l=40
+XRWS9 rws8 wcb vss sky130_fd_pr__res_high_po_0p35 l=40
 
 * BANK REPLICA
 * RTH over RWS stands for the bank's gain k_eff from the column to x, so vthref sits a well above vcl as x_l does.

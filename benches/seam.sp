@@ -1,0 +1,192 @@
+aurcol seam, the collected charge at which the comparator calls the long sample saturated
+
+.include "benches/wire.spice"
+
+* The default gmin of 1e-12 S across the kit photodiode draws pA, as much as a dark current.
+.option gmin=1e-16
+.option method=gear
+
+.param tclk=62.5n
+.param well=40000
+.param qe=1.602177e-19
+.param band_low=0.85
+.param band_high=1.1
+.param share=1
+.param tstart=100n
+.param trel={tstart+16*tclk}
+.param trow={trel+48*tclk}
+.param tdark={trow-8*tclk}
+.param tlight={tdark-trel}
+.param iph={share*well*qe/tlight}
+.param tstop={trow+87*tclk}
+.csparam tclk={tclk}
+.csparam trel={trel}
+.csparam trow={trow}
+.csparam tlight={tlight}
+.csparam tstop={tstop}
+.csparam wellq={well*qe}
+.csparam band_low={band_low}
+.csparam band_high={band_high}
+.csparam idark_a={idark}
+.csparam half={vdd/2}
+
+.include "cells/column.spice"
+.include "cells/core.spice"
+.include "benches/photodiode.spice"
+.include "build/copy319_column.spice"
+.include "build/copy319_pixel3t.spice"
+
+* SUPPLIES
+VDD vdd 0 {vdd}
+VBIAS vddb 0 {vdd}
+
+* REFERENCE CURRENT
+IREF vddb iref 1u
+RREF vddb iref 10meg
+CREF iref 0 1p
+
+* BIAS, ONE PER ARRAY
+XBIAS vddb 0 iref vbn vbnc vbp vbpc vcl vth colbias
+
+* ROW LINES
+* A frame reset, a long capture of 48 clocks lit for its first 40, then the row table up to the comparator strobe at
+* clock 85. The light stops 8 clocks before bank L clamps, so no lit column ramps while vcl feeds the clamps.
+.param r0={trow}
+VRSTS rsts 0 PWL(0 0 {trel} 0 {trel+1n} {vdd}
++ {r0+17*tclk} {vdd} {r0+17*tclk+1n} 0 {r0+33*tclk} 0 {r0+33*tclk+1n} {vdd}
++ {r0+66*tclk} {vdd} {r0+66*tclk+1n} 0 {r0+82*tclk} 0 {r0+82*tclk+1n} {vdd})
+VPWRS pwrs 0 PWL(0 0 {r0} 0 {r0+1n} {vdd} {r0+36*tclk} {vdd} {r0+36*tclk+1n} 0 {r0+49*tclk} 0 {r0+49*tclk+1n} {vdd})
+VCLLS clls 0 PWL(0 0 {r0} 0 {r0+1n} {vdd} {r0+16*tclk} {vdd} {r0+16*tclk+1n} 0)
+VHDLS hdls 0 PWL(0 0 {r0} 0 {r0+1n} {vdd} {r0+35*tclk} {vdd} {r0+35*tclk+1n} 0)
+VCLSS clss 0 PWL(0 0 {r0+36*tclk} 0 {r0+36*tclk+1n} {vdd} {r0+65*tclk} {vdd} {r0+65*tclk+1n} 0)
+VHDSS hdss 0 PWL(0 0 {r0+36*tclk} 0 {r0+36*tclk+1n} {vdd} {r0+84*tclk} {vdd} {r0+84*tclk+1n} 0)
+VCMPS cmps 0 PWL(0 0 {r0+85*tclk} 0 {r0+85*tclk+1n} {vdd} {r0+86*tclk} {vdd} {r0+86*tclk+1n} 0)
+VLIGHT win 0 PWL(0 0 {trel} 0 {trel+1n} 1 {tdark} 1 {tdark+1n} 0)
+VHI hi 0 {vdd}
+VLO lo 0 0
+
+* LINE DRIVERS, ONE PER ARRAY
+.subckt driver in out out_b vdd vss
+XB in vss vss vdd vdd out sky130_fd_sc_hd__buf_8
+XI in vss vss vdd vdd out_b sky130_fd_sc_hd__inv_8
+.ends driver
+XDPWR pwrs pwr pwr_b vdd 0 driver
+XDPARK pwrs park_b park vdd 0 driver
+XDSEL pwrs sel sel_b vdd 0 driver
+XDRST rsts rst_b rst vdd 0 driver
+XDCLL clls cl_l cl_l_b vdd 0 driver
+XDHDL hdls hd_l hd_l_b vdd 0 driver
+XDCLS clss cl_s cl_s_b vdd 0 driver
+XDHDS hdss hd_s hd_s_b vdd 0 driver
+XDCMP cmps cmp cmp_b vdd 0 driver
+XDORST hi orst orst_b vdd 0 driver
+XDOFF lo off off_b vdd 0 driver
+XSELOFF vdd 0 0 vdd vdd sel_idle sky130_fd_sc_hd__inv_1
+
+* LIGHT
+* The photodiode model's dark current runs throughout. The light has its own window and the model's taper.
+.subckt light pd vss win iph=0
+BLIGHT pd vss I = {iph} * v(win) * (1 - exp(-(v(pd,vss) + 0.18) / 0.02))
+.ends light
+
+* READ PIXEL AND 15 IDLE PIXELS
+XPIX vdd 0 pd sel rst_b col pixel3t
+XDARK pd 0 photo
+XLIGHT pd 0 win light iph={iph}
+XIDLE1 vdd 0 pdi sel_idle vdd col pixel3t
+XIDLE2 vdd 0 pdi sel_idle vdd col pixel3t
+XIDLE3 vdd 0 pdi sel_idle vdd col pixel3t
+XIDLE4 vdd 0 pdi sel_idle vdd col pixel3t
+XIDLE5 vdd 0 pdi sel_idle vdd col pixel3t
+XIDLE6 vdd 0 pdi sel_idle vdd col pixel3t
+XIDLE7 vdd 0 pdi sel_idle vdd col pixel3t
+XIDLE8 vdd 0 pdi sel_idle vdd col pixel3t
+XIDLE9 vdd 0 pdi sel_idle vdd col pixel3t
+XIDLE10 vdd 0 pdi sel_idle vdd col pixel3t
+XIDLE11 vdd 0 pdi sel_idle vdd col pixel3t
+XIDLE12 vdd 0 pdi sel_idle vdd col pixel3t
+XIDLE13 vdd 0 pdi sel_idle vdd col pixel3t
+XIDLE14 vdd 0 pdi sel_idle vdd col pixel3t
+XIDLE15 vdd 0 pdi sel_idle vdd col pixel3t
+VIDLE pdi 0 1.2
+
+* COLUMN UNDER TEST
+XWIRE col 0 colwire
+XCOL vdd 0 col bus aout x_l x_s sat vbn vbnc vbp vbpc vcl vth pwr pwr_b park
++ cl_l cl_l_b hd_l hd_l_b cl_s cl_s_b hd_s hd_s_b cmp orst orst_b off off column
+
+* OTHER 319 COLUMNS
+* Every other column reads a pixel with the same light, so all 320 comparators decide near their threshold together
+* and their kickback lands on the shared vth line at once.
+CWIREM colm 0 {319*240f}
+XPIXM vdd 0 pdm sel rst_b colm copy319_pixel3t
+XDARKM pdm 0 photo m=319
+XLIGHTM pdm 0 win light iph={319*iph}
+XCOLM vdd 0 colm busm aoutm x_lm x_sm satm vbn vbnc vbp vbpc vcl vth pwr pwr_b park
++ cl_l cl_l_b hd_l hd_l_b cl_s cl_s_b hd_s hd_s_b cmp orst orst_b off off copy319_column
+
+.control
+set num_threads=1
+save x_l vth vcl sat pd
+let t_strobe = trow + 85 * tclk
+let t_before = t_strobe - 2e-9
+let t_after = trow + 86.5 * tclk
+
+* DARK AND KICK
+* Collected charge counts the dark current from the frame release to cl_l, less the 2 clocks from the reset release
+* to the hold, which CDS takes off.
+let dark_time = (trow + 16 * tclk - trel) - 2 * tclk
+
+* SEARCH
+* Bisection on the lit share of the well, seven trials, each a fresh transient.
+let low = 0.6
+let high = 1.4
+let x_low = 0
+let x_high = 0
+let count = 0
+while count < 7
+  let middle = (low + high) / 2
+  alterparam share = $&middle
+  reset
+  tran 2n $&tstop 0 4n
+  meas tran held find v(x_l) at=$&t_before
+  meas tran decided find v(sat) at=$&t_after
+  meas tran pd_level find v(pd) at=$&t_before
+  if decided > half
+    let high = middle
+    let x_high = held
+  else
+    let low = middle
+    let x_low = held
+  end
+  let count = count + 1
+end
+
+* TRIP
+* The trip is the middle of the last bracket in collected charge, dark charge included, as a share of the well.
+* Each margin is the distance to an edge of the band in mV at x_l, from the slope across the last bracket, to set
+* against the comparator's 3 sigma offset.
+let dark_share = idark_a * dark_time / wellq
+let trip = (low + high) / 2 + dark_share
+let trip_ke = trip * wellq / 1.602177e-19 / 1000
+let slope = (x_high - x_low) / (high - low)
+let margin_low = (trip - band_low) * slope * 1000
+let margin_high = (band_high - trip) * slope * 1000
+meas tran vth_level find v(vth) at=$&t_before
+meas tran vcl_level find v(vcl) at=$&t_before
+let t_end = t_strobe + tclk
+meas tran vth_low min v(vth) from=$&t_strobe to=$&t_end
+meas tran vth_high max v(vth) from=$&t_strobe to=$&t_end
+let kick = 1000 * ((vth_level - vth_low) + (vth_high - vth_level) + abs((vth_level - vth_low) - (vth_high - vth_level))) / 2
+let threshold = 1000 * (vth_level - vcl_level)
+echo "dark_share = $&dark_share"
+echo "trip_well = $&trip"
+echo "trip_ke = $&trip_ke"
+let slope_mv = slope * 1000
+echo "x_l_slope_mv_per_well = $&slope_mv"
+echo "margin_low_mv = $&margin_low"
+echo "margin_high_mv = $&margin_high"
+echo "threshold_mv = $&threshold"
+echo "vth_kick_mv = $&kick"
+.endc
+.end
