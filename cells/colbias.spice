@@ -70,23 +70,22 @@ XCV4 refclf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * The vcl buffer's input pair has about 4.5 pF of gate. Driven straight from the filter, a vcl kick moved the filter
 * node by a few mV through that gate, and the 7 kHz filter took tens of us to forget it, so a small follower drives
 * the pair and the filter sees only its 0.1 pF gate.
-XRT1 rta1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 20 uA tail from vbn
-XRI1 rrd refclf rta1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ filter input, 0.5 uA/um, gm near 0.2 mS
-XRI2 refbuf refbuf rta1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ feedback input
-XRL1 rrd rrd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=3 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ mirror at 0.65 uA/um
-XRL2 refbuf rrd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRC1 refbuf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50   $ 5 pF each, with the pair's gate about 15 pF, 2 MHz
-XRC2 refbuf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XRT1 rta1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=40 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 40 uA tail from vbn
+XRI1 rrd refclf rta1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ filter input, 0.5 uA/um, gm near 0.4 mS
+XRI2 refbuf refbuf rta1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ feedback input
+XRL1 rrd rrd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ mirror at 1 uA/um, gm/ID 10, under half the pair's gm
+XRL2 refbuf rrd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRC1 vss refbuf vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 m=50 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ MOS capacitor near 37 pF, with the pair's gate 1.7 MHz, sets the follower's noise
 
 * VCL BUFFER
 * One stage into a large line capacitance, so the line is the dominant pole whatever the array adds to it (20 to
 * 600 pF), and the buffer's own noise is the kT/C of about 0.5 nF.
 XCT1 cta1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=1200 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 1.2 mA tail from vbn, slews 200 pC of clamp charge in about 0.2 us
 XCI1 cd1 refbuf cta1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=200 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ reference input, 0.3 uA/um, weak inversion leaves the tail 0.2 V at ss_cold
-XCI2 vcl vcl cta1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=200 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ feedback input, gm near 15 mS, 1.2 MHz into the parked array
+XCI2 vcl vcl cta1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=200 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ feedback input, gm near 15 mS, 2.8 MHz into the parked array
 XCL1 cd1 cd1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=60 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ mirror at 1 uA/um, gm/ID 13, its pole near 400 MHz
 XCL2 vcl cd1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=60 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCD1 vss vcl vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 m=600 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ MOS decoupling near 0.5 nF, inverted at 0.75 V
+XCD1 vss vcl vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 m=600 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ MOS decoupling near 0.44 nF, inverted at 0.75 V
 
 * WELL REPLICA
 * Two copies of the pixel's follower and select on column sinks, gates at the reset level (vdd) and one well lower.
@@ -101,7 +100,8 @@ XWMB wkb vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58
 
 * WELL STEP TO CURRENT
 * The loop holds the top of RWS at the upper replica's column level, so RWS carries the replicas' difference. That
-* current leaves the lower replica's follower about 20 % short of 4 uA, a few mV of error.
+* current leaves the lower replica's follower about a quarter short of 4 uA, which shrinks the step by about 9 %,
+* and RTH is sized with it.
 XVT1 vta1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 2 uA tail
 XVI1 vd1 wtop vta1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ top of RWS, fed back
 XVI2 vg1 wca vta1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ column level of the upper replica
@@ -134,9 +134,9 @@ XCTH vthref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ 1.8 pF, filters the thr
 * VTH BUFFER
 XTT1 tta1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=500 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 0.5 mA tail from vbn
 XTI1 td1 vthref tta1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=80 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ reference input, weak inversion as in the vcl buffer
-XTI2 vth vth tta1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=80 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ feedback input, gm near 6 mS, under 200 Ohm
+XTI2 vth vth tta1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=80 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ feedback input, gm near 6 mS, about 160 Ohm on the line
 XTL1 td1 td1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=25 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ mirror at 1 uA/um
 XTL2 vth td1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=25 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XTD1 vss vth vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 m=400 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ MOS decoupling near 0.35 nF, holds the kick of 320 comparators
+XTD1 vss vth vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 m=400 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ MOS decoupling near 0.3 nF, holds the kick of 320 comparators near 1.5 mV
 
 .ends colbias
