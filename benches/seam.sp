@@ -127,12 +127,12 @@ XCOLM vdd 0 colm busm aoutm x_lm x_sm satm vbn vbnc vbp vbpc vcl vth pwr pwr_b p
 
 .control
 set num_threads=1
-save x_l vth vcl sat pd
+save x_l vth vcl sat
 let t_strobe = trow + 85 * tclk
 let t_before = t_strobe - 2e-9
 let t_after = trow + 86.5 * tclk
 
-* DARK AND KICK
+* DARK CHARGE
 * Collected charge counts the dark current from the frame release to cl_l, less the 2 clocks from the reset release
 * to the hold, which CDS takes off.
 let dark_time = (trow + 16 * tclk - trel) - 2 * tclk
@@ -151,7 +151,6 @@ while count < 7
   tran 2n $&tstop 0 4n
   meas tran held find v(x_l) at=$&t_before
   meas tran decided find v(sat) at=$&t_after
-  meas tran pd_level find v(pd) at=$&t_before
   if decided > half
     let high = middle
     let x_high = held
@@ -179,6 +178,12 @@ meas tran vth_low min v(vth) from=$&t_strobe to=$&t_end
 meas tran vth_high max v(vth) from=$&t_strobe to=$&t_end
 let kick = 1000 * ((vth_level - vth_low) + (vth_high - vth_level) + abs((vth_level - vth_low) - (vth_high - vth_level))) / 2
 let threshold = 1000 * (vth_level - vcl_level)
+
+* COMPARATOR AT THE TRIP
+* The held x_l halfway across the last bracket against vth, and how far the last strobe kicked x_l.
+let offset = 1000 * ((x_low + x_high) / 2 - vth_level)
+meas tran x_l_low min v(x_l) from=$&t_strobe to=$&t_end
+let x_kick = 1000 * (held - x_l_low)
 echo "dark_share = $&dark_share"
 echo "trip_well = $&trip"
 echo "trip_ke = $&trip_ke"
@@ -188,5 +193,7 @@ echo "margin_low_mv = $&margin_low"
 echo "margin_high_mv = $&margin_high"
 echo "threshold_mv = $&threshold"
 echo "vth_kick_mv = $&kick"
+echo "comparator_offset_mv = $&offset"
+echo "x_l_kick_mv = $&x_kick"
 .endc
 .end
