@@ -137,6 +137,6 @@ XTI1 td1 vthref tta1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=80 ad=2.9 as=2
 XTI2 vth vth tta1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=80 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ feedback input, gm near 6 mS, about 160 Ohm on the line
 XTL1 td1 td1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=25 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ mirror at 1 uA/um
 XTL2 vth td1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=25 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XTD1 vss vth vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 m=400 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ MOS decoupling near 0.3 nF, holds the kick of 320 comparators near 1.5 mV
+XTD1 vss vth vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 m=2000 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ MOS decoupling near 0.3 nF, short channels so that it still holds within the 1 ns that 320 comparators take to decide
 
 .ends colbias
