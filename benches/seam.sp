@@ -180,8 +180,11 @@ let kick = 1000 * ((vth_level - vth_low) + (vth_high - vth_level) + abs((vth_lev
 let threshold = 1000 * (vth_level - vcl_level)
 
 * COMPARATOR AT THE TRIP
-* The held x_l halfway across the last bracket against vth, and how far the last strobe kicked x_l.
+* The held x_l halfway across the last bracket against vth, and how far the last strobe kicked x_l. The collected
+* charge at which the held x_l reaches vth is the threshold that colbias sets, with the comparator's own offset taken
+* out, from the line through the last bracket.
 let offset = 1000 * ((x_low + x_high) / 2 - vth_level)
+let at_threshold = low + (vth_level - x_low) / slope + dark_share
 meas tran x_l_low min v(x_l) from=$&t_strobe to=$&t_end
 let x_kick = 1000 * (held - x_l_low)
 echo "dark_share = $&dark_share"
@@ -194,6 +197,7 @@ echo "margin_high_mv = $&margin_high"
 echo "threshold_mv = $&threshold"
 echo "vth_kick_mv = $&kick"
 echo "comparator_offset_mv = $&offset"
+echo "threshold_well = $&at_threshold"
 echo "x_l_kick_mv = $&x_kick"
 .endc
 .end
