@@ -29,13 +29,15 @@
 * an m. The replica's current is therefore divided by that of a 1 pA unit resistor multiplied alike, so photo m=319
 * carries exactly 319 times one pixel's currents in every deck, apart from gmin, which ngspice puts once across a
 * junction whatever its m.
+* The replica's current is clamped to 1 pA either way, 30 times its largest (ff_hot). gmin and source stepping
+* drive amperes through it, and 999 times that on pd stopped the column's operating point at ss_cold.
 * The node current's taper stays at zero below -0.18 V instead of turning over as the others do, because a replica
 * current into pd would otherwise push a forward-biased pd further down.
 
 .subckt photo pd vss iph=0 idark={idark}
 BPH pd vss I = {iph} * (1 - exp(min(-(v(pd,vss) + 0.18) / 0.02, 10)))
 BDARK pd vss I = {idark} * (1 - exp(min(-(v(pd,vss) + 0.18) / 0.02, 10)))
-BNODE pd vss I = 999e-12 * i(VREP) / min(i(VUNIT), -0.5e-12) * (1 - exp(min(-(v(pd,vss) + 0.18) / 0.02, 0)))
+BNODE pd vss I = 999e-12 * min(max(i(VREP) / min(i(VUNIT), -0.5e-12), -1), 1) * (1 - exp(min(-(v(pd,vss) + 0.18) / 0.02, 0)))
 
 * REPLICA
 VREPVDD repvdd vss {vdd}
