@@ -13,8 +13,8 @@
 * 1000 times silicon's node current while no junction capacitance is multiplied.
 * The replica sits 40 mV below vdd. Silicon's node current follows pd: at ff_hot it is +30 fA at vdd (the junction
 * alone) and -43 fA 0.1 V lower, once the reset pfet's drain leakage has formed, so no fixed bias suits every pixel.
-* A dark pixel's long capture averages -4 fA and one at the seam -39 fA. At 40 mV (-20 fA) benches collect about
-* 7 % of the well too little dark charge in a dark long capture and 9 % too much at the seam, the smallest worst
+* A dark pixel's long capture averages -4 fA and one at the seam -39 fA. At 40 mV (-21 fA) benches collect about
+* 8 % of the well too little dark charge in a dark long capture and 8 % too much at the seam, the smallest worst
 * case of any bias. At tt and ss_cold the node current is under 1 fA and the error under 0.3 % of the well.
 * The forward current that drains the reset kick (pd 20 to 30 mV above vdd) is not compressed either, so benches
 * miss most of a dark short capture's charge on silicon (3.4 % of the well at ff_hot).
