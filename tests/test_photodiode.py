@@ -112,7 +112,7 @@ class Taper(unittest.TestCase):
 
 class Charge(unittest.TestCase):
     def test_no_capacitance_added_to_pd(self):
-        # 1 nA and the node's -0.3 pA on 10 fF. A replica that followed pd would add about 5.6 pF.
+        # 1 nA and the node's -0.4 pA on 10 fF. A replica that followed pd would add about 5.6 pF.
         slope = values_of("charge.sp")["slope"]
         self.assertAlmostEqual(slope, 1e-9 / 10e-15, delta=0.01 * 1e-9 / 10e-15)
 

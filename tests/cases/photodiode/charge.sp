@@ -4,7 +4,6 @@ photodiode model on a known capacitor
 .include photodiode.spice
 .option gmin=1e-18
 
-VDD vdd 0 {vdd}
 CPD pd 0 10f
 XPH pd 0 photo iph=1n idark=0
 .ic v(pd)=1.5
