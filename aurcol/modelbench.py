@@ -157,6 +157,25 @@ def interpolate(points, x):
     return points[-1][1]
 
 
+def replica_drop(path):
+    """The bench photodiode's replica bias below vdd, from its .param line."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchFailure(f"no photodiode model: {error}") from None
+    match = re.search(r"^\.param\s+replica_drop\s*=\s*([0-9.eE+-]+)\s*$", text, re.M)
+    if not match:
+        raise BenchFailure(f"{path} sets no replica_drop")
+    return float(match.group(1))
+
+
+def bench_node(sweep, replica_bias):
+    """The node current that a compressed bench's pd carries: its own swept current plus the photodiode model's
+    COMPRESSION - 1 replicas of it, held at the replica bias."""
+    replica = interpolate(sweep, replica_bias)
+    return [(pd, current + (COMPRESSION - 1) * replica) for pd, current in sweep], replica
+
+
 def charge_curve(samples, start, current, leak=None):
     """(electrons, pd, col) from the ramp's start, integrating the ramp and the node's own current at each pd."""
     if current <= 0:
@@ -259,14 +278,14 @@ def measure(settings):
     leak_deck = render("leak.sp", folder, "model_leak.sp", TOP=f"{vdd + 0.02:.4f}", BOTTOM=f"{vdd - 0.9:.4f}",
                        LEAK="model_leak.txt", **common)
     with ThreadPoolExecutor(PARALLEL) as pool:
-        pixel_job = pool.submit(run, pixel_deck, ["pd_leak", "curve_written"])
+        pixel_job = pool.submit(run, pixel_deck, ["curve_written"])
         bank_job = pool.submit(run, bank_deck, ["bank_offset", "column_step", "k_eff"])
         leak_job = pool.submit(run, leak_deck, ["leak_written"])
         pixel, bank, _ = pixel_job.result(), bank_job.result(), leak_job.result()
 
     # PIXEL PARAMETERS
-    leak = pixel["pd_leak"]
-    node_sweep = read_leak(folder / "model_leak.txt")
+    node_sweep, leak = bench_node(read_leak(folder / "model_leak.txt"),
+                                  vdd - replica_drop(ROOT / "benches" / "photodiode.spice"))
     samples = read_curve(folder / "model_curve.txt")
     curve = charge_curve(samples, RAMP_START, RAMP_CURRENT + idark, node_sweep)
     q_sat = model.Parameters().q_sat
@@ -326,7 +345,7 @@ def measure(settings):
         "full_swing_mv": 1e3 * parameters.full_swing_v,
         "reset_noise_e": parameters.reset_noise_e,
         "dark_current_fa": parameters.dark_current * 1e15,
-        "pd_leak_fa": leak * 1e15,
+        "node_replica_fa": leak * 1e15,
         "node_current_mid_fa": node_mid * 1e15,
         "dr_db": model.dynamic_range_db(parameters),
         "read_noise_budget_uv": parameters.read_noise_uv,

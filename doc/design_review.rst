@@ -59,7 +59,7 @@ ten.
      - serious
      - The pixel bench measures the diode's reverse current, the photodiode is square, and the datasheet
        gives the temperature where the long capture saturates in the dark.
-     - ``pixel.pd_leak_fa``, ``pixel.dark_short_pct`` and ``pixel.dark_long_pct`` at every corner.
+     - ``pixel.node_current_fa``, ``pixel.dark_short_pct`` and ``pixel.dark_long_pct`` at every corner.
    * - 7
      - A saturated photodiode forward-biases to about -0.4 V and injects into the substrate.
      - minor
@@ -98,12 +98,134 @@ ten.
      - At 70 C the kit photodiode's own leakage fills the short capture's well too, so no image is left at the
        top of the temperature range.
      - serious
-     - The junction is the smallest the kit's photodiode rules allow (3 um square), with a MIM unit making up
-       the node. At ff_hot it still fills 62 % of the well in the short capture.
-     - ``pixel.dark_short_pct``, a project row, unmet and listed in signoff/pending.
+     - The junction became the kit's nwell-to-pwell diode (finding 15 below). The short capture now takes 3.4 % of
+       the well at ff_hot.
+     - ``dark_short``, a project row at ff_hot.
    * - 14
      - The colbias buffers are feedback amplifiers whose line load changes more than tenfold (288 pF with the
        clamps closed, a few pF once they open), and no row showed their stability.
      - serious
      - Phase margin of each feedback buffer at its lightest and heaviest load.
      - The ``biasstab`` bench, with project rows at every corner.
+
+Review of the first landed column
+---------------------------------
+
+The first column was read as a design review: its cells, benches, logs and whole-column waveforms, with a few
+single-point runs. The findings continue the table's numbering. Findings 19, 22, 26, 30 and 31, the model's half of
+18 and the colbias standby of 21 belong to the model and sequencer work that follows, and are listed in
+signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - Benches scaled the corner's dark current by 1000 but left the junction's own leakage at silicon's value, and
+       the kit photodiode leaked 2.1 pA at 70 C. At ff_hot the long capture filled with dark charge alone while the
+       whole-column bench read the dark pixel's long sample at 86 mV.
+     - serious
+     - The pixel's junction is the kit's nwell-to-pwell diode, 3 um square, with a MIM unit making up 16 fF. The
+       bench photodiode adds 999 times the current of a replica of the whole pd node.
+     - ``column_corners`` at every corner with the scaled current, ``dark_short`` (ff_hot), and the pixel bench's
+       ``dark_long_pct`` and ``node_current_fa``.
+   * - 16
+     - vcl's own noise, frozen on x by the clamp and put on the bus for S0 4.4 us later, was left out of the
+       read-noise estimate (about 310 uV at the column at ff_hot).
+     - serious
+     - A one-stage vcl buffer into 0.44 nF of MOS decoupling, fed from a 7 kHz reference filter through a 40 uA
+       follower on 37 pF. The estimate reads vcl across the clamp-to-S0 interval for each bank.
+     - ``read_noise``, with the ``vcl`` terms printed and marked as row noise.
+   * - 17
+     - vcl was still 9 to 13 mV off when the clamps opened after a saturated row, so a dark pixel's delivered value
+       moved by 2.5 mV with the previous row.
+     - serious
+     - The quieter and stiffer vcl of finding 16. The row table was left as it is.
+     - ``pattern_dark_shift`` (at most 0.5 mV) and ``vcl_clamp_level`` (at most 0.25 mV) at every corner, over the
+       previous row saturated, the previous row dark and the other 319 columns at 0.9 of each capture's saturation.
+   * - 18
+     - vth - vcl was a fixed share of the supply, so the trip fell at 47 to 70 % of the well across corners, and
+       the comparator decided early from kickback on the held x_l.
+     - serious
+     - vth - vcl comes from two replicas of the pixel follower stepped by 2/9 vdd in colbias. Each column samples
+       vth onto its own copy of C_H as bank L holds, so both comparator inputs are held nodes of equal
+       capacitance. A 2/1 input pair brings the offset to 4 mV sigma.
+     - ``seam_threshold`` and ``seam_trip`` (0.85 to 1.1 of the well, all 320 comparators deciding) and
+       ``comparator_offset`` (30 samples). The model's half is listed.
+   * - 19
+     - The model took read noise, FPN and bank mismatch as fixed figures, not from block runs at its corner.
+     - serious
+     - Next piece of work.
+     - Listed in signoff/pending (``model_parameters``).
+   * - 20
+     - The vcl buffer's heaviest load is the parked array (400 to 580 pF), where the old buffer kept 54.5 deg.
+     - serious
+     - The biasstab bench loads vcl with the real 320-column array, parked for the heavy case.
+     - ``vcl_buffer_margin_heavy`` and the three other locked buffer rows, ``vcl_reference_margin``,
+       ``well_step_margin``.
+   * - 21
+     - colbias draws more than a milliampere at all times and no figure showed it.
+     - serious
+     - row_current carries colbias's supply current over 320. The standby is the next piece of work.
+     - ``row_current`` (the column bench prints ``column_current_ua`` and ``bias_share_ua``), and the powerdown
+       bench's ``array_sleep_na_per_column``. The standby is listed.
+   * - 22
+     - The select edge kicks the photodiode into the long capture only.
+     - minor
+     - Next piece of work (the model carries it).
+     - Listed with the model's parameters.
+   * - 23
+     - The kit's n+ junctions leak several times more than its p+ junctions, so x_l lost 1.3 mV over the real
+       1.88 ms hold at ff_hot.
+     - minor
+     - An off pfet with both diffusions on x returns the missing current.
+     - ``hold_droop_mid`` and ``hold_droop_full`` (at most 0.25 mV, every corner) on the real-time droop bench,
+       which also prints the hold switch's feedthrough of the parking column.
+   * - 24
+     - Benches carried no wire on the column line.
+     - minor
+     - 240 fF of estimated wire (2.4 mm at the 10 um pitch) in every bench with a column line.
+     - Every such bench includes benches/wire.spice.
+   * - 25
+     - The column bench's supply current rang between 8 and 15 uA under trapezoidal integration.
+     - minor
+     - Gear integration in the column, powerdown and droop benches.
+     - ``row_current``.
+   * - 26
+     - orst and the output phases overlap at clocks 112 and 138, against the sequencer's comment.
+     - minor
+     - Next piece of work.
+     - Listed with the sequencer.
+   * - 27
+     - A replica junction that follows pd and is multiplied by 999 also multiplies gmin and its capacitance.
+     - serious
+     - The replica is held at vdd - 40 mV and only its DC current is copied. Benches with a photodiode run with
+       gmin at 1e-16 or less.
+     - ``replica_match`` (replica against the pixel's swept node at every corner), ``photodiode_copy``, and
+       tests/test_photodiode.py.
+   * - 28
+     - With the nwell junction the reset pfet's drain dominates the node, and a bench that scales the junction
+       alone gets the sign wrong.
+     - serious
+     - The replica is the whole node. The smallest drain and a 0.5 um reset length give the least net current.
+     - The pixel bench's ``node_current_fa`` and dark shares at every corner. ``model_agreement`` at ff_hot.
+   * - 29
+     - A compressed lit column draws 1000 times silicon's current from vcl while a bank is clamped.
+     - serious
+     - Benches that light the array stop the light 8 clocks before each clamp opening.
+     - The pattern bench's lit cases.
+   * - 30
+     - A model bench with 60 mismatch runs would take 33 to 70 minutes a corner.
+     - serious
+     - Next piece of work.
+     - Listed with the model's parameters.
+   * - 31
+     - The frame release at row r + 16 exists only on silicon.
+     - minor
+     - Next piece of work.
+     - Listed (``frame_overlap``).

@@ -174,6 +174,25 @@ class Files(unittest.TestCase):
         with self.assertRaises(modelbench.BenchFailure):
             modelbench.read_leak(Path(self.folder.name, "none.txt"))
 
+    def test_bench_node_adds_the_replicas_at_their_bias(self):
+        sweep = [(1.5, -4e-14), (1.7, -2e-14), (1.9, 3e-14)]
+        node, replica = modelbench.bench_node(sweep, 1.6)
+        self.assertAlmostEqual(replica, -3e-14, delta=1e-20)
+        self.assertAlmostEqual(node[0][1], -4e-14 + 999 * -3e-14, delta=1e-20)
+        self.assertAlmostEqual(node[2][1], 3e-14 + 999 * -3e-14, delta=1e-20)
+        self.assertEqual([pd for pd, _ in node], [1.5, 1.7, 1.9])
+
+    def test_replica_drop_is_read_from_the_photodiode_model(self):
+        self.assertAlmostEqual(modelbench.replica_drop(ROOT / "benches" / "photodiode.spice"), 0.04, delta=0.03)
+        path = Path(self.folder.name, "photo.spice")
+        path.write_text(".param replica_drop=0.07\n")
+        self.assertEqual(modelbench.replica_drop(path), 0.07)
+        path.write_text(".param replica_drop=\n")
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.replica_drop(path)
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.replica_drop(Path(self.folder.name, "none.spice"))
+
     def test_unfilled_template_fails(self):
         with self.assertRaises(modelbench.BenchFailure):
             modelbench.render("read.sp", self.folder.name, "read.sp", HEADER="h", NETLIST="n", ROOT="r")

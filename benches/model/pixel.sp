@@ -1,4 +1,4 @@
-model block: photodiode leakage and charge-to-column curve of the read pixel on a loaded column
+model block: charge-to-column curve of the read pixel on a loaded column
 
 .include @ROOT@/benches/wire.spice
 
@@ -57,11 +57,6 @@ XBANKS vdd 0 col x_s vcl vcl cl cl_b hd hd_b out out_b cdsbank
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-
-* LEAKAGE AT THE RESET LEVEL
-op
-let pd_leak = -@d.xpix.xpd.dsky130_fd_pr__photodiode[id]
-echo "pd_leak = $&pd_leak"
 
 * RAMP FROM THE SAMPLED RESET LEVEL
 save v(pd) v(col)

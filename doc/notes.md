@@ -48,17 +48,37 @@ is still open is also a row in signoff/pending.
 - Seen: the kit photodiode is a deep-nwell device with a 3 um minimum width and 5 um spacing, so the pixel pitch
   is at least 8 um, against the 4.4 um that an 8.8 um two-pixel core assumes.
 - Cause: the plan took the pitch before the kit's photodiode rules were read.
-- Fix: none yet. The core's drawn width follows the real pitch when it is drawn, and the layout is listed in
-  signoff/pending.
+- Fix: the pixel pitch is 10 um, with the nwell junction below. The core is drawn 10 um wide and its MIM units
+  8.5 um wide, so columns tiled at 10 um keep 1.2 um between bottom plates (capm.2b).
 
 ## Dark leakage at 70 C
 
-- Seen: with the smallest legal junction the kit photodiode leaks 2.1 pA at ff_hot, which fills 62 % of the
-  40000 e- well in the 1.875 ms short capture and the long capture about ten times over. The long capture
-  saturates in the dark near 52 C and the short one near 74 C.
-- Cause: the junction's edge leakage grows about a hundredfold from 27 C to 70 C, and the junction can't be made
-  smaller than the rules allow.
-- Fix: none in the pixel. The project row on the short capture's dark share stays unmet and listed.
+- Seen: with the smallest legal junction the kit photodiode leaked 2.1 pA at ff_hot, which filled 62 % of the
+  40000 e- well in the 1.875 ms short capture.
+- Cause: the kit photodiode carries the substrate-to-deep-nwell junction's leakage.
+- Attempts, pixel bench at ff_hot: the kit photodiode 62.0 %. The nwell-to-pwell junction with a reset length of
+  1 um 6.75 % (a 2.0 um MIM unit) and 6.62 % (2.15 um). Reset length 0.7 um 4.35 %, 0.4 um 3.64 %, 0.5 um 3.44 %.
+- Fix: the nwell-to-pwell junction (30 fA at 70 C), the smallest reset drain and a 0.5 um reset length. The short
+  capture's dark share is 3.44 % at ff_hot and the long capture's 16.5 %.
+
+## Reset kick with a long reset channel
+
+- Seen: with a 1 um reset length the pixel bench at ff_hot released pd 64 to 67 mV above vdd and the short capture
+  took 6.6 % of the well in the dark.
+- Cause: the larger channel charge forward-biases the reset drain, which then drains pd during the short capture.
+- Fix: 0.5 um (a 27 mV kick), although its off current is larger.
+
+## Bench photodiode replica
+
+- Seen: an operating point put pd at -2179 V at ff_hot and the transient stopped. At ss_cold the column's operating
+  point failed with about 2e5 A in the replica sources. A copy of 319 photodiodes gave 194,630 times one pixel's
+  current in the pixel bench.
+- Cause: the replica's current, multiplied by 999 onto pd, let gmin and source stepping throw pd far off, and the
+  taper's exponent overflowed. ngspice multiplies a kit device inside a subcircuit given m only when another line
+  of the deck gives that kit device an m (colbias's m=50 lines did in the pixel bench).
+- Fix: the taper's exponent capped at 10, the replica's current clamped to 1 pA per pixel, explicit m=1 on the
+  replica's devices, and the replica's current normalised by a 1 pA unit resistor multiplied alike. The rows
+  replica_match and photodiode_copy and tests/test_photodiode.py hold these.
 
 ## Noise of the column integrated to 10 GHz
 
@@ -219,3 +239,33 @@ is still open is also a row in signoff/pending.
 - Seen: the column bench's supply current alternated between 8 and 15 uA at every time point of the output phases.
 - Cause: trapezoidal integration rings on the 4 ns step limit where a node is stiff.
 - Fix: Gear integration in the benches that measure a supply current (column, powerdown, droop).
+
+## colbias decoupling, loops and filter
+
+- Seen: biasstab at tt gave 124 pF of decoupling and a 159 MHz crossover. The MOS capacitors had their drain on the
+  line and their gate on vss. Fix: gate on the line.
+- Seen: vth - vcl was -1.4 mV at tt. The well-step loop's inputs were swapped, a positive feedback. Fix: the top of
+  the replica resistor moved to the diode-side input.
+- Seen: with the previous row saturated, vcl was 43 mV low at S0 and 7.1 mV off at a clamp opening, and a dark
+  pixel's S1 - S0 moved 7.0 mV (pattern bench, tt). The input pair's 4.5 pF of gate carried the tail's jump into the
+  7 kHz reference filter, which takes about 22 us to recover. Fix: a 40 uA follower between the filter and the
+  buffer. The shift is now 0.26 mV and vcl within 0.08 mV.
+- Seen: the vcl term of the read-noise estimate was 77 uV at ff_hot with 10 pF and 20 uA in the follower. Fix: 37 pF
+  of MOS capacitance and 40 uA (47.6 uV).
+- Seen: the well-step loop kept 57.9 deg at 9.6 MHz. Fix: a 4 pF dominant-pole capacitor (82.5 deg).
+- Seen: a threshold resistor ratio of 7/10 put the trip at 0.873 of the well at tt. Fix: 7/9, then units 1.05 times
+  as long, which centres the threshold between ss_cold and ff_hot.
+
+## Drawing the core
+
+- Seen: LVS found all 12 MIM units with floating top plates. Cause: a via4 stacked on the vias into capm left Magic
+  no contact to the plate. Fix: no via4 over a plate contact.
+- Seen: x_l carried 50 fF of wiring. Cause: Magic counts metal4 over capm as coupling to the bottom plate. Fix: small
+  pads at each unit's ends and lanes at the column's edge (23 fF).
+- Seen: 9.3 fF between the two banks' side nodes, and x_l jumped 13 mV when bank S's hold switch closed. Cause: side
+  trunks under the other bank's units, and coupling units of the two banks side by side. Fix: side trunks step into
+  metal1 lanes past the other bank's units, and an array order with no unit of one bank's C_C beside the other's
+  (1.8 fF).
+- Seen: the core's gain match was 0.18 % at tt (x_l 35.4 fF, x_s 32.4 fF). Cause: the track order and trunk lengths
+  favoured one bank. Fix: mirrored rows, both held nodes on one track level nearest the devices, equal trunks
+  (0.02 %).
