@@ -27,13 +27,13 @@ between rows and must wake fast.
 
 | Block | File | Function |
 |---|---|---|
-| pixel3t | cells/pixel3t.spice | kit photodiode with a MIM unit to 16 fF, pfet hard reset, lvt follower and select |
+| pixel3t | cells/pixel3t.spice | nwell-to-pwell photodiode with a MIM unit to 16 fF, pfet hard reset, lvt follower and select, 10 um pitch |
 | colsink | cells/colsink.spice | 4 uA cascode sink, drain-side power-down, column parked at vcl |
 | cdsbank | cells/cdsbank.spice | clamp CDS bank, C_C of 4 and C_H of 2 cap_mim_m3_1 units, transmission gates |
-| satcomp | cells/satcomp.spice | StrongARM comparator with a NAND latch, on the long bank against vth |
-| core | cells/core.spice | both banks, the comparator and a matching dummy gate on the short bank |
+| satcomp | cells/satcomp.spice | StrongARM comparator with a NAND latch cleared while the column sleeps |
+| core | cells/core.spice, layout/core.py | both banks, vth sampled onto a copy of C_H, the comparator and a dummy gate on the short bank; drawn 10 um wide |
 | ota | cells/ota.spice | folded-cascode unity-gain buffer into the 2 pF ADC sampling load, orst on its input |
-| colbias | cells/colbias.spice | bias lines and buffered vcl and vth from a 1 uA reference |
+| colbias | cells/colbias.spice | bias lines, a filtered and buffered vcl, and vth from a replica of the pixel follower stepped by the well |
 | column | cells/column.spice | the column slice with its pick logic |
 | rowseq | rtl/rowseq.sv | row sequencer: frame reset, both sample pairs, decision and output phases |
 
@@ -96,11 +96,20 @@ subcircuit instance).
 | stability, biasstab | ota_phase_margin and project rows | loop gain of the output buffer and of the vcl and vth buffers |
 | pixel, comparator | project rows | node capacitance, follower gain, photodiode leakage, comparator decision |
 | model | model_agreement | block runs for the model's parameters, then 12 reads of the transfer curve |
+| droop | project rows | bank L holding through the real 1.875 ms sleep, at mid-swing and near saturation |
+| cmpoffset | project row | comparator offset from a slow ramp, 30 mismatch samples a corner |
+| seam | project rows | bisection of the photocurrent at which all 320 comparators call the long sample saturated |
+| pattern | project rows | a dark pixel read after a saturated row, a dark row and a lit array, with vcl at each clamp opening |
 | logic, flow | logic and flow rows | the sequencer's testbench in Icarus, and the stock OpenROAD flow at slow and fast corners |
 
-Two bench limits must be kept in mind. The kit photodiode's model stops ngspice at about 0.22 to 0.27 V of
-forward bias, so the bench photodiode model tapers its current near -0.18 V and a saturated pixel settles there
-rather than near -0.4 V. Read noise is an estimate from .noise, because ngspice has no periodic noise analysis.
+The drawn core has its own configuration, signoff/core.toml (kind analog): DRC, LVS, the bank gain match of the
+extracted core from benches/core.sp, and a planted layout fault. `make layout` draws it.
+
+Three bench limits must be kept in mind. The kit junction's model stops ngspice at about 0.22 to 0.27 V of forward
+bias, so the bench photodiode model tapers its current near -0.18 V and a saturated pixel settles there rather than
+near -0.4 V. The pd node's own current is compressed through a replica held 40 mV below vdd, while silicon's follows
+pd (about 8 % of the well over a long capture at ff_hot, under 0.3 % at tt). Read noise is an estimate from .noise,
+because ngspice has no periodic noise analysis.
 
 ## Tools
 
@@ -117,6 +126,8 @@ make test       # what CI runs: unit tests, sequencer bench and signoff run
 make gmid       # gm/ID tables of the kit's core devices, for sizing (build/gmid)
 make logic      # sequencer testbench in Icarus
 make plots      # README results table and datasheet curves from the last whole run (build/signoff/aurcol)
+make layout     # the drawn core (build/layout/core.gds)
+make crossings  # each block's shortest bench at the crossing corners, outside CI (doc/crossings.md)
 ```
 
 Every build product goes to build/. Benches are plain ngspice decks in benches/, judged by
