@@ -1,6 +1,7 @@
 swing bench: photodiode node against column line over a constant photocurrent
 
 .include wire.spice
+.include ../cells/core.spice
 
 * The default gmin of 1e-12 S across the kit photodiode draws pA, as much as a dark current.
 .option gmin=1e-16
@@ -81,8 +82,7 @@ VHD hd 0 {vdd}
 VHDB hd_b 0 0
 VOUT out 0 0
 VOUTB out_b 0 {vdd}
-XBANKL vdd 0 col x_l vcl vcl cl cl_b hd hd_b out out_b cdsbank
-XBANKS vdd 0 col x_s vcl vcl cl cl_b hd hd_b out out_b cdsbank
+XCORE vdd 0 col x_l x_s vcl vcl vth cl cl_b hd hd_b cl cl_b hd hd_b out out_b out out_b out out sat core
 
 .control
 set num_threads=1
