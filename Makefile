@@ -53,7 +53,7 @@ crossings: all
 	@for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do \
 	  signoff sim crossings/aurcol-crossings.toml $$bench --corner $$corner --samples 0 \
 	    > $(BUILD)/crossings/$$bench.$$corner.log 2>&1; \
-	  grep -E '^(row |$$bench )' $(BUILD)/crossings/$$bench.$$corner.log; \
+	  grep -E "^(row |$$bench )" $(BUILD)/crossings/$$bench.$$corner.log; \
 	done; done
 
 # DATASHEET CURVES AND README RESULTS, FROM THE LAST WHOLE RUN
