@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 RTL := rtl/rowseq.sv
 
-.PHONY: all deps cosim copies logic gmid column plots test clean
+.PHONY: all deps cosim copies logic gmid layout column plots test clean
 
 all: cosim copies
 
@@ -39,6 +39,12 @@ copies: $(BUILD)/copy319_column.spice $(BUILD)/copy319_pixel3t.spice $(BUILD)/co
 gmid:
 	$(PYTHON) scripts/gmid.py --out $(BUILD)/gmid
 
+# DRAWN CORE
+$(BUILD)/layout/core.gds: layout/core.py cells/core.spice cells/cdsbank.spice cells/satcomp.spice
+	$(PYTHON) layout/core.py $@
+
+layout: $(BUILD)/layout/core.gds
+
 # WHOLE COLUMN AT TYPICAL
 column: all
 	signoff sim signoff/aurcol.toml column --corner tt
@@ -51,9 +57,10 @@ plots:
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-test: deps all
+test: deps all layout
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/aurcol.toml
+	signoff run signoff/core.toml
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,418 @@
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# DRAWN DEVICES
+# Sizes come from the cells, so the drawing follows them and LVS catches any drift.
+CELLS = ["cells/core.spice", "cells/cdsbank.spice", "cells/satcomp.spice"]
+TOP = "core"
+PITCH = 10.0  # pixel column pitch
+TRUNK_METAL = "m5"
+
+# Rows from the bottom up. A name ending in .1 or .2 is one finger of a device split in two, and a
+# leading ~ mirrors a device. Bank S is drawn as the mirror image of bank L about the middle of the
+# column, so both held nodes see the same wiring.
+ROWS = [
+    ("p", ["XC.XSP1", "XC.XSP2", "tap", "XC.XRP3", "XC.XRP4"]),
+    ("p", ["XC.XPP", "XC.XRP1", "XC.XRP2", "tap", "~XC.XRN2", "~XC.XRN1", "~XC.XPN"]),
+    ("n", ["XC.XSN1", "XC.XSN2", "tap", "XC.XCLR", "XC.XRN4", "XC.XRN3"]),
+    ("n", ["XC.XNP", "XC.XT", "tap", "XDT", "~XC.XNN"]),
+    ("n", ["XDI.1", "XC.XIP.1", "XC.XIN.1", "~XC.XIN.2", "~XC.XIP.2", "~XDI.2"]),  # ABBA input pair
+    ("n", ["XL.XHN", "XL.XCN", "XL.XON", "tap", "~XS.XON", "~XS.XCN", "~XS.XHN"]),
+    ("p", ["XL.XHP", "XL.XCP", "XL.XOP", "tap", "~XS.XOP", "~XS.XCP", "~XS.XHP"]),
+    ("p", ["XL.XLB", "tap", "~XS.XLB"]),
+]
+
+# Vertical metal4 slots for nets that join several rows, mirrored about the middle slot wherever the
+# banks run. The slots beside x_l and x_s stay empty there.
+SLOT = 0.66
+NEAR = ["vth", "x_l", "x_s", "xl_side", "xs_side"]  # tracks nearest the devices
+PAIRS = {"x_l": "x_s", "x_s": "x_l", "xl_side": "xs_side", "xs_side": "xl_side"}
+SLOTS = {
+    "x_l": (2,), "x_s": (12,), "xl_side": (4,), "xs_side": (10,), "col": (7,), "vss": (6, 8),
+    "vcl": (5, 9), "vdd": (3, 11), "bus": (0, 14),
+    "cmp": (0,), "sat": (1,), "xc_sat_b": (13,), "xc_lop": (4,), "xc_lon": (10,), "xc_dip": (5,),
+    "xc_din": (9,), "xc_tail": (7,), "dtail": (14,),
+}
+
+# Capacitor array from the bottom up: A and B are the coupling units of banks L and S, C and D their
+# hold units, and the order is mirrored about its middle, so every group has its centroid there and the
+# quadratic terms of the two banks' C_C/C_H ratios are equal too. Within one 10 um column the array is
+# one unit wide. Its lateral neighbours are the identical arrays of the next columns, at the same
+# heights, so every unit sees the same metal on its left and right as its partners do, and those
+# arrays serve as the ring's sides. A dummy unit on vss closes each end.
+ORDER = "ABCDABBADCBA"
+GROUPS = {"A": ("XL", "XCC"), "B": ("XS", "XCC"), "C": ("XL", "XCH"), "D": ("XS", "XCH")}
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
+    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "via4": (71, 44),
+    "m5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+    "capm": (89, 44), "boundary": (235, 4),
+    "m3.label": (70, 5), "m4.label": (71, 5),
+}
+
+
+# NETLIST
+def read_subcircuits(paths):
+    circuits = {}
+    for path in paths:
+        text = Path(path).read_text()
+        text = re.sub(r"\n\+", " ", text)
+        current = None
+        for line in text.splitlines():
+            line = line.split("$")[0].strip()
+            if not line or line.startswith("*"):
+                continue
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                current = {"ports": words[2:], "devices": []}
+                circuits[words[1]] = current
+            elif words[0].lower() == ".ends":
+                current = None
+            elif current is not None and words[0][0] in "xX":
+                params = dict(word.split("=") for word in words[1:] if "=" in word)
+                nodes = [word for word in words[1:] if "=" not in word]
+                current["devices"].append((words[0], nodes[:-1], nodes[-1], params))
+    return circuits
+
+
+def flatten(circuits, name, mapping, prefix, leaves):
+    for device, nodes, model, params in circuits[name]["devices"]:
+        nets = [mapping.get(node, f"{prefix}{node}" if prefix else node) for node in nodes]
+        if model in circuits:
+            inner = dict(zip(circuits[model]["ports"], nets))
+            flatten(circuits, model, inner, f"{prefix}{device.lower()}_", leaves)
+        else:
+            path = f"{prefix.replace('_', '.').upper()}{device}" if prefix else device
+            leaves[path] = (model, nets, {key: float(value) for key, value in params.items()})
+
+
+# DRAWING
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(TOP)
+        self.index = {name: self.layout.layer(*pair) for name, pair in LAYERS.items()}
+
+    def box(self, layer, x0, y0, x1, y1):
+        grid = lambda value: int(round(value * 200)) * 5
+        self.cell.shapes(self.index[layer]).insert(db.Box(grid(min(x0, x1)), grid(min(y0, y1)),
+                                                          grid(max(x0, x1)), grid(max(y0, y1))))
+
+    def square(self, layer, x, y, half):
+        self.box(layer, x - half, y - half, x + half, y + half)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.index[layer + ".label"]).insert(db.Text(text, db.Trans(int(round(x * 1000)), int(round(y * 1000)))))
+
+    # contact stacks
+    def via1(self, x, y):
+        self.square("via1", x, y, 0.075)
+        self.box("m1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        self.box("m2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+    def via2(self, x, y):
+        self.square("via2", x, y, 0.1)
+        self.square("m2", x, y, 0.185)
+        self.square("m3", x, y, 0.18)
+
+    def via3(self, x, y, reach=0.18):
+        self.square("via3", x, y, 0.1)
+        self.box("m3", x - 0.18, y - reach, x + 0.18, y + reach)
+        self.square("m4", x, y, 0.18)
+
+
+def extension(width, area):
+    """Diffusion beyond the gate: room for a contact, or the schematic's drain area where that is larger."""
+    return max(0.315, round(area / width / 0.005) * 0.005)
+
+
+def mos(drawing, x, y, width, length, area, net_source, net_gate, net_drain):
+    """Gate vertical at x, diffusion bottom at y. Returns the terminals as (net, x, y, side)."""
+    extension = globals()["extension"](width, area)
+    offset = length / 2 + 0.155
+    drawing.box("diff", x - length / 2 - extension, y, x + length / 2 + extension, y + width)
+    contacts = max(1, int((width - 0.29) / 0.34 + 1e-9) + 1)
+    centres = [y + width / 2 + (index - (contacts - 1) / 2) * 0.34 for index in range(contacts)]
+    terminals = []
+    for side, net in ((-1, net_source), (1, net_drain)):
+        column = x + side * offset
+        for centre in centres:
+            drawing.square("licon", column, centre, 0.085)
+        drawing.box("li", column - 0.085, centres[0] - 0.185, column + 0.085, centres[-1] + 0.185)
+        for centre in sorted({centres[0], centres[-1]} if centres[-1] - centres[0] >= 0.36 else {centres[0]}):
+            drawing.square("mcon", column, centre, 0.085)
+        drawing.box("m1", column - 0.13, centres[0] - 0.2, column + 0.13, centres[-1] + 0.2)
+        drawing.via1(column, centres[0])
+        terminals.append((net, column, centres[0], "down"))
+
+
+    gate_y = y + width + 0.4
+    pad = max(length, 0.37) / 2
+    drawing.box("poly", x - length / 2, y - 0.13, x + length / 2, gate_y)
+    drawing.box("poly", x - pad, gate_y - 0.185, x + pad, gate_y + 0.185)
+    drawing.square("licon", x, gate_y, 0.085)
+    drawing.square("npc", x, gate_y, 0.225)
+    drawing.box("li", x - 0.165, gate_y - 0.125, x + 0.165, gate_y + 0.125)
+    drawing.square("mcon", x, gate_y, 0.085)
+    drawing.box("m1", x - 0.16, gate_y - 0.18, x + 0.16, gate_y + 0.18)
+    drawing.via1(x, gate_y)
+    terminals.append((net_gate, x, gate_y, "up"))
+    return terminals
+
+
+def tap(drawing, x, y, kind, net):
+    drawing.box("tap", x - 0.205, y, x + 0.205, y + 0.6)
+    drawing.box("nsdm" if kind == "p" else "psdm", x - 0.33, y - 0.125, x + 0.33, y + 0.725)
+    drawing.square("licon", x, y + 0.3, 0.085)
+    drawing.box("li", x - 0.125, y + 0.095, x + 0.125, y + 0.505)
+    drawing.square("mcon", x, y + 0.3, 0.085)
+    drawing.box("m1", x - 0.13, y + 0.1, x + 0.13, y + 0.5)
+    drawing.via1(x, y + 0.3)
+    return (net, x, y + 0.3, "down")
+
+
+# FLOORPLAN
+def slot_x(net, index=0):
+    return 0.38 + SLOT * SLOTS[net][index]
+
+
+def channel(drawing, terminals, bottom, direction, tracks):
+    """Stubs in metal2 from the terminals to metal3 tracks, one level per net, the held nodes nearest the
+    devices. The two banks' nets share a level where they do not overlap, so both cross the same stubs."""
+    nets = []
+    for net, *_ in terminals:
+        if net not in nets:
+            nets.append(net)
+    spans = {}
+    for net in nets:
+        xs = [x for name, x, _, _ in terminals if name == net]
+        if net in SLOTS:
+            xs += [slot_x(net, index) for index in range(len(SLOTS[net]))]
+        left, right = min(xs) - 0.2, max(xs) + 0.2
+        if right - left < 0.8:
+            left, right = (left + right) / 2 - 0.4, (left + right) / 2 + 0.4
+        spans[net] = (left, right)
+
+    levels = []
+    for net in [net for net in NEAR if net in nets] + [net for net in nets if net not in NEAR]:
+        partner = PAIRS.get(net)
+        shared = [level for level in levels if partner in level]
+        if shared and (spans[net][0] > spans[partner][1] + 0.3 or spans[partner][0] > spans[net][1] + 0.3):
+            shared[0].append(net)
+        else:
+            levels.append([net])
+    if direction == "down":
+        levels.reverse()
+    ys = {net: bottom + 0.33 + index * SLOT for index, level in enumerate(levels) for net in level}
+
+    for net in nets:
+        left, right = spans[net]
+        drawing.box("m3", left, ys[net] - 0.18, right, ys[net] + 0.18)
+        tracks.setdefault(net, []).append((ys[net], left, right, True))
+    for net, x, y, _ in terminals:
+        drawing.box("m2", x - 0.07, min(y, ys[net]), x + 0.07, max(y, ys[net]))
+        drawing.via2(x, ys[net])
+    for net in nets:
+        xs = sorted(x for name, x, _, _ in terminals if name == net)
+        for left, right in zip(xs, xs[1:]):
+            if right - left < 0.6:
+                drawing.box("m2", left, ys[net] - 0.185, right, ys[net] + 0.185)
+    return bottom + 0.33 + (len(levels) - 1) * SLOT + 0.18 if levels else bottom
+
+
+def draw_rows(drawing, leaves, tracks):
+    y = 0.0
+    wells = []
+    for kind, names in ROWS:
+        items = []
+        for name in names:
+            if name == "tap":
+                items.append(None)
+                continue
+            mirrored, name = name.startswith("~"), name.lstrip("~")
+            key = name.rsplit(".", 1)[0] if name[-2:] in (".1", ".2") else name
+            model, nets, params = leaves[key]
+            fingers = 2 if key != name else 1
+            width = params["w"] / fingers
+            area = params["ad"] / fingers
+            items.append((model, nets, width, params["l"], extension(width, area), mirrored))
+
+        # widths and gaps, then the row is centred in the column
+        spans, cursor, previous = [], 0.0, "start"
+        for item in items:
+            size = 0.41 if item is None else item[3] + 2 * item[4]
+            kind_here = "tap" if item is None else item[0].endswith("_lvt")
+            if previous != "start":
+                cursor += 0.4 if "tap" in (previous, kind_here) else 0.3 if previous == kind_here else 1.0
+            spans.append(cursor)
+            cursor += size
+            previous = kind_here
+        shift = round((PITCH - cursor) / 2 / 0.005) * 0.005
+        assert shift >= 0.4, f"row {names} is {cursor:.2f} um wide"
+
+        supply = "vdd" if kind == "p" else "vss"
+        down_nets = {supply} | {net for item in items if item for net in (item[1][0], item[1][2])}
+        row_bottom = y
+        diff_y = y + 0.33 + (len(down_nets) - 1) * SLOT + 0.18 + 0.6
+        device_implant = "psdm" if kind == "p" else "nsdm"
+        tap_implant = "nsdm" if kind == "p" else "psdm"
+
+        terminals = []
+        widest = max(item[2] for item in items if item)
+        for item, left in zip(items, spans):
+            left += shift
+            if item is None:
+                terminals.append(tap(drawing, left + 0.205, diff_y, kind, supply))
+                drawing.box(tap_implant, left - 0.2, diff_y - 0.125, left + 0.61, diff_y + 0.725)
+                continue
+            model, nets, width, length, reach, mirrored = item
+            x = left + reach + length / 2
+            source, drain = (nets[0], nets[2]) if mirrored else (nets[2], nets[0])
+            terminals += mos(drawing, x, diff_y, width, length, width * reach, source, nets[1], drain)
+            drawing.box(device_implant, left - 0.2, diff_y - 0.125, left + length + 2 * reach + 0.2, diff_y + widest + 0.125)
+            if model.endswith("_lvt"):
+                drawing.box("lvtn", left - 0.18, diff_y - 0.18, left + length + 2 * reach + 0.18, diff_y + width + 0.18)
+
+        down = [terminal for terminal in terminals if terminal[3] == "down"]
+        up = [terminal for terminal in terminals if terminal[3] == "up"]
+        channel(drawing, down, row_bottom, "down", tracks)
+        y = channel(drawing, up, diff_y + widest + 0.6, "up", tracks) + 0.4
+        wells.append((kind, row_bottom, y))
+
+    # wells, one for each run of p rows
+    bands = []
+    for kind, bottom, top in wells:
+        if kind == "p" and bands and bands[-1][1] == bottom:
+            bands[-1][1] = top
+        elif kind == "p":
+            bands.append([bottom, top])
+    for bottom, top in bands:
+        drawing.box("nwell", 0.0, bottom + 0.2, PITCH, top - 0.2)
+    return y
+
+
+def draw_array(drawing, leaves, bottom, tracks):
+    units = {}
+    for name, (model, nets, params) in leaves.items():
+        if model.startswith("sky130_fd_pr__cap_mim"):
+            units.setdefault(name.split(".")[0] + "." + re.sub(r"\d+$", "", name.split(".")[1]), []).append((name, nets, params))
+    sizes = {(params["w"], params["l"]) for group in units.values() for _, _, params in group}
+    assert len(sizes) == 1, f"unit capacitors differ: {sizes}"
+    width, height = sizes.pop()
+    left = (PITCH - width) / 2
+    assert left >= 0.56, f"a {width} um unit leaves no room in the {PITCH} um pitch"
+
+    sequence = ["dummy"]
+    taken = {key: 0 for key in GROUPS}
+    for letter in ORDER:
+        bank, prefix = GROUPS[letter]
+        group = units[f"{bank}.{prefix}"]
+        sequence.append(group[taken[letter]][1])
+        taken[letter] += 1
+    assert all(taken[key] == len(units[f"{bank}.{prefix}"]) for key, (bank, prefix) in GROUPS.items()), "ORDER does not use every unit"
+    sequence.append("dummy")
+
+    # bottom plates: capm plus 0.14, and a strip below for the vias from metal2
+    # Magic keeps unrelated metal3, here the next unit's via strip, 1.34 um from the capacitor
+    step = height + 0.9 + 1.4
+    y = bottom + 2.8
+    first = y
+    spans = {}
+    for nets in sequence:
+        top_net, bottom_net = ("vss", "vss") if nets == "dummy" else nets
+        x0, x1 = left, left + width
+        drawing.box("capm", x0, y, x1, y + height)
+        drawing.box("m3", x0 - 0.14, y - 0.9, x1 + 0.14, y + height + 0.14)
+        for index in range(len(SLOTS[bottom_net])):
+            drawing.via2(slot_x(bottom_net, index), y - 0.55)
+        spans.setdefault(bottom_net, []).append(y - 0.55)
+
+        # top plate: a small metal4 pad, because Magic counts any metal4 over the capacitor as wiring to
+        # the bottom plate, while the kit's model already holds the plate's own fringe
+        # the vias into capm stay clear of the via4 above, or Magic reads no contact to the plate
+        pad_x = 4.0 if top_net == "vss" else slot_x(top_net)
+        pad_y = y + height / 2
+        drawing.box("m4", pad_x - 0.65, pad_y - 1.5, pad_x + 0.65, pad_y + 0.65)
+        for dx in (-0.2, 0.2):
+            for dy in (-0.2, 0.2):
+                drawing.square("via3", pad_x + dx, pad_y - 1.1 + dy, 0.1)
+        if top_net == "vss":
+            drawing.box("m4", pad_x - 0.65, y - 0.75, pad_x + 0.65, pad_y)
+            drawing.square("via3", pad_x, y - 0.55, 0.1)
+        elif TRUNK_METAL == "m5":
+            drawing.square("via4", pad_x, pad_y, 0.4)
+        spans.setdefault(top_net, []).append(pad_y)
+        y += step
+    top = y - step + height + 0.14
+
+    # trunks: metal2 under the array for the bottom plates, metal5 over it for the top plates
+    joint = bottom + 0.6
+    for net in ("xl_side", "xs_side", "vss"):
+        for index in range(len(SLOTS[net])):
+            x = slot_x(net, index)
+            drawing.box("m2", x - 0.2, joint - 0.185, x + 0.2, max(spans[net]) + 0.2)
+            drawing.via2(x, joint)
+            tracks.setdefault(net, []).append((joint, x - 0.2, x + 0.2, True))
+    # both trunks reach the same height, so the two held nodes cross the same units
+    highest = max(spans["x_l"] + spans["x_s"])
+    for net in ("x_l", "x_s"):
+        x = slot_x(net)
+        if TRUNK_METAL == "m5":
+            drawing.box("m5", x - 0.8, joint - 0.8, x + 0.8, highest + 0.8)
+            drawing.square("via4", x, joint, 0.4)
+            drawing.square("m4", x, joint, 0.6)
+        else:
+            drawing.box("m4", x - 0.18, joint, x + 0.18, highest)
+        tracks.setdefault(net, []).append((joint, x - 0.6, x + 0.6, False))
+    return top
+
+
+def draw_trunks(drawing, tracks):
+    for net, places in tracks.items():
+        if net not in SLOTS:
+            continue
+        ys = [y for y, *_ in places]
+        if net in ("x_l", "x_s"):
+            ys += [y for pair in ("x_l", "x_s") for y, *_ in tracks[pair]]  # equal trunks
+        for index in range(len(SLOTS[net])):
+            x = slot_x(net, index)
+            drawing.box("m4", x - 0.18, min(ys) - 0.18, x + 0.18, max(ys) + 0.18)
+            for y, left, right, via in places:
+                if via and left < x < right:
+                    drawing.via3(x, y, 0.4 if right - left < 0.5 else 0.18)
+
+
+def main():
+    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds")
+    circuits = read_subcircuits(CELLS)
+    leaves = {}
+    flatten(circuits, TOP, {port: port for port in circuits[TOP]["ports"]}, "", leaves)
+
+    drawing = Drawing()
+    tracks = {}
+    rows_top = draw_rows(drawing, leaves, tracks)
+    top = draw_array(drawing, leaves, rows_top, tracks)
+    draw_trunks(drawing, tracks)
+
+    # ports
+    for port in circuits[TOP]["ports"]:
+        y, left, right, _ = tracks[port][0]
+        if port in SLOTS:
+            drawing.label("m4", port, slot_x(port), y)
+        else:
+            drawing.label("m3", port, (left + right) / 2, y)
+    drawing.box("boundary", 0.0, 0.0, PITCH, top + 0.5)
+
+    out.parent.mkdir(parents=True, exist_ok=True)
+    drawing.layout.write(str(out))
+    print(f"{out}: {PITCH:.1f} x {top + 0.5:.1f} um")
+
+
+if __name__ == "__main__":
+    main()
