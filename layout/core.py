@@ -9,7 +9,7 @@ import klayout.db as db
 CELLS = ["cells/core.spice", "cells/cdsbank.spice", "cells/satcomp.spice"]
 TOP = "core"
 PITCH = 10.0  # pixel column pitch
-TRUNK_METAL = "m5"
+LANE = (0.15, 0.45)  # metal4 lane for the held nodes at the column's edge
 
 # Rows from the bottom up. A name ending in .1 or .2 is one finger of a device split in two, and a
 # leading ~ mirrors a device. Bank S is drawn as the mirror image of bank L about the middle of the
@@ -321,56 +321,65 @@ def draw_array(drawing, leaves, bottom, tracks):
     # bottom plates: capm plus 0.14, and a strip below for the vias from metal2
     # Magic keeps unrelated metal3, here the next unit's via strip, 1.34 um from the capacitor
     step = height + 0.9 + 1.4
-    y = bottom + 2.8
-    first = y
-    spans = {}
-    for nets in sequence:
+    base = bottom + 2.8
+    x0, x1 = left, left + width
+    strips = {}
+    pads = {"x_l": [], "x_s": []}
+    for index, nets in enumerate(sequence):
+        y = base + index * step
         top_net, bottom_net = ("vss", "vss") if nets == "dummy" else nets
-        x0, x1 = left, left + width
         drawing.box("capm", x0, y, x1, y + height)
         drawing.box("m3", x0 - 0.14, y - 0.9, x1 + 0.14, y + height + 0.14)
-        for index in range(len(SLOTS[bottom_net])):
-            drawing.via2(slot_x(bottom_net, index), y - 0.55)
-        spans.setdefault(bottom_net, []).append(y - 0.55)
+        for slot in range(len(SLOTS[bottom_net])):
+            drawing.via2(slot_x(bottom_net, slot), y - 0.55)
+        strips.setdefault(bottom_net, []).append(y - 0.55)
 
-        # top plate: a small metal4 pad, because Magic counts any metal4 over the capacitor as wiring to
-        # the bottom plate, while the kit's model already holds the plate's own fringe
-        # the vias into capm stay clear of the via4 above, or Magic reads no contact to the plate
-        pad_x = 4.0 if top_net == "vss" else slot_x(top_net)
-        pad_y = y + height / 2
-        drawing.box("m4", pad_x - 0.65, pad_y - 1.5, pad_x + 0.65, pad_y + 0.65)
-        for dx in (-0.2, 0.2):
-            for dy in (-0.2, 0.2):
-                drawing.square("via3", pad_x + dx, pad_y - 1.1 + dy, 0.1)
+        # Magic counts metal4 over a capacitor as wiring to its bottom plate, although the kit's model
+        # already holds the plate's own fringe, so the top plate gets small pads at its two ends only
         if top_net == "vss":
-            drawing.box("m4", pad_x - 0.65, y - 0.75, pad_x + 0.65, pad_y)
-            drawing.square("via3", pad_x, y - 0.55, 0.1)
-        elif TRUNK_METAL == "m5":
-            drawing.square("via4", pad_x, pad_y, 0.4)
-        spans.setdefault(top_net, []).append(pad_y)
-        y += step
-    top = y - step + height + 0.14
+            drawing.box("m4", 3.35, y - 0.75, 4.65, y + 1.0)
+            drawing.square("via3", 4.0, y - 0.55, 0.1)
+            cluster(drawing, 4.0, y + 0.44)
+            continue
+        mirror = (lambda x: x) if top_net == "x_l" else (lambda x: PITCH - x)
+        for end in (y + 0.5, y + height - 0.5):
+            drawing.box("m4", mirror(LANE[0]), end - 0.365, mirror(x0 + 0.965), end + 0.365)
+            cluster(drawing, mirror(x0 + 0.5), end)
+        pads[top_net].append((index, y + 0.5, y + height - 0.5))
+    top = base + (len(sequence) - 1) * step + height + 0.14
 
-    # trunks: metal2 under the array for the bottom plates, metal5 over it for the top plates
+    # trunks: metal2 under the array for the bottom plates
     joint = bottom + 0.6
     for net in ("xl_side", "xs_side", "vss"):
-        for index in range(len(SLOTS[net])):
-            x = slot_x(net, index)
-            drawing.box("m2", x - 0.2, joint - 0.185, x + 0.2, max(spans[net]) + 0.2)
+        for slot in range(len(SLOTS[net])):
+            x = slot_x(net, slot)
+            drawing.box("m2", x - 0.2, joint - 0.185, x + 0.2, max(strips[net]) + 0.2)
             drawing.via2(x, joint)
             tracks.setdefault(net, []).append((joint, x - 0.2, x + 0.2, True))
-    # both trunks reach the same height, so the two held nodes cross the same units
-    highest = max(spans["x_l"] + spans["x_s"])
-    for net in ("x_l", "x_s"):
+
+    # Top plates: each held node climbs over the first dummy on its own slot, then runs in a lane at
+    # the column's edge past the other bank's units, from one of its units to the next. The
+    # current crosses each own unit through the plate. Both nodes pass the same number of the other
+    # bank's units, and the lane of one column never faces a busy lane of the next one.
+    gap = base + step - 0.7
+    highest = max(end for net in pads for _, _, end in pads[net])
+    for net, mirror in (("x_l", lambda x: x), ("x_s", lambda x: PITCH - x)):
         x = slot_x(net)
-        if TRUNK_METAL == "m5":
-            drawing.box("m5", x - 0.8, joint - 0.8, x + 0.8, highest + 0.8)
-            drawing.square("via4", x, joint, 0.4)
-            drawing.square("m4", x, joint, 0.6)
-        else:
-            drawing.box("m4", x - 0.18, joint, x + 0.18, highest)
+        drawing.box("m4", x - 0.18, joint - 0.18, x + 0.18, gap + 0.18)
+        drawing.box("m4", mirror(LANE[0]), gap - 0.18, x + 0.18 if net == "x_l" else x - 0.18, gap + 0.18)
+        drawing.square("m4", x, joint, 0.18)
+        ends = [gap] + [y for _, low, high in pads[net] for y in (low, high)] + [highest]
+        for low, high in zip(ends[::2], ends[1::2]):
+            drawing.box("m4", mirror(LANE[0]), low, mirror(LANE[1]), high)
         tracks.setdefault(net, []).append((joint, x - 0.6, x + 0.6, False))
     return top
+
+
+def cluster(drawing, x, y):
+    """Four vias from metal4 into capm."""
+    for dx in (-0.2, 0.2):
+        for dy in (-0.2, 0.2):
+            drawing.square("via3", x + dx, y + dy, 0.1)
 
 
 def draw_trunks(drawing, tracks):
