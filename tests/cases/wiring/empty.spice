@@ -1,0 +1,3 @@
+* no held node
+.subckt core vdd vss
+.ends core
