@@ -26,13 +26,13 @@ ROWS = [
 ]
 
 # Vertical metal4 slots for nets that join several rows, mirrored about the middle slot wherever the
-# banks run. The slots beside x_l and x_s stay empty there.
+# banks run. Only vss runs beside x_l and x_s.
 SLOT = 0.66
 NEAR = ["vth", "x_l", "x_s", "xl_side", "xs_side"]  # tracks nearest the devices
 PAIRS = {"x_l": "x_s", "x_s": "x_l", "xl_side": "xs_side", "xs_side": "xl_side"}
 SLOTS = {
-    "x_l": (2,), "x_s": (12,), "xl_side": (4,), "xs_side": (10,), "col": (7,), "vss": (6, 8),
-    "vcl": (5, 9), "vdd": (3, 11), "bus": (0, 14),
+    "x_l": (2,), "x_s": (12,), "xl_side": (4,), "xs_side": (10,), "col": (7,), "vss": (3, 11),
+    "vcl": (5, 9), "vdd": (6, 8), "bus": (0, 14),
     "cmp": (0,), "sat": (1,), "xc_sat_b": (13,), "xc_lop": (4,), "xc_lon": (10,), "xc_dip": (5,),
     "xc_din": (9,), "xc_tail": (7,), "dtail": (14,),
 }
@@ -339,13 +339,15 @@ def draw_array(drawing, leaves, bottom, tracks):
         if top_net == "vss":
             drawing.box("m4", 3.35, y - 0.75, 4.65, y + 1.0)
             drawing.square("via3", 4.0, y - 0.55, 0.1)
-            cluster(drawing, 4.0, y + 0.44)
+            for column in (3.8, 4.2):
+                drawing.square("via3", column, y + 0.3, 0.1)
             continue
         mirror = (lambda x: x) if top_net == "x_l" else (lambda x: PITCH - x)
-        for end in (y + 0.5, y + height - 0.5):
-            drawing.box("m4", mirror(LANE[0]), end - 0.365, mirror(x0 + 0.965), end + 0.365)
-            cluster(drawing, mirror(x0 + 0.5), end)
-        pads[top_net].append((index, y + 0.5, y + height - 0.5))
+        for end in (y + 0.3, y + height - 0.3):
+            drawing.box("m4", mirror(LANE[0]), end - 0.165, mirror(x0 + 0.805), end + 0.165)
+            for column in (x0 + 0.24, x0 + 0.64):
+                drawing.square("via3", mirror(column), end, 0.1)
+        pads[top_net].append((index, y + 0.3, y + height - 0.3))
     top = base + (len(sequence) - 1) * step + height + 0.14
 
     # trunks: metal2 under the array for the bottom plates
@@ -373,13 +375,6 @@ def draw_array(drawing, leaves, bottom, tracks):
             drawing.box("m4", mirror(LANE[0]), low, mirror(LANE[1]), high)
         tracks.setdefault(net, []).append((joint, x - 0.6, x + 0.6, False))
     return top
-
-
-def cluster(drawing, x, y):
-    """Four vias from metal4 into capm."""
-    for dx in (-0.2, 0.2):
-        for dy in (-0.2, 0.2):
-            drawing.square("via3", x + dx, y + dy, 0.1)
 
 
 def draw_trunks(drawing, tracks):
