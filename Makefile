@@ -45,6 +45,9 @@ $(BUILD)/layout/core.gds: layout/core.py cells/core.spice cells/cdsbank.spice ce
 
 layout: $(BUILD)/layout/core.gds
 
+doc/core.png: $(BUILD)/layout/core.gds scripts/corepng.py
+	$(PYTHON) scripts/corepng.py $< $@
+
 # WHOLE COLUMN AT TYPICAL
 column: all
 	signoff sim signoff/aurcol.toml column --corner tt
