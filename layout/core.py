@@ -9,7 +9,8 @@ import klayout.db as db
 CELLS = ["cells/core.spice", "cells/cdsbank.spice", "cells/satcomp.spice"]
 TOP = "core"
 PITCH = 10.0  # pixel column pitch
-LANE = (0.15, 0.45)  # metal4 lane for the held nodes at the column's edge
+LANE = (0.15, 0.45)  # lane at the column's edge, metal4 for the held nodes and metal1 for the sides
+UNDER = {"xl_side": (3,), "vss": (4, 10), "xs_side": (11,)}  # metal2 trunks under the array, in slots
 
 # Rows from the bottom up. A name ending in .1 or .2 is one finger of a device split in two, and a
 # leading ~ mirrors a device. Bank S is drawn as the mirror image of bank L about the middle of the
@@ -38,19 +39,20 @@ SLOTS = {
 }
 
 # Capacitor array from the bottom up: A and B are the coupling units of banks L and S, C and D their
-# hold units, and the order is mirrored about its middle, so every group has its centroid there and the
-# quadratic terms of the two banks' C_C/C_H ratios are equal too. Within one 10 um column the array is
-# one unit wide. Its lateral neighbours are the identical arrays of the next columns, at the same
-# heights, so every unit sees the same metal on its left and right as its partners do, and those
-# arrays serve as the ring's sides. A dummy unit on vss closes each end.
-ORDER = "ABCDABBADCBA"
+# hold units. The order is mirrored about its middle, so every group has its centroid there. No A unit
+# touches a B unit, because the facing edges of their bottom plates would couple the two side nodes,
+# and a side node that moves during the short capture would then move the held x_l. Of the orders with
+# that property this one leaves the least quadratic difference between the two banks' C_C/C_H ratios.
+# Within one 10 um column the array is one unit wide. Its lateral neighbours are the identical arrays
+# of the next columns, at the same heights, so every unit sees the same metal on its left and right as
+# its partners do, and those arrays serve as the ring's sides. A dummy unit on vss closes each end.
+ORDER = "ACADBBBBDACA"
 GROUPS = {"A": ("XL", "XCC"), "B": ("XS", "XCC"), "C": ("XL", "XCH"), "D": ("XS", "XCH")}
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
-    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "via4": (71, 44),
-    "m5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
     "capm": (89, 44), "boundary": (235, 4),
     "m3.label": (70, 5), "m4.label": (71, 5),
 }
@@ -134,9 +136,9 @@ def extension(width, area):
 
 def mos(drawing, x, y, width, length, area, net_source, net_gate, net_drain):
     """Gate vertical at x, diffusion bottom at y. Returns the terminals as (net, x, y, side)."""
-    extension = globals()["extension"](width, area)
+    reach = extension(width, area)
     offset = length / 2 + 0.155
-    drawing.box("diff", x - length / 2 - extension, y, x + length / 2 + extension, y + width)
+    drawing.box("diff", x - length / 2 - reach, y, x + length / 2 + reach, y + width)
     contacts = max(1, int((width - 0.29) / 0.34 + 1e-9) + 1)
     centres = [y + width / 2 + (index - (contacts - 1) / 2) * 0.34 for index in range(contacts)]
     terminals = []
@@ -150,7 +152,6 @@ def mos(drawing, x, y, width, length, area, net_source, net_gate, net_drain):
         drawing.box("m1", column - 0.13, centres[0] - 0.2, column + 0.13, centres[-1] + 0.2)
         drawing.via1(column, centres[0])
         terminals.append((net, column, centres[0], "down"))
-
 
     gate_y = y + width + 0.4
     pad = max(length, 0.37) / 2
@@ -321,18 +322,17 @@ def draw_array(drawing, leaves, bottom, tracks):
     # bottom plates: capm plus 0.14, and a strip below for the vias from metal2
     # Magic keeps unrelated metal3, here the next unit's via strip, 1.34 um from the capacitor
     step = height + 0.9 + 1.4
-    base = bottom + 2.8
+    base = bottom + 3.4
     x0, x1 = left, left + width
-    strips = {}
+    band = lambda index: base + index * step + height + 0.14 + (step - height - 0.14 - 0.9) / 2  # free of metal3
     pads = {"x_l": [], "x_s": []}
     for index, nets in enumerate(sequence):
         y = base + index * step
         top_net, bottom_net = ("vss", "vss") if nets == "dummy" else nets
         drawing.box("capm", x0, y, x1, y + height)
         drawing.box("m3", x0 - 0.14, y - 0.9, x1 + 0.14, y + height + 0.14)
-        for slot in range(len(SLOTS[bottom_net])):
-            drawing.via2(slot_x(bottom_net, slot), y - 0.55)
-        strips.setdefault(bottom_net, []).append(y - 0.55)
+        for slot in UNDER[bottom_net]:
+            drawing.via2(0.38 + SLOT * slot, y - 0.55)
 
         # Magic counts metal4 over a capacitor as wiring to its bottom plate, although the kit's model
         # already holds the plate's own fringe, so the top plate gets small pads at its two ends only
@@ -350,30 +350,55 @@ def draw_array(drawing, leaves, bottom, tracks):
         pads[top_net].append((index, y + 0.3, y + height - 0.3))
     top = base + (len(sequence) - 1) * step + height + 0.14
 
-    # trunks: metal2 under the array for the bottom plates
-    joint = bottom + 0.6
-    for net in ("xl_side", "xs_side", "vss"):
-        for slot in range(len(SLOTS[net])):
-            x = slot_x(net, slot)
-            drawing.box("m2", x - 0.2, joint - 0.185, x + 0.2, max(strips[net]) + 0.2)
-            drawing.via2(x, joint)
-            tracks.setdefault(net, []).append((joint, x - 0.2, x + 0.2, True))
+    # Bottom plates: metal2 trunks under the array. A bank's side trunk steps out into a metal1 lane
+    # at the edge wherever it would pass under the other bank's coupling units, since under them it
+    # couples one side node to the other. vss runs under every unit.
+    low, high = bottom + 0.5, bottom + 1.5
+    for x in (0.38 + SLOT * slot for slot in UNDER["vss"]):
+        drawing.box("m2", x - 0.2, low - 0.185, x + 0.2, base + (len(sequence) - 1) * step - 0.35)
+    for net, other, mirror in (("xl_side", "xs_side", lambda x: x), ("xs_side", "xl_side", lambda x: PITCH - x)):
+        trunk = 0.38 + SLOT * UNDER[net][0]
+        own = [index for index, nets in enumerate(sequence) if nets != "dummy" and nets[1] == net]
+        lane = mirror(LANE[0] + 0.07)
+        crossed = lambda index: sequence[index] != "dummy" and sequence[index][1] == other
+        for index in range(max(own) + 1):
+            beneath = band(index - 1) if index else high
+            above = band(index) if index < max(own) else base + index * step - 0.35
+            if not crossed(index):
+                drawing.box("m2", trunk - 0.2, beneath - 0.15, trunk + 0.2, above + 0.15)
+                continue
+            drawing.box("m1", lane - 0.07, beneath, lane + 0.07, above)
+            for end, neighbour in ((beneath, index - 1), (above, index + 1)):
+                if not crossed(neighbour):
+                    drawing.box("m2", min(lane, trunk) - 0.13, end - 0.15, max(lane, trunk) + 0.13, end + 0.15)
+                    drawing.via1(lane, end)
+
+    # joints to the metal4 slots of the rows: the side trunks change places with vss in metal3
+    for net, slot in (("xl_side", 3), ("xs_side", 11)):
+        trunk = 0.38 + SLOT * slot
+        drawing.via2(trunk, high)
+        drawing.box("m3", min(trunk, slot_x(net)) - 0.18, high - 0.18, max(trunk, slot_x(net)) + 0.18, high + 0.18)
+        tracks.setdefault(net, []).append((high, slot_x(net) - 0.2, slot_x(net) + 0.2, True))
+    for slot, target in zip(UNDER["vss"], range(len(SLOTS["vss"]))):
+        x, destination = 0.38 + SLOT * slot, slot_x("vss", target)
+        drawing.box("m2", min(x, destination) - 0.2, low - 0.185, max(x, destination) + 0.2, low + 0.185)
+        drawing.via2(destination, low)
+        tracks.setdefault("vss", []).append((low, destination - 0.2, destination + 0.2, True))
 
     # Top plates: each held node climbs over the first dummy on its own slot, then runs in a lane at
     # the column's edge past the other bank's units, from one of its units to the next. The
     # current crosses each own unit through the plate. Both nodes pass the same number of the other
-    # bank's units, and the lane of one column never faces a busy lane of the next one.
-    gap = base + step - 0.7
+    # bank's units, and the lanes of one column and of the next are busy at different heights.
+    gap = band(0)
     highest = max(end for net in pads for _, _, end in pads[net])
     for net, mirror in (("x_l", lambda x: x), ("x_s", lambda x: PITCH - x)):
         x = slot_x(net)
-        drawing.box("m4", x - 0.18, joint - 0.18, x + 0.18, gap + 0.18)
+        drawing.box("m4", x - 0.18, low - 0.18, x + 0.18, gap + 0.18)
         drawing.box("m4", mirror(LANE[0]), gap - 0.18, x + 0.18 if net == "x_l" else x - 0.18, gap + 0.18)
-        drawing.square("m4", x, joint, 0.18)
-        ends = [gap] + [y for _, low, high in pads[net] for y in (low, high)] + [highest]
-        for low, high in zip(ends[::2], ends[1::2]):
-            drawing.box("m4", mirror(LANE[0]), low, mirror(LANE[1]), high)
-        tracks.setdefault(net, []).append((joint, x - 0.6, x + 0.6, False))
+        ends = [gap] + [y for _, lower, upper in pads[net] for y in (lower, upper)] + [highest]
+        for start, stop in zip(ends[::2], ends[1::2]):
+            drawing.box("m4", mirror(LANE[0]), start, mirror(LANE[1]), stop)
+        tracks.setdefault(net, []).append((low, x - 0.6, x + 0.6, False))
     return top
 
 
