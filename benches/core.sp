@@ -8,6 +8,10 @@ drawn core bank gain match
 .param vth_level={0.556*vdd}
 .param t_open={32*tc}
 .param t_step={48*tc}
+.param t_before={t_step-tc}
+.param t_after={80*tc-tr}
+.csparam t_before={t_before}
+.csparam t_after={t_after}
 
 * SUPPLIES AND REFERENCES
 * vcl and vth come from the bias block's buffers, at most 300 Ohm out.
@@ -58,8 +62,6 @@ save v(col) v(x_l) v(x_s)
 tran 1n 5u 0 2n
 
 * GAINS
-let t_before = 47*62.5e-9
-let t_after = 80*62.5e-9 - 1e-9
 meas tran col0 find v(col) at=$&t_before
 meas tran col1 find v(col) at=$&t_after
 meas tran xl0 find v(x_l) at=$&t_before
