@@ -13,7 +13,7 @@ LANE = (0.15, 0.45)  # lane at the column's edge, metal4 for the held nodes and 
 UNDER = {"xl_side": (3,), "vss": (4, 10), "xs_side": (11,)}  # metal2 trunks under the array, in slots
 
 # Rows from the bottom up. A name ending in .1 or .2 is one finger of a device split in two, and a
-# leading ~ mirrors a device. Bank S is drawn as the mirror image of bank L about the middle of the
+# leading ~ mirrors a device. A flipped row shares its source and drain channel with the next row. Bank S is drawn as the mirror image of bank L about the middle of the
 # column, so both held nodes see the same wiring.
 ROWS = [
     ("p", ["XC.XSP1", "XC.XSP2", "tap", "XC.XRP3", "XC.XRP4"]),
@@ -21,21 +21,20 @@ ROWS = [
     ("n", ["XC.XSN1", "XC.XSN2", "tap", "XC.XCLR", "XC.XRN4", "XC.XRN3"]),
     ("n", ["XC.XNP", "XC.XT", "tap", "XDT", "~XC.XNN"]),
     ("n", ["XDI.1", "XC.XIP.1", "XC.XIN.1", "~XC.XIN.2", "~XC.XIP.2", "~XDI.2"]),  # ABBA input pair
-    ("n", ["XL.XHN", "XL.XCN", "XL.XON", "tap", "~XS.XON", "~XS.XCN", "~XS.XHN"]),
+    ("n", ["XL.XHN", "XL.XCN", "XL.XON", "tap", "~XS.XON", "~XS.XCN", "~XS.XHN"], "flipped"),
     ("p", ["XL.XHP", "XL.XCP", "XL.XOP", "tap", "~XS.XOP", "~XS.XCP", "~XS.XHP"]),
     ("p", ["XL.XLB", "tap", "~XS.XLB"]),
 ]
 
 # Vertical metal4 slots for nets that join several rows, mirrored about the middle slot wherever the
-# banks run. Only vss runs beside x_l and x_s.
+# banks run. The slots beside x_l and x_s stay empty there.
 SLOT = 0.66
 NEAR = ["vth", "x_l", "x_s", "xl_side", "xs_side"]  # tracks nearest the devices
 PAIRS = {"x_l": "x_s", "x_s": "x_l", "xl_side": "xs_side", "xs_side": "xl_side"}
 SLOTS = {
-    "x_l": (2,), "x_s": (12,), "xl_side": (4,), "xs_side": (10,), "col": (7,), "vss": (3, 11),
-    "vcl": (5, 9), "vdd": (6, 8), "bus": (0, 14),
-    "cmp": (0,), "sat": (1,), "xc_sat_b": (13,), "xc_lop": (4,), "xc_lon": (10,), "xc_dip": (5,),
-    "xc_din": (9,), "xc_tail": (7,), "dtail": (14,),
+    "x_l": (2,), "x_s": (12,), "xl_side": (4,), "xs_side": (10,), "vss": (7,), "vdd": (6, 8),
+    "cmp": (0,), "sat": (1,), "xc_tail": (3,), "xc_lop": (4,), "xc_dip": (5,), "xc_din": (9,),
+    "xc_lon": (10,), "xc_sat_b": (13,), "dtail": (14,),
 }
 
 # Capacitor array from the bottom up: A and B are the coupling units of banks L and S, C and D their
@@ -100,8 +99,11 @@ class Drawing:
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(TOP)
         self.index = {name: self.layout.layer(*pair) for name, pair in LAYERS.items()}
+        self.axis = None  # a flipped row is mirrored about this height
 
     def box(self, layer, x0, y0, x1, y1):
+        if self.axis is not None:
+            y0, y1 = 2 * self.axis - y0, 2 * self.axis - y1
         grid = lambda value: int(round(value * 200)) * 5
         self.cell.shapes(self.index[layer]).insert(db.Box(grid(min(x0, x1)), grid(min(y0, y1)),
                                                           grid(max(x0, x1)), grid(max(y0, y1))))
@@ -227,64 +229,106 @@ def channel(drawing, terminals, bottom, direction, tracks):
     return bottom + 0.33 + (len(levels) - 1) * SLOT + 0.18 if levels else bottom
 
 
+def row_items(names, leaves):
+    items = []
+    for name in names:
+        if name == "tap":
+            items.append(None)
+            continue
+        mirrored, name = name.startswith("~"), name.lstrip("~")
+        key = name.rsplit(".", 1)[0] if name[-2:] in (".1", ".2") else name
+        model, nets, params = leaves[key]
+        fingers = 2 if key != name else 1
+        width = params["w"] / fingers
+        area = params["ad"] / fingers
+        items.append((model, nets, width, params["l"], extension(width, area), mirrored))
+    return items
+
+
+def place(drawing, kind, items, diff_y):
+    """One row centred in the column, diffusion bottom at diff_y. Returns its source and drain terminals,
+    gate terminals and tap terminals."""
+    spans, cursor, previous = [], 0.0, "start"
+    for item in items:
+        size = 0.41 if item is None else item[3] + 2 * item[4]
+        kind_here = "tap" if item is None else item[0].endswith("_lvt")
+        if previous != "start":
+            cursor += 0.4 if "tap" in (previous, kind_here) else 0.3 if previous == kind_here else 1.0
+        spans.append(cursor)
+        cursor += size
+        previous = kind_here
+    shift = round((PITCH - cursor) / 2 / 0.005) * 0.005
+    assert shift >= 0.4, f"a row is {cursor:.2f} um wide"
+
+    supply = "vdd" if kind == "p" else "vss"
+    device_implant = "psdm" if kind == "p" else "nsdm"
+    tap_implant = "nsdm" if kind == "p" else "psdm"
+    widest = max(item[2] for item in items if item)
+    terminals, taps = [], []
+    for item, left in zip(items, spans):
+        left += shift
+        if item is None:
+            taps.append(tap(drawing, left + 0.205, diff_y, kind, supply))
+            drawing.box(tap_implant, left - 0.2, diff_y - 0.125, left + 0.61, diff_y + 0.725)
+            continue
+        model, nets, width, length, reach, mirrored = item
+        x = left + reach + length / 2
+        source, drain = (nets[0], nets[2]) if mirrored else (nets[2], nets[0])
+        terminals += mos(drawing, x, diff_y, width, length, width * reach, source, nets[1], drain)
+        drawing.box(device_implant, left - 0.2, diff_y - 0.125, left + length + 2 * reach + 0.2, diff_y + widest + 0.125)
+        if model.endswith("_lvt"):
+            drawing.box("lvtn", left - 0.18, diff_y - 0.18, left + length + 2 * reach + 0.18, diff_y + width + 0.18)
+    sides = [terminal for terminal in terminals if terminal[3] == "down"]
+    gates = [terminal for terminal in terminals if terminal[3] == "up"]
+    return sides, gates, taps
+
+
+def height(nets):
+    """Height of a channel of so many tracks."""
+    return 0.33 + (len(nets) - 1) * SLOT + 0.18
+
+
 def draw_rows(drawing, leaves, tracks):
     y = 0.0
     wells = []
-    for kind, names in ROWS:
-        items = []
-        for name in names:
-            if name == "tap":
-                items.append(None)
-                continue
-            mirrored, name = name.startswith("~"), name.lstrip("~")
-            key = name.rsplit(".", 1)[0] if name[-2:] in (".1", ".2") else name
-            model, nets, params = leaves[key]
-            fingers = 2 if key != name else 1
-            width = params["w"] / fingers
-            area = params["ad"] / fingers
-            items.append((model, nets, width, params["l"], extension(width, area), mirrored))
-
-        # widths and gaps, then the row is centred in the column
-        spans, cursor, previous = [], 0.0, "start"
-        for item in items:
-            size = 0.41 if item is None else item[3] + 2 * item[4]
-            kind_here = "tap" if item is None else item[0].endswith("_lvt")
-            if previous != "start":
-                cursor += 0.4 if "tap" in (previous, kind_here) else 0.3 if previous == kind_here else 1.0
-            spans.append(cursor)
-            cursor += size
-            previous = kind_here
-        shift = round((PITCH - cursor) / 2 / 0.005) * 0.005
-        assert shift >= 0.4, f"row {names} is {cursor:.2f} um wide"
-
-        supply = "vdd" if kind == "p" else "vss"
-        down_nets = {supply} | {net for item in items if item for net in (item[1][0], item[1][2])}
-        row_bottom = y
-        diff_y = y + 0.33 + (len(down_nets) - 1) * SLOT + 0.18 + 0.6
-        device_implant = "psdm" if kind == "p" else "nsdm"
-        tap_implant = "nsdm" if kind == "p" else "psdm"
-
-        terminals = []
+    index = 0
+    while index < len(ROWS):
+        kind, names, *flag = ROWS[index]
+        items = row_items(names, leaves)
         widest = max(item[2] for item in items if item)
-        for item, left in zip(items, spans):
-            left += shift
-            if item is None:
-                terminals.append(tap(drawing, left + 0.205, diff_y, kind, supply))
-                drawing.box(tap_implant, left - 0.2, diff_y - 0.125, left + 0.61, diff_y + 0.725)
-                continue
-            model, nets, width, length, reach, mirrored = item
-            x = left + reach + length / 2
-            source, drain = (nets[0], nets[2]) if mirrored else (nets[2], nets[0])
-            terminals += mos(drawing, x, diff_y, width, length, width * reach, source, nets[1], drain)
-            drawing.box(device_implant, left - 0.2, diff_y - 0.125, left + length + 2 * reach + 0.2, diff_y + widest + 0.125)
-            if model.endswith("_lvt"):
-                drawing.box("lvtn", left - 0.18, diff_y - 0.18, left + length + 2 * reach + 0.18, diff_y + width + 0.18)
+        supply = "vdd" if kind == "p" else "vss"
+        if not flag:
+            row_bottom = y
+            diff_y = y + height({supply} | {net for item in items if item for net in (item[1][0], item[1][2])}) + 0.6
+            sides, gates, taps = place(drawing, kind, items, diff_y)
+            channel(drawing, sides + taps, row_bottom, "down", tracks)
+            y = channel(drawing, gates, diff_y + widest + 0.6, "up", tracks) + 0.4
+            wells.append((kind, row_bottom, y))
+            index += 1
+            continue
 
-        down = [terminal for terminal in terminals if terminal[3] == "down"]
-        up = [terminal for terminal in terminals if terminal[3] == "up"]
-        channel(drawing, down, row_bottom, "down", tracks)
-        y = channel(drawing, up, diff_y + widest + 0.6, "up", tracks) + 0.4
-        wells.append((kind, row_bottom, y))
+        # A flipped row and the row above it face each other across one channel for their sources and
+        # drains, which the two switches of each transmission gate share, so col, vcl and bus need no
+        # vertical trunk. The flipped row is drawn upside down about the top of its diffusion.
+        upper_kind, upper_names = ROWS[index + 1]
+        upper = row_items(upper_names, leaves)
+        top = y + height({supply} | {item[1][1] for item in items if item}) + 0.6 + 0.16 + 0.4 + widest
+        drawing.axis = top
+        sides, gates, taps = place(drawing, kind, items, top)
+        drawing.axis = None
+        flip = lambda terminals: [(net, x, 2 * top - y_, side) for net, x, y_, side in terminals]
+        sides, gates, taps = flip(sides), flip(gates), flip(taps)
+        channel(drawing, gates + taps, y, "down", tracks)
+        wells.append((kind, y, top + 0.6))
+
+        shared = {net for item in items + upper if item for net in (item[1][0], item[1][2])} | {"vdd" if upper_kind == "p" else "vss"}
+        upper_diff = top + 0.6 + height(shared) + 0.6
+        upper_widest = max(item[2] for item in upper if item)
+        upper_sides, upper_gates, upper_taps = place(drawing, upper_kind, upper, upper_diff)
+        channel(drawing, sides + upper_sides + upper_taps, top + 0.6, "down", tracks)
+        y = channel(drawing, upper_gates, upper_diff + upper_widest + 0.6, "up", tracks) + 0.4
+        wells.append((upper_kind, top + 0.6, y))
+        index += 2
 
     # wells, one for each run of p rows
     bands = []
@@ -379,8 +423,8 @@ def draw_array(drawing, leaves, bottom, tracks):
         drawing.via2(trunk, high)
         drawing.box("m3", min(trunk, slot_x(net)) - 0.18, high - 0.18, max(trunk, slot_x(net)) + 0.18, high + 0.18)
         tracks.setdefault(net, []).append((high, slot_x(net) - 0.2, slot_x(net) + 0.2, True))
-    for slot, target in zip(UNDER["vss"], range(len(SLOTS["vss"]))):
-        x, destination = 0.38 + SLOT * slot, slot_x("vss", target)
+    for slot, target in zip(UNDER["vss"], range(len(UNDER["vss"]))):
+        x, destination = 0.38 + SLOT * slot, slot_x("vss", min(target, len(SLOTS["vss"]) - 1))
         drawing.box("m2", min(x, destination) - 0.2, low - 0.185, max(x, destination) + 0.2, low + 0.185)
         drawing.via2(destination, low)
         tracks.setdefault("vss", []).append((low, destination - 0.2, destination + 0.2, True))
