@@ -13,8 +13,9 @@ LANE = (0.15, 0.45)  # lane at the column's edge, metal4 for the held nodes and 
 UNDER = {"xl_side": (3,), "vss": (4, 10), "xs_side": (11,)}  # metal2 trunks under the array, in slots
 
 # Rows from the bottom up. A name ending in .1 or .2 is one finger of a device split in two, and a
-# leading ~ mirrors a device. A flipped row shares its source and drain channel with the next row. Bank S is drawn as the mirror image of bank L about the middle of the
-# column, so both held nodes see the same wiring.
+# leading ~ mirrors a device. A flipped row shares its source and drain channel with the next row.
+# Bank S is drawn as the mirror image of bank L about the middle of the column, so both held nodes see
+# the same wiring.
 ROWS = [
     ("p", ["XC.XSP1", "XC.XSP2", "tap", "XC.XRP3", "XC.XRP4"]),
     ("p", ["XC.XPP", "XC.XRP1", "XC.XRP2", "tap", "~XC.XRN2", "~XC.XRN1", "~XC.XPN"]),
