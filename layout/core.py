@@ -10,6 +10,7 @@ CELLS = ["cells/core.spice", "cells/cdsbank.spice", "cells/satcomp.spice"]
 TOP = "core"
 PITCH = 10.0  # pixel column pitch
 LANE = (0.15, 0.45)  # lane at the column's edge, metal4 for the held nodes and metal1 for the sides
+LATE = {("vth_s", 1): float("inf")}  # (net, slot index): lowest channel that the slot joins, set as the rows are drawn
 UNDER = {"xl_side": (3,), "vss": (4, 10), "xs_side": (11,)}  # metal2 trunks under the array, in slots
 
 # Rows from the bottom up. A name ending in .1 or .2 is one finger of a device split in two, and a
@@ -21,33 +22,36 @@ ROWS = [
     ("p", ["XC.XPP", "XC.XRP1", "XC.XRP2", "tap", "~XC.XRN2", "~XC.XRN1", "~XC.XPN"]),
     ("n", ["XC.XSN1", "XC.XSN2", "tap", "XC.XCLR", "XC.XRN4", "XC.XRN3"]),
     ("n", ["XC.XNP", "XC.XT", "tap", "XDT", "~XC.XNN"]),
-    ("n", ["XDI.1", "XC.XIP.1", "XC.XIN.1", "~XC.XIN.2", "~XC.XIP.2", "~XDI.2"]),  # ABBA input pair
-    ("n", ["XL.XHN", "XL.XCN", "XL.XON", "tap", "~XS.XON", "~XS.XCN", "~XS.XHN"], "flipped"),
-    ("p", ["XL.XHP", "XL.XCP", "XL.XOP", "tap", "~XS.XOP", "~XS.XCP", "~XS.XHP"]),
+    ("n", ["tap", "XDI.1", "XC.XIP.1", "XC.XIN.1"]),  # input pair as a quad, the upper row turned half a turn
+    ("n", ["~XC.XIN.2", "~XC.XIP.2", "~XDI.2", "tap"]),
+    ("n", ["XL.XHN", "XL.XCN", "XL.XON", "XVN", "~XS.XON", "~XS.XCN", "~XS.XHN"], "flipped"),
+    ("p", ["XL.XHP", "XL.XCP", "XL.XOP", "XVP", "~XS.XOP", "~XS.XCP", "~XS.XHP"]),
     ("p", ["XL.XLB", "tap", "~XS.XLB"]),
 ]
 
 # Vertical metal4 slots for nets that join several rows, mirrored about the middle slot wherever the
 # banks run. The slots beside x_l and x_s stay empty there.
 SLOT = 0.66
-NEAR = ["vth", "x_l", "x_s", "xl_side", "xs_side"]  # tracks nearest the devices
+NEAR = ["vth", "x_l", "x_s", "vth_s", "xl_side", "xs_side"]  # tracks nearest the devices
 PAIRS = {"x_l": "x_s", "x_s": "x_l", "xl_side": "xs_side", "xs_side": "xl_side"}
 SLOTS = {
     "x_l": (2,), "x_s": (12,), "xl_side": (4,), "xs_side": (10,), "vss": (7,), "vdd": (6, 8),
     "cmp": (0,), "sat": (1,), "xc_tail": (3,), "xc_lop": (4,), "xc_dip": (5,), "xc_din": (9,),
-    "xc_lon": (10,), "xc_sat_b": (13,), "dtail": (14,),
+    "xc_lon": (10,), "xc_sat_b": (13,), "dtail": (14,), "vth_s": (0, 14),
 }
 
 # Capacitor array from the bottom up: A and B are the coupling units of banks L and S, C and D their
-# hold units. The order is mirrored about its middle, so every group has its centroid there. No A unit
-# touches a B unit, because the facing edges of their bottom plates would couple the two side nodes,
-# and a side node that moves during the short capture would then move the held x_l. Of the orders with
-# that property this one leaves the least quadratic difference between the two banks' C_C/C_H ratios.
+# hold units, E the threshold sample's units. The order is mirrored about its middle, so every group
+# has its centroid there. No A unit touches a B unit, because the facing edges of their bottom plates
+# would couple the two side nodes, and a side node that moves during the short capture would then move
+# the held x_l. Of the orders with that property this one leaves the least quadratic difference between
+# the two banks' C_C/C_H ratios. The E units sit in the middle, where vth_s reaches them up the centre.
 # Within one 10 um column the array is one unit wide. Its lateral neighbours are the identical arrays
 # of the next columns, at the same heights, so every unit sees the same metal on its left and right as
 # its partners do, and those arrays serve as the ring's sides. A dummy unit on vss closes each end.
-ORDER = "ACADBBBBDACA"
-GROUPS = {"A": ("XL", "XCC"), "B": ("XS", "XCC"), "C": ("XL", "XCH"), "D": ("XS", "XCH")}
+ORDER = "ACADBBEEBBDACA"
+GROUPS = {"A": ("XL", "XCC"), "B": ("XS", "XCC"), "C": ("XL", "XCH"), "D": ("XS", "XCH"), "E": ("", "XCV")}
+CENTRE = PITCH / 2
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -197,7 +201,7 @@ def channel(drawing, terminals, bottom, direction, tracks):
     for net in nets:
         xs = [x for name, x, _, _ in terminals if name == net]
         if net in SLOTS:
-            xs += [slot_x(net, index) for index in range(len(SLOTS[net]))]
+            xs += [slot_x(net, index) for index in range(len(SLOTS[net])) if bottom >= LATE.get((net, index), bottom)]
         left, right = min(xs) - 0.2, max(xs) + 0.2
         if right - left < 0.8:
             left, right = (left + right) / 2 - 0.4, (left + right) / 2 + 0.4
@@ -311,6 +315,7 @@ def draw_rows(drawing, leaves, tracks):
         # A flipped row and the row above it face each other across one channel for their sources and
         # drains, which the two switches of each transmission gate share, so col, vcl and bus need no
         # vertical trunk. The flipped row is drawn upside down about the top of its diffusion.
+        LATE[("vth_s", 1)] = y  # the right-hand vth_s slot starts at the banks, clear of dtail
         upper_kind, upper_names = ROWS[index + 1]
         upper = row_items(upper_names, leaves)
         top = y + height({supply} | {item[1][1] for item in items if item}) + 0.6 + 0.16 + 0.4 + widest
@@ -347,7 +352,8 @@ def draw_array(drawing, leaves, bottom, tracks):
     units = {}
     for name, (model, nets, params) in leaves.items():
         if model.startswith("sky130_fd_pr__cap_mim"):
-            units.setdefault(name.split(".")[0] + "." + re.sub(r"\d+$", "", name.split(".")[1]), []).append((name, nets, params))
+            bank, _, device = name.rpartition(".")
+            units.setdefault(bank + "." + re.sub(r"\d+$", "", device), []).append((name, nets, params))
     sizes = {(params["w"], params["l"]) for group in units.values() for _, _, params in group}
     assert len(sizes) == 1, f"unit capacitors differ: {sizes}"
     width, height = sizes.pop()
@@ -367,10 +373,11 @@ def draw_array(drawing, leaves, bottom, tracks):
     # bottom plates: capm plus 0.14, and a strip below for the vias from metal2
     # Magic keeps unrelated metal3, here the next unit's via strip, 1.34 um from the capacitor
     step = height + 0.9 + 1.4
-    base = bottom + 3.4
+    base = bottom + 4.8
+    jog = bottom + 2.5  # vth_s crosses under the held nodes' trunks here, 1.2 um below the first bottom plate
     x0, x1 = left, left + width
     band = lambda index: base + index * step + height + 0.14 + (step - height - 0.14 - 0.9) / 2  # free of metal3
-    pads = {"x_l": [], "x_s": []}
+    pads = {"x_l": [], "x_s": [], "vth_s": []}
     for index, nets in enumerate(sequence):
         y = base + index * step
         top_net, bottom_net = ("vss", "vss") if nets == "dummy" else nets
@@ -382,10 +389,17 @@ def draw_array(drawing, leaves, bottom, tracks):
         # Magic counts metal4 over a capacitor as wiring to its bottom plate, although the kit's model
         # already holds the plate's own fringe, so the top plate gets small pads at its two ends only
         if top_net == "vss":
-            drawing.box("m4", 3.35, y - 0.75, 4.65, y + 1.0)
-            drawing.square("via3", 4.0, y - 0.55, 0.1)
-            for column in (3.8, 4.2):
+            drawing.box("m4", 2.5, y - 0.75, 3.8, y + 1.0)
+            drawing.square("via3", 3.6, y - 0.55, 0.1)
+            for column in (2.9, 3.3):
                 drawing.square("via3", column, y + 0.3, 0.1)
+            continue
+        if top_net == "vth_s":
+            for end in (y + 0.3, y + height - 0.3):
+                drawing.box("m4", CENTRE - 0.4, end - 0.165, CENTRE + 0.4, end + 0.165)
+                for column in (CENTRE - 0.2, CENTRE + 0.2):
+                    drawing.square("via3", column, end, 0.1)
+            pads["vth_s"].append((index, y + 0.3, y + height - 0.3))
             continue
         mirror = (lambda x: x) if top_net == "x_l" else (lambda x: PITCH - x)
         for end in (y + 0.3, y + height - 0.3):
@@ -435,7 +449,7 @@ def draw_array(drawing, leaves, bottom, tracks):
     # current crosses each own unit through the plate. Both nodes pass the same number of the other
     # bank's units, and the lanes of one column and of the next are busy at different heights.
     gap = band(0)
-    highest = max(end for net in pads for _, _, end in pads[net])
+    highest = max(end for net in ("x_l", "x_s") for _, _, end in pads[net])
     for net, mirror in (("x_l", lambda x: x), ("x_s", lambda x: PITCH - x)):
         x = slot_x(net)
         drawing.box("m4", x - 0.18, low - 0.18, x + 0.18, gap + 0.18)
@@ -444,6 +458,15 @@ def draw_array(drawing, leaves, bottom, tracks):
         for start, stop in zip(ends[::2], ends[1::2]):
             drawing.box("m4", mirror(LANE[0]), start, mirror(LANE[1]), stop)
         tracks.setdefault(net, []).append((low, x - 0.6, x + 0.6, False))
+
+    # The threshold sample comes up its own slot, crosses under the held nodes' trunks in metal3 and climbs
+    # the middle of the array, clear of every unit's edge pads.
+    ends = [slot_x("vth_s", index) for index in range(len(SLOTS["vth_s"]))] + [CENTRE]
+    drawing.box("m3", min(ends) - 0.18, jog - 0.18, max(ends) + 0.18, jog + 0.18)
+    drawing.via3(CENTRE, jog)
+    drawing.box("m4", CENTRE - 0.18, jog - 0.18, CENTRE + 0.18, max(end for _, _, end in pads["vth_s"]) + 0.165)
+    for x in ends[:-1]:
+        tracks.setdefault("vth_s", []).append((jog, x - 0.2, x + 0.2, True))
     return top
 
 
@@ -451,11 +474,11 @@ def draw_trunks(drawing, tracks):
     for net, places in tracks.items():
         if net not in SLOTS:
             continue
-        ys = [y for y, *_ in places]
-        if net in ("x_l", "x_s"):
-            ys += [y for pair in ("x_l", "x_s") for y, *_ in tracks[pair]]  # equal trunks
         for index in range(len(SLOTS[net])):
             x = slot_x(net, index)
+            ys = [y for y, left, right, _ in places if left < x < right]
+            if net in ("x_l", "x_s"):
+                ys += [y for pair in ("x_l", "x_s") for y, *_ in tracks[pair]]  # equal trunks
             drawing.box("m4", x - 0.18, min(ys) - 0.18, x + 0.18, max(ys) + 0.18)
             for y, left, right, via in places:
                 if via and left < x < right:
