@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 HELD = ("x_l", "x_s")
+THRESHOLD = "vth_s"  # the comparator's other held input, printed where the netlist has it
 GROUND = "vss"
 UNIT = "sky130_fd_pr__cap_mim_m3_1"
 CAP_AREA = 2.00e-15  # F/um2, the kit's typical MIM area term
@@ -58,7 +59,7 @@ def hold_capacitance(units, net):
 
 
 def shares(capacitors, units):
-    """Wiring on each held node in fF and as a share of its own C_H in %."""
+    """Wiring on each held node in fF and as a share of its own C_H in %, vth_s too where it is drawn."""
     figures = {}
     for net in HELD:
         if not any(net in (first, second) for first, second, _ in capacitors) and not any(net == unit[0] for unit in units):
@@ -67,6 +68,9 @@ def shares(capacitors, units):
         if hold <= 0:
             raise NetlistError(f"node {net} has no hold unit to {GROUND}")
         figures[net] = (wiring(capacitors, net) * 1e15, 100 * wiring(capacitors, net) / hold)
+    hold = hold_capacitance(units, THRESHOLD)
+    if hold > 0:
+        figures[THRESHOLD] = (wiring(capacitors, THRESHOLD) * 1e15, 100 * wiring(capacitors, THRESHOLD) / hold)
     return figures
 
 
@@ -86,7 +90,7 @@ def main(arguments):
     for net, (femtofarads, share) in figures.items():
         print(f"{net}_wiring_ff = {femtofarads:.3f}")
         print(f"{net}_wiring_pct = {share:.3f}")
-    print(f"wiring_pct = {max(share for _, share in figures.values()):.3f}")
+    print(f"wiring_pct = {max(figures[net][1] for net in HELD):.3f}")
     return 0
 
 

@@ -24,7 +24,7 @@ XOP x out_b bus vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.121
 
 * LEAKAGE BALANCE
 * The kit's n+ junctions leak several times more than its p+ junctions, so the three switches' n+ drains pull the held
-* node down by about 1.3 mV over the 1.88 ms hold at 70 C. An off pfet with both diffusions on x returns that current
-* from its nwell.
-XLB x vdd x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84   $ p+ area tuned on the droop bench at ff_hot, within 0.1 mV at every corner
+* node down by about 1.3 mV over the 1.88 ms hold at 70 C. The p+ drain of an off pfet returns that current from its
+* nwell. Its source is on vdd: with both diffusions on x, Magic gave the device the whole p+ area of the node.
+XLB x vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.504 as=0.1323 pd=3.24 ps=1.47   $ drain 1.2 um long for the 187 fA that 0.42 um2 on both sides gave at ff_hot; l=1 keeps the channel near 2 fA
 .ends cdsbank

@@ -26,7 +26,7 @@ ROWS = [
     ("n", ["~XC.XIN.2", "~XC.XIP.2", "~XDI.2", "tap"]),
     ("n", ["XL.XHN", "XL.XCN", "XL.XON", "XVN", "~XS.XON", "~XS.XCN", "~XS.XHN"], "flipped"),
     ("p", ["XL.XHP", "XL.XCP", "XL.XOP", "XVP", "~XS.XOP", "~XS.XCP", "~XS.XHP"]),
-    ("p", ["XL.XLB", "tap", "~XS.XLB"]),
+    ("p", ["~XL.XLB", "tap", "XS.XLB"]),
 ]
 
 # Vertical metal4 slots for nets that join several rows, mirrored about the middle slot wherever the
@@ -141,11 +141,11 @@ def extension(width, area):
     return max(0.315, round(area / width / 0.005) * 0.005)
 
 
-def mos(drawing, x, y, width, length, area, net_source, net_gate, net_drain):
-    """Gate vertical at x, diffusion bottom at y. Returns the terminals as (net, x, y, side)."""
-    reach = extension(width, area)
+def mos(drawing, x, y, width, length, reaches, net_source, net_gate, net_drain):
+    """Gate vertical at x, diffusion bottom at y, reaches beyond the gate on the left and right. Returns the
+    terminals as (net, x, y, side)."""
     offset = length / 2 + 0.155
-    drawing.box("diff", x - length / 2 - reach, y, x + length / 2 + reach, y + width)
+    drawing.box("diff", x - length / 2 - reaches[0], y, x + length / 2 + reaches[1], y + width)
     contacts = max(1, int((width - 0.29) / 0.34 + 1e-9) + 1)
     centres = [y + width / 2 + (index - (contacts - 1) / 2) * 0.34 for index in range(contacts)]
     terminals = []
@@ -245,8 +245,8 @@ def row_items(names, leaves):
         model, nets, params = leaves[key]
         fingers = 2 if key != name else 1
         width = params["w"] / fingers
-        area = params["ad"] / fingers
-        items.append((model, nets, width, params["l"], extension(width, area), mirrored))
+        reaches = (extension(width, params["as"] / fingers), extension(width, params["ad"] / fingers))
+        items.append((model, nets, width, params["l"], reaches[::-1] if mirrored else reaches, mirrored))
     return items
 
 
@@ -255,7 +255,7 @@ def place(drawing, kind, items, diff_y):
     gate terminals and tap terminals."""
     spans, cursor, previous = [], 0.0, "start"
     for item in items:
-        size = 0.41 if item is None else item[3] + 2 * item[4]
+        size = 0.41 if item is None else item[3] + sum(item[4])
         kind_here = "tap" if item is None else item[0].endswith("_lvt")
         if previous != "start":
             cursor += 0.4 if "tap" in (previous, kind_here) else 0.3 if previous == kind_here else 1.0
@@ -276,13 +276,14 @@ def place(drawing, kind, items, diff_y):
             taps.append(tap(drawing, left + 0.205, diff_y, kind, supply))
             drawing.box(tap_implant, left - 0.2, diff_y - 0.125, left + 0.61, diff_y + 0.725)
             continue
-        model, nets, width, length, reach, mirrored = item
-        x = left + reach + length / 2
+        model, nets, width, length, reaches, mirrored = item
+        x = left + reaches[0] + length / 2
+        right = left + length + sum(reaches)
         source, drain = (nets[0], nets[2]) if mirrored else (nets[2], nets[0])
-        terminals += mos(drawing, x, diff_y, width, length, width * reach, source, nets[1], drain)
-        drawing.box(device_implant, left - 0.2, diff_y - 0.125, left + length + 2 * reach + 0.2, diff_y + widest + 0.125)
+        terminals += mos(drawing, x, diff_y, width, length, reaches, source, nets[1], drain)
+        drawing.box(device_implant, left - 0.2, diff_y - 0.125, right + 0.2, diff_y + widest + 0.125)
         if model.endswith("_lvt"):
-            drawing.box("lvtn", left - 0.18, diff_y - 0.18, left + length + 2 * reach + 0.18, diff_y + width + 0.18)
+            drawing.box("lvtn", left - 0.18, diff_y - 0.18, right + 0.18, diff_y + width + 0.18)
     sides = [terminal for terminal in terminals if terminal[3] == "down"]
     gates = [terminal for terminal in terminals if terminal[3] == "up"]
     return sides, gates, taps

@@ -48,6 +48,19 @@ class KnownNetlist(unittest.TestCase):
         self.assertEqual(len([unit for unit in units if unit[0] == "x_l"]), 3)
         self.assertLess(wiring.hold_capacitance(units, "x_l") * 1e15, 1.5 * HOLD)
 
+    def test_threshold_sample(self):
+        code, values = figures("threshold.spice")
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(values["vth_s_wiring_ff"], 5.0, places=3)
+        self.assertAlmostEqual(values["vth_s_wiring_pct"], 100 * 5.0 / HOLD, places=3)
+        self.assertAlmostEqual(values["x_l_wiring_ff"], 6.5, places=3)
+        self.assertAlmostEqual(values["wiring_pct"], 100 * 6.5 / HOLD, places=3)
+
+    def test_threshold_sample_is_not_judged(self):
+        code, values = figures("known.spice")
+        self.assertEqual(code, 0)
+        self.assertNotIn("vth_s_wiring_pct", values)
+
     def test_suffixes(self):
         self.assertAlmostEqual(wiring.number("2f"), 2e-15)
         self.assertAlmostEqual(wiring.number("500a"), 5e-16)
