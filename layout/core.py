@@ -44,8 +44,9 @@ SLOTS = {
 # hold units, E the threshold sample's units. The order is mirrored about its middle, so every group
 # has its centroid there. No A unit touches a B unit, because the facing edges of their bottom plates
 # would couple the two side nodes, and a side node that moves during the short capture would then move
-# the held x_l. Of the orders with that property this one leaves the least quadratic difference between
-# the two banks' C_C/C_H ratios. The E units sit in the middle, where vth_s reaches them up the centre.
+# the held x_l. Of the orders of A to D with that property, this one left the least quadratic difference
+# between the two banks' C_C/C_H ratios. The E pair is set in its middle, where vth_s reaches it up the
+# centre of the column.
 # Within one 10 um column the array is one unit wide. Its lateral neighbours are the identical arrays
 # of the next columns, at the same heights, so every unit sees the same metal on its left and right as
 # its partners do, and those arrays serve as the ring's sides. A dummy unit on vss closes each end.
