@@ -49,7 +49,7 @@ doc/core.png: $(BUILD)/layout/core.gds scripts/corepng.py
 	$(PYTHON) scripts/corepng.py $< $@
 
 # WHOLE COLUMN AT TYPICAL
-column: all
+column: all layout
 	signoff sim signoff/aurcol.toml column --corner tt
 
 # CROSSINGS OF THE SPECIFICATION'S RANGES
@@ -57,7 +57,7 @@ column: all
 CROSS_CORNERS := ss_cold_nominal_rc ff_hot_low_supply ss_cold_rc_low ff_hot_rc_high
 CROSS_BENCHES := pixel swing droop gain comparator cmpoffset stability biasstab noise wake powerdown
 
-crossings: all
+crossings: all layout
 	@mkdir -p $(BUILD)/crossings
 	@for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do \
 	  signoff sim crossings/aurcol-crossings.toml $$bench --corner $$corner --samples 0 \

@@ -18,6 +18,9 @@ XRP1 lop clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XRN1 lon clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRP2 dip clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ input drains too, no memory between decisions
 XRN2 din clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The tail would float between decisions and charge through the input pair, which drags the held x_l through
+* the pair's gate over the 1.88 ms hold, so it is held at vdd too.
+XRPT tail clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as the other precharge devices
 
 * SR LATCH
 * lop falls when inp wins and sets sat. The StrongARM outputs drive the bottom nfet of each stack, where

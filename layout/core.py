@@ -18,7 +18,7 @@ UNDER = {"xl_side": (3,), "vss": (4, 10), "xs_side": (11,)}  # metal2 trunks und
 # Bank S is drawn as the mirror image of bank L about the middle of the column, so both held nodes see
 # the same wiring.
 ROWS = [
-    ("p", ["XC.XSP1", "XC.XSP2", "tap", "XC.XRP3", "XC.XRP4"]),
+    ("p", ["XC.XSP1", "XC.XSP2", "tap", "XC.XRPT", "XC.XRP3", "XC.XRP4"]),
     ("p", ["XC.XPP", "XC.XRP1", "XC.XRP2", "tap", "~XC.XRN2", "~XC.XRN1", "~XC.XPN"]),
     ("n", ["XC.XSN1", "XC.XSN2", "tap", "XC.XCLR", "XC.XRN4", "XC.XRN3"]),
     ("n", ["XC.XNP", "XC.XT", "tap", "XDT", "~XC.XNN"]),
