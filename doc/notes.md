@@ -269,3 +269,24 @@ is still open is also a row in signoff/pending.
 - Seen: the core's gain match was 0.18 % at tt (x_l 35.4 fF, x_s 32.4 fF). Cause: the track order and trunk lengths
   favoured one bank. Fix: mirrored rows, both held nodes on one track level nearest the devices, equal trunks
   (0.02 %).
+
+## Extracted droop and the comparator's floating tail
+
+- Seen: the droop bench on the extracted core gave 1.6 and 2.2 mV at ff_hot (mid-swing and near saturation), against
+  0.005 and 0.1 mV on the schematic.
+- Cause: the leakage-balance pfet had both diffusions on x, and Magic gave its source the whole p+ area of the node
+  on top of each switch's own, so the p+ leakage was counted twice.
+- Fix: its source moved to vdd, with a 1.2 um drain on x (0.504 um2, the same 187 fA at ff_hot) and a 1 um length
+  that keeps its channel near 2 fA. Mid-swing then held everywhere, but near saturation the extracted core still
+  drooped 0.48 mV at ff_hot and 0.39 mV at tt.
+- Cause: between decisions the comparator's tail floated and charged through the input pair, and x_l followed
+  through the larger 2/1 gate and 0.8 fF of wiring beside the tail's trunk.
+- Fix: a precharge pfet holds the tail at vdd while cmp is low. The extracted droop is now at most 0.04 mV.
+
+## Input pair wider than the pitch
+
+- Seen: the layout stopped with a 11.28 um row once the input pair grew to 2/1.
+- Fix: two rows of three 1 um fingers, turned half a turn against each other, so XIP, XIN and the x_s dummy share
+  one centroid. Each input row has its own tap (LU.2).
+- Seen: the core's gain match rose to 0.174 % at tt once vth_s joined, because vth_s ran beside x_l only.
+  Fix: vth_s mirrored on both edge slots (0.065 %).
