@@ -290,3 +290,18 @@ is still open is also a row in signoff/pending.
   one centroid. Each input row has its own tap (LU.2).
 - Seen: the core's gain match rose to 0.174 % at tt once vth_s joined, because vth_s ran beside x_l only.
   Fix: vth_s mirrored on both edge slots (0.065 %).
+
+## Extracted core against the array rows
+
+- Seen: the first whole run with the extracted core gave pattern_dark_shift 4.65 to 5.74 mV (schematic 0.21 to
+  0.39 mV), and the seam trip moved by about -40 mV of comparator offset at every corner (0.759 of the well at
+  ff_hot).
+- Cause: in the drawn core each held node's edge lane passes the other bank's coupling units and takes about
+  2.6 fF from their bottom plates. When bank S's clamp closes at clock 36, x_s jumps from the previous row's level
+  to vcl while bank L's side node floats with only about 45 fF of its own, so x_l moves by 0.8 % of the jump. The
+  threshold sample's vth_s climbs the middle of the array over every unit and takes 3.4 to 3.5 fF each from x_s
+  and both side nodes, which move after it is sampled.
+- Attempts: the channel tracks reordered (no change, the coupling sits in the array), and the threshold units
+  moved to the array's foot (vth_s to the side nodes fell from 3.4 to 0.56 fF, but the bank gain match rose to
+  0.1004 % at ff_hot against 0.1 %, so it was taken back).
+- Open: the lanes need shielding from the other bank's bottom plates. The rows are listed in signoff/pending.
