@@ -4,8 +4,8 @@ aurcol is one readout column of a dual-capture high-dynamic-range image sensor f
 1.8 V. Each 3T pixel is read after a long capture of 30 ms and after a short capture of 1.875 ms. A StrongARM
 comparator on the column checks the long sample against a threshold and the column delivers the last sample before
 saturation first, which adds 20 log10(16) = 24.1 dB of dynamic range with a linear, CDS-compatible response. Every
-figure below is from the schematic. The measured values, with the run that made them, are in the README's results
-table.
+figure below is from the whole run named in the README's results table, where the rows whose benches instantiate the
+core were run on its extracted layout.
 
 ## Differences from a pinned-photodiode design
 
@@ -19,13 +19,14 @@ table.
 
 ## Operation
 
-The sequencer (rtl/rowseq.sv, 16 MHz) releases the frame reset of a row, and 480,000 clocks later (480 in
-benches, where time is compressed 1000 times) reads it. Bank L clamps the long signal, the pixel is reset, and
-bank L holds the reset level two clocks after the release, which starts the short capture. The column sleeps with
-the row deselected, then bank S does the same for the short capture. The comparator decides on bank L, the ADC
-takes S0 with the buffer input at vcl, then S1 from the picked bank and S2 from the other, and the delivered values
-are S1 - S0 and S2 - S0. The flag long_first tells which bank S1 came from. The row ends 138 clocks (8.6 us) after
-it starts, within the 12 us allowed.
+The sequencer (rtl/rowseq.sv, 16 MHz) releases the frame reset of a row, and 480,000 clocks later (480 in benches,
+where time is compressed 1000 times) reads it. Bank L clamps the long signal, the pixel is reset, and bank L holds
+the reset level two clocks after the release, which starts the short capture. The column sleeps with the row
+deselected, then bank S does the same for the short capture. Each column samples vth onto a copy of C_H as bank L
+holds, so the comparator decides between two held nodes of equal capacitance. The comparator decides on bank L, the
+ADC takes S0 with the buffer input at vcl, then S1 from the picked bank and S2 from the other, and the delivered
+values are S1 - S0 and S2 - S0. The flag long_first tells which bank S1 came from. The row ends 138 clocks (8.6 us)
+after it starts, within the 12 us allowed.
 
 ## Ports of the column slice
 
@@ -57,11 +58,20 @@ capture.
 
 ## Dark current and temperature
 
-The kit photodiode's own leakage is 6.5 fA at tt and 27 C and 2.1 pA at ff and 70 C (pixel bench). It grows by
-about 14 % a kelvin, so on silicon the long capture fills with dark charge alone near 53 C and the short capture near
-74 C, taken as an exponential between those two runs. At body temperature (37 C) dark charge takes about 12 % of
-the long capture's well. The long capture is therefore leakage-limited at the top of the temperature range, and
-above about 53 C the column delivers the short capture only.
+The photodiode is the kit's nwell-to-pwell junction, 3 um square, and a MIM unit makes up the 16 fF node. Its own
+leakage out of pd and the reset pfet's drain leakage into pd nearly cancel, so the node's net current is small and
+changes sign along the swing. At ff_hot it is about +30 fA at vdd and -21 fA 40 mV lower, against the corner's dark
+current of 40 fA. The pixel bench runs a pixel in real time with silicon's currents and gives these dark shares of
+the 40000 e- well:
+
+| Corner | Long capture (30 ms) | Short capture (1.875 ms) |
+|---|---|---|
+| tt, 27 C | 1.19 % | 0.07 % |
+| ss_cold, 0 C | 0.15 % | 0.01 % |
+| ff_hot, 70 C | 16.5 % | 3.44 % |
+
+The long capture keeps its range over the whole temperature range. Most of the short capture's dark charge at 70 C
+is the forward current that drains the reset kick (pd is released 20 to 30 mV above vdd).
 
 ## Saturated pixels
 
