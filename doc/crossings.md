@@ -38,5 +38,6 @@ spread under mismatch, which stays within its limit, but the nominal difference 
 between the two banks' lanes and side nodes that is listed in signoff/pending under pattern_dark_shift.
 
 The seam and pattern benches were not run at the crossings, since they are whole-array runs rather than block
-benches. The crossing of ff, 70 C and 1.7 V moves the well replica's threshold, which follows vdd while the well
-does not, to about 0.79 of the well on the schematic core, below the band.
+benches. One seam run at ff, 70 C and 1.7 V, made while colbias was designed (before the threshold sample and the
+drawn core), put the threshold at 0.793 of the well, below the band, because the replica's step follows vdd while
+the well does not. That case is listed in signoff/pending (seam_low_supply).
