@@ -9,8 +9,8 @@ XS vdd vss col x_s bus vcl cl_s cl_s_b hd_s hd_s_b out_s out_s_b cdsbank
 * the decision's kickback is common-mode. The shared vth line then sees no comparator while 320 of them decide.
 XVN vth hd_l vth_s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ copy of the bank's hold switch
 XVP vth hd_l_b vth_s vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCV1 vth_s vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.7   $ two units, as C_H
-XCV2 vth_s vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.7
+XCV1 vth_s vss sky130_fd_pr__cap_mim_m3_1 w=5 l=14.8   $ two units, as C_H
+XCV2 vth_s vss sky130_fd_pr__cap_mim_m3_1 w=5 l=14.8
 
 * SATURATION COMPARATOR
 XC vdd vss x_l vth_s cmp pwr_b sat satcomp

@@ -10,7 +10,6 @@ CELLS = ["cells/core.spice", "cells/cdsbank.spice", "cells/satcomp.spice"]
 TOP = "core"
 PITCH = 10.0  # pixel column pitch
 LANE = (0.15, 0.45)  # lane at the column's edge, metal4 for the held nodes and metal1 for the sides
-LATE = {("vth_s", 1): float("inf")}  # (net, slot index): lowest channel that the slot joins, set as the rows are drawn
 UNDER = {"xl_side": (3,), "vss": (4, 10), "xs_side": (11,)}  # metal2 trunks under the array, in slots
 
 # Rows from the bottom up. A name ending in .1 or .2 is one finger of a device split in two, and a
@@ -22,37 +21,42 @@ ROWS = [
     ("p", ["XC.XPP", "XC.XRP1", "XC.XRP2", "tap", "~XC.XRN2", "~XC.XRN1", "~XC.XPN"]),
     ("n", ["XC.XSN1", "XC.XSN2", "tap", "XC.XCLR", "XC.XRN4", "XC.XRN3"]),
     ("n", ["XC.XNP", "XC.XT", "tap", "XDT", "~XC.XNN"]),
-    ("n", ["tap", "XDI.1", "XC.XIP.1", "XC.XIN.1"]),  # input pair as a quad, the upper row turned half a turn
-    ("n", ["~XC.XIN.2", "~XC.XIP.2", "~XDI.2", "tap"]),
+    ("n", ["XC.XIP.1", "XC.XIN.1", "tap", "XDI.1"]),  # input pair as a quad, the upper row turned half a turn
+    ("n", ["~XC.XIN.2", "~XC.XIP.2", "tap", "~XDI.2"]),  # x_s's copy stays on its own side, clear of x_l
     ("n", ["XL.XHN", "XL.XCN", "XL.XON", "XVN", "~XS.XON", "~XS.XCN", "~XS.XHN"], "flipped"),
     ("p", ["XL.XHP", "XL.XCP", "XL.XOP", "XVP", "~XS.XOP", "~XS.XCP", "~XS.XHP"]),
     ("p", ["~XL.XLB", "tap", "XS.XLB"]),
 ]
 
 # Vertical metal4 slots for nets that join several rows, mirrored about the middle slot wherever the
-# banks run. The slots beside x_l and x_s stay empty there.
+# banks run. The slots beside x_l and x_s stay empty there. vth_s keeps to the left-hand edge only,
+# because beside x_s it took the short capture's swing after it was sampled.
 SLOT = 0.66
-NEAR = ["vth", "x_l", "x_s", "vth_s", "xl_side", "xs_side"]  # tracks nearest the devices
+NEAR = ["vth_s", "vth", "x_l", "x_s", "xl_side", "xs_side"]  # tracks nearest the devices
 PAIRS = {"x_l": "x_s", "x_s": "x_l", "xl_side": "xs_side", "xs_side": "xl_side"}
 SLOTS = {
     "x_l": (2,), "x_s": (12,), "xl_side": (4,), "xs_side": (10,), "vss": (7,), "vdd": (6, 8),
     "cmp": (0,), "sat": (1,), "xc_tail": (3,), "xc_lop": (4,), "xc_dip": (5,), "xc_din": (9,),
-    "xc_lon": (10,), "xc_sat_b": (13,), "dtail": (14,), "vth_s": (0, 14),
+    "xc_lon": (10,), "xc_sat_b": (13,), "dtail": (14,), "vth_s": (0,),
 }
 
 # Capacitor array from the bottom up: A and B are the coupling units of banks L and S, C and D their
-# hold units, E the threshold sample's units. The order is mirrored about its middle, so every group
-# has its centroid there. No A unit touches a B unit, because the facing edges of their bottom plates
+# hold units, E the threshold sample's units. The run of A to D is mirrored about its middle, so each
+# of those groups has its centroid there. No A unit touches a B unit, because the facing edges of their bottom plates
 # would couple the two side nodes, and a side node that moves during the short capture would then move
 # the held x_l. Of the orders of A to D with that property, this one left the least quadratic difference
-# between the two banks' C_C/C_H ratios. The E pair is set in its middle, where vth_s reaches it up the
-# centre of the column.
+# between the two banks' C_C/C_H ratios. The E pair sits at the foot, next to the rows, so vth_s passes
+# no bank's plate on its way up.
 # Within one 10 um column the array is one unit wide. Its lateral neighbours are the identical arrays
 # of the next columns, at the same heights, so every unit sees the same metal on its left and right as
 # its partners do, and those arrays serve as the ring's sides. A dummy unit on vss closes each end.
-ORDER = "ACADBBEEBBDACA"
+ORDER = "EEACADBBBBDACA"
 GROUPS = {"A": ("XL", "XCC"), "B": ("XS", "XCC"), "C": ("XL", "XCH"), "D": ("XS", "XCH"), "E": ("", "XCV")}
 CENTRE = PITCH / 2
+
+# x_l drives the comparator's input and runs beside vth_s, so it carries more wiring than x_s. The
+# lane of x_s runs on over the top dummy by so many um to bring the two banks' gains together.
+BALANCE = {"x_s": 15.0}
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -202,7 +206,7 @@ def channel(drawing, terminals, bottom, direction, tracks):
     for net in nets:
         xs = [x for name, x, _, _ in terminals if name == net]
         if net in SLOTS:
-            xs += [slot_x(net, index) for index in range(len(SLOTS[net])) if bottom >= LATE.get((net, index), bottom)]
+            xs += [slot_x(net, index) for index in range(len(SLOTS[net]))]
         left, right = min(xs) - 0.2, max(xs) + 0.2
         if right - left < 0.8:
             left, right = (left + right) / 2 - 0.4, (left + right) / 2 + 0.4
@@ -317,7 +321,6 @@ def draw_rows(drawing, leaves, tracks):
         # A flipped row and the row above it face each other across one channel for their sources and
         # drains, which the two switches of each transmission gate share, so col, vcl and bus need no
         # vertical trunk. The flipped row is drawn upside down about the top of its diffusion.
-        LATE[("vth_s", 1)] = y  # the right-hand vth_s slot starts at the banks, clear of dtail
         upper_kind, upper_names = ROWS[index + 1]
         upper = row_items(upper_names, leaves)
         top = y + height({supply} | {item[1][1] for item in items if item}) + 0.6 + 0.16 + 0.4 + widest
@@ -385,6 +388,8 @@ def draw_array(drawing, leaves, bottom, tracks):
         top_net, bottom_net = ("vss", "vss") if nets == "dummy" else nets
         drawing.box("capm", x0, y, x1, y + height)
         drawing.box("m3", x0 - 0.14, y - 0.9, x1 + 0.14, y + height + 0.14)
+        if nets == "dummy":
+            drawing.box("m3", 0.0, y - 0.9, PITCH, y + height + 0.14)
         for slot in UNDER[bottom_net]:
             drawing.via2(0.38 + SLOT * slot, y - 0.55)
 
@@ -410,6 +415,35 @@ def draw_array(drawing, leaves, bottom, tracks):
                 drawing.square("via3", mirror(column), end, 0.1)
         pads[top_net].append((index, y + 0.3, y + height - 0.3))
     top = base + (len(sequence) - 1) * step + height + 0.14
+
+    # Guards: vss metal3 under each edge lane, from one dummy to the other, so a held node's lane
+    # sees no bottom plate of the other bank. They reach the column's edge and merge with the next
+    # column's guards when tiled.
+    for mirror in (lambda x: x, lambda x: PITCH - x):
+        drawing.box("m3", mirror(0.0), base - 0.9, mirror(x0 - 1.4), top)
+
+    # A metal4 fence beside each lane, wherever it passes the other bank's coupling units or the
+    # threshold units, stops the lane's sidewall reaching past the guard to their plates. It stays
+    # clear of the own units to keep the held nodes' wiring down.
+    for net, other, mirror in (("x_l", "xs_side", lambda x: x), ("x_s", "xl_side", lambda x: PITCH - x)):
+        turns = [(band(0) - 0.18, band(0) + 0.18)] + [(end - 0.165, end + 0.165) for _, lower, upper in pads[net] for end in (lower, upper)]
+        pieces = []
+        for index, nets in enumerate(sequence):
+            if nets == "dummy" or not {other, "vth_s"} & set(nets):
+                continue
+            y = base + index * step
+            if pieces and pieces[-1][1] >= y - 1.9:
+                pieces[-1] = (pieces[-1][0], y + height + 1.14)
+            else:
+                pieces.append((y - 1.9, y + height + 1.14))
+        for low, high in turns:
+            pieces = [part for start, stop in pieces for part in ((start, min(stop, low - 0.3)), (max(start, high + 0.3), stop))]
+        for start, stop in pieces:
+            if stop - start < 0.6:
+                continue
+            drawing.box("m4", mirror(LANE[1] + 0.3), start, mirror(LANE[1] + 0.65), stop)
+            for y in (start + 0.2, stop - 0.2):
+                drawing.square("via3", mirror(LANE[1] + 0.475), y, 0.1)
 
     # Bottom plates: metal2 trunks under the array. A bank's side trunk steps out into a metal1 lane
     # at the edge wherever it would pass under the other bank's coupling units, since under them it
@@ -456,15 +490,15 @@ def draw_array(drawing, leaves, bottom, tracks):
         x = slot_x(net)
         drawing.box("m4", x - 0.18, low - 0.18, x + 0.18, gap + 0.18)
         drawing.box("m4", mirror(LANE[0]), gap - 0.18, x + 0.18 if net == "x_l" else x - 0.18, gap + 0.18)
-        ends = [gap] + [y for _, lower, upper in pads[net] for y in (lower, upper)] + [highest]
+        ends = [gap] + [y for _, lower, upper in pads[net] for y in (lower, upper)] + [highest + BALANCE.get(net, 0.0)]
         for start, stop in zip(ends[::2], ends[1::2]):
             drawing.box("m4", mirror(LANE[0]), start, mirror(LANE[1]), stop)
         tracks.setdefault(net, []).append((low, x - 0.6, x + 0.6, False))
 
-    # The threshold sample comes up its own slot, crosses under the held nodes' trunks in metal3 and climbs
-    # the middle of the array, clear of every unit's edge pads.
+    # The threshold sample comes up its own slot, crosses under the held node's trunk in metal3 and climbs
+    # the middle of the dummy to its units.
     ends = [slot_x("vth_s", index) for index in range(len(SLOTS["vth_s"]))] + [CENTRE]
-    drawing.box("m3", min(ends) - 0.18, jog - 0.18, max(ends) + 0.18, jog + 0.18)
+    drawing.box("m3", min(ends) - 0.18, jog - 0.18, max(ends) + 0.3, jog + 0.18)
     drawing.via3(CENTRE, jog)
     drawing.box("m4", CENTRE - 0.18, jog - 0.18, CENTRE + 0.18, max(end for _, _, end in pads["vth_s"]) + 0.165)
     for x in ends[:-1]:
