@@ -5,7 +5,7 @@ XHN col hd side vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.121
 XHP col hd_b side vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ equal to the nfet so that channel charge cancels
 
 * COUPLING CAPACITOR C_C
-XCC1 x side sky130_fd_pr__cap_mim_m3_1 w=5 l=14.8   $ 150 fF unit, top plate on the held node, 5 um wide so that a vss metal3 guard under the held nodes' edge lanes keeps 1.34 um from every plate (capm.11)
+XCC1 x side sky130_fd_pr__cap_mim_m3_1 w=5 l=14.8   $ 150 fF unit, top plate on the held node, 5 um wide so that a vss metal3 guard beside the held nodes' edge lanes keeps 1.34 um from every plate (capm.11)
 XCC2 x side sky130_fd_pr__cap_mim_m3_1 w=5 l=14.8
 XCC3 x side sky130_fd_pr__cap_mim_m3_1 w=5 l=14.8
 XCC4 x side sky130_fd_pr__cap_mim_m3_1 w=5 l=14.8

@@ -416,11 +416,10 @@ def draw_array(drawing, leaves, bottom, tracks):
         pads[top_net].append((index, y + 0.3, y + height - 0.3))
     top = base + (len(sequence) - 1) * step + height + 0.14
 
-    # Guards: vss metal3 under each edge lane, from one dummy to the other, so a held node's lane
-    # sees no bottom plate of the other bank. They reach the column's edge and merge with the next
-    # column's guards when tiled.
+    # Guards: vss metal3 beside each edge lane, from one dummy to the other, between the lane and every
+    # bottom plate. They leave the lane itself uncovered, which saved a tenth of its wiring.
     for mirror in (lambda x: x, lambda x: PITCH - x):
-        drawing.box("m3", mirror(0.0), base - 0.9, mirror(x0 - 1.4), top)
+        drawing.box("m3", mirror(LANE[1] + 0.1), base - 0.9, mirror(x0 - 1.4), top)
 
     # A metal4 fence beside each lane, wherever it passes the other bank's coupling units or the
     # threshold units, stops the lane's sidewall reaching past the guard to their plates. It stays
