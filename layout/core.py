@@ -30,13 +30,15 @@ ROWS = [
 
 # Vertical metal4 slots for nets that join several rows, mirrored about the middle slot wherever the
 # banks run. The slots beside x_l and x_s stay empty there. vth_s keeps to the left-hand edge only,
-# because beside x_s it took the short capture's swing after it was sampled.
+# because beside x_s it took the short capture's swing after it was sampled. xc_tail has a slot on
+# each side, so both latch nodes see its fall at the strobe alike; beside xc_lop alone it shifted
+# the comparator's offset by about -24 mV.
 SLOT = 0.66
 NEAR = ["vth_s", "vth", "x_l", "x_s", "xl_side", "xs_side"]  # tracks nearest the devices
 PAIRS = {"x_l": "x_s", "x_s": "x_l", "xl_side": "xs_side", "xs_side": "xl_side"}
 SLOTS = {
     "x_l": (2,), "x_s": (12,), "xl_side": (4,), "xs_side": (10,), "vss": (7,), "vdd": (6, 8),
-    "cmp": (0,), "sat": (1,), "xc_tail": (3,), "xc_lop": (4,), "xc_dip": (5,), "xc_din": (9,),
+    "cmp": (0,), "sat": (1,), "xc_tail": (3, 11), "xc_lop": (4,), "xc_dip": (5,), "xc_din": (9,),
     "xc_lon": (10,), "xc_sat_b": (13,), "dtail": (14,), "vth_s": (0,),
 }
 
@@ -56,7 +58,7 @@ CENTRE = PITCH / 2
 
 # x_l drives the comparator's input and runs beside vth_s, so it carries more wiring than x_s. The
 # lane of x_s runs on over the top dummy by so many um to bring the two banks' gains together.
-BALANCE = {"x_s": 15.0}
+BALANCE = {"x_s": 11.5}
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
