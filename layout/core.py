@@ -32,7 +32,7 @@ ROWS = [
 # banks run. The slots beside x_l and x_s stay empty there. vth_s keeps to the left-hand edge only,
 # because beside x_s it took the short capture's swing after it was sampled. xc_tail has a slot on
 # each side, so both latch nodes see its fall at the strobe alike; beside xc_lop alone it shifted
-# the comparator's offset by about -24 mV.
+# the comparator's offset by about -23 mV.
 SLOT = 0.66
 NEAR = ["vth_s", "vth", "x_l", "x_s", "xl_side", "xs_side"]  # tracks nearest the devices
 PAIRS = {"x_l": "x_s", "x_s": "x_l", "xl_side": "xs_side", "xs_side": "xl_side"}
