@@ -30,15 +30,17 @@ ROWS = [
 
 # Vertical metal4 slots for nets that join several rows, mirrored about the middle slot wherever the
 # banks run. The slots beside x_l and x_s stay empty there. vth_s keeps to the left-hand edge only,
-# because beside x_s it took the short capture's swing after it was sampled. xc_tail has a slot on
-# each side, so both latch nodes see its fall at the strobe alike; beside xc_lop alone it shifted
-# the comparator's offset by about -23 mV.
+# because beside x_s it took the short capture's swing after it was sampled. xc_tail runs in the
+# middle slot, between the supplies and clear of both latch nodes. Beside xc_lop alone its fall at
+# the strobe shifted the comparator's offset by about -23 mV, and a second slot beside x_s kicked
+# the held x_s.
 SLOT = 0.66
 NEAR = ["vth_s", "vth", "x_l", "x_s", "xl_side", "xs_side"]  # tracks nearest the devices
+MATCHED = [("xc_dip", "xc_din")]  # tracks drawn to equal length in every channel, to balance the latch
 PAIRS = {"x_l": "x_s", "x_s": "x_l", "xl_side": "xs_side", "xs_side": "xl_side"}
 SLOTS = {
-    "x_l": (2,), "x_s": (12,), "xl_side": (4,), "xs_side": (10,), "vss": (7,), "vdd": (6, 8),
-    "cmp": (0,), "sat": (1,), "xc_tail": (3, 11), "xc_lop": (4,), "xc_dip": (5,), "xc_din": (9,),
+    "x_l": (2,), "x_s": (12,), "xl_side": (4,), "xs_side": (10,), "vss": (3, 11), "vdd": (6, 8),
+    "cmp": (0,), "sat": (1,), "xc_tail": (7,), "xc_lop": (4,), "xc_dip": (5,), "xc_din": (9,),
     "xc_lon": (10,), "xc_sat_b": (13,), "dtail": (14,), "vth_s": (0,),
 }
 
@@ -213,6 +215,14 @@ def channel(drawing, terminals, bottom, direction, tracks):
         if right - left < 0.8:
             left, right = (left + right) / 2 - 0.4, (left + right) / 2 + 0.4
         spans[net] = (left, right)
+
+    for net, partner in MATCHED:
+        if net in spans and partner in spans:
+            short, long = sorted((net, partner), key=lambda name: spans[name][1] - spans[name][0])
+            grow = (spans[long][1] - spans[long][0]) - (spans[short][1] - spans[short][0])
+            left, right = spans[short]
+            room = min(grow, left - 0.2)
+            spans[short] = (left - room, min(PITCH - 0.2, right + grow - room))
 
     levels = []
     for net in [net for net in NEAR if net in nets] + [net for net in nets if net not in NEAR]:
