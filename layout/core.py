@@ -29,7 +29,7 @@ ROWS = [
 ]
 
 # Vertical metal4 slots for nets that join several rows, mirrored about the middle slot wherever the
-# banks run. The slots beside x_l and x_s stay empty there. vth_s keeps to the left-hand edge only,
+# banks run. The slots beside x_l and x_s carry only vss there. vth_s keeps to the left-hand edge only,
 # because beside x_s it took the short capture's swing after it was sampled. xc_tail runs in the
 # middle slot, between the supplies and clear of both latch nodes. Beside xc_lop alone its fall at
 # the strobe shifted the comparator's offset by about -23 mV, and a second slot beside x_s kicked
@@ -46,11 +46,11 @@ SLOTS = {
 
 # Capacitor array from the bottom up: A and B are the coupling units of banks L and S, C and D their
 # hold units, E the threshold sample's units. The run of A to D is mirrored about its middle, so each
-# of those groups has its centroid there. No A unit touches a B unit, because the facing edges of their bottom plates
-# would couple the two side nodes, and a side node that moves during the short capture would then move
-# the held x_l. Of the orders of A to D with that property, this one left the least quadratic difference
-# between the two banks' C_C/C_H ratios. The E pair sits at the foot, next to the rows, so vth_s passes
-# no bank's plate on its way up.
+# of those groups has its centroid there. No A unit touches a B unit, because the facing edges of
+# their bottom plates would couple the two side nodes, and a side node that moves during the short
+# capture would then move the held x_l. Of the orders of A to D with that property, this one left the
+# least quadratic difference between the two banks' C_C/C_H ratios. The E pair sits at the foot, next
+# to the rows, so vth_s passes no bank's plate on its way up.
 # Within one 10 um column the array is one unit wide. Its lateral neighbours are the identical arrays
 # of the next columns, at the same heights, so every unit sees the same metal on its left and right as
 # its partners do, and those arrays serve as the ring's sides. A dummy unit on vss closes each end.
