@@ -305,3 +305,22 @@ is still open is also a row in signoff/pending.
   moved to the array's foot (vth_s to the side nodes fell from 3.4 to 0.56 fF, but the bank gain match rose to
   0.1004 % at ff_hot against 0.1 %, so it was taken back).
 - Open: the lanes need shielding from the other bank's bottom plates. The rows are listed in signoff/pending.
+
+## Shielding the held nodes' lanes
+
+- Fix for the pattern row: units 5 um wide and 14.8 um long, so that a vss metal3 guard beside each lane keeps
+  1.34 um from every plate (capm.11), and a metal4 fence beside the lane wherever it passes the other bank's coupling
+  units or the threshold units. x_s to bank L's side node fell from 2.58 to 0.03 fF.
+- Seen next: the pattern shift was still 0.9 mV at tt. Cause: x_l and x_s met in the input quad, where x_s's dummy
+  input sat beside x_l's input and their tracks crossed (0.47 fF). Fix: the dummy on x_s's own side of the quad
+  (0.13 fF). pattern_dark_shift is now 0.31 to 0.34 mV on the extracted core.
+- Seen: the comparator's offset in the seam bench stayed near -40 mV on the extracted core. Removing only the
+  comparator's own wiring capacitors from the extraction took it to -0.45 mV, so the cause was the comparator, not
+  vth_s. Cause: the tail's slot ran beside one latch node only (3.69 fF to it against 0.12 fF to the other). Fix: the
+  tail in the middle slot between vss slots, and equal-length tracks for the pair's drains. The offset is now -8.5 to
+  -9.6 mV. Putting the tail on two side slots first gave -16 mV but coupled x_s to the tail and failed the pattern row.
+- The guards, fences and the taller array (350.7 um) raised the held nodes' wiring from 9.4 % to 14.7 % of C_H, and
+  the column's nominal long-to-short gain difference is -0.81 % at tt on the extracted core against -0.29 % on the
+  schematic one, although the core bench matches the banks within 0.01 %. Its cause at column level is not found yet.
+- Trap: the kit's KLayout deck checks capm.2b, capm.3 and capm.11 against metal2 instead of metal3. Only Magic's
+  rules caught the capm.11 spacing.
