@@ -147,7 +147,8 @@ signoff/pending until then.
      - serious
      - The quieter and stiffer vcl of finding 16. The row table was left as it is.
      - ``pattern_dark_shift`` (at most 0.5 mV) and ``vcl_clamp_level`` (at most 0.25 mV) at every corner, over the
-       previous row saturated, the previous row dark and the other 319 columns at 0.9 of each capture's saturation.
+       previous row saturated, the previous row dark and the other 319 columns at 0.9 of each capture's saturation,
+       on the extracted core, whose held nodes' lanes are shielded from the other bank.
    * - 18
      - vth - vcl was a fixed share of the supply, so the trip fell at 47 to 70 % of the well across corners, and
        the comparator decided early from kickback on the held x_l.
@@ -155,8 +156,9 @@ signoff/pending until then.
      - vth - vcl comes from two replicas of the pixel follower stepped by 2/9 vdd in colbias. Each column samples
        vth onto its own copy of C_H as bank L holds, so both comparator inputs are held nodes of equal
        capacitance. A 2/1 input pair brings the offset to 4 mV sigma.
-     - ``seam_threshold`` and ``seam_trip`` (0.85 to 1.1 of the well, all 320 comparators deciding) and
-       ``comparator_offset`` (30 samples). The model's half is listed.
+     - ``seam_threshold``, ``seam_trip``, ``seam_room_low`` and ``seam_room_high`` (all 320 comparators deciding)
+       and ``comparator_offset`` (30 samples). On the extracted core the seam rows miss at ss_cold and ff_hot and
+       are listed in signoff/pending, as is the model's half.
    * - 19
      - The model took read noise, FPN and bank mismatch as fixed figures, not from block runs at its corner.
      - serious

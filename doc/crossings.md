@@ -32,10 +32,10 @@ Every row judged at the crossings was met. The tightest figures:
 | powerdown_current (stretch) | at most 20 nA | 0.004 | 10.3 | 0.004 | 11.3 |
 
 Two nominal figures without a row are worth noting. The comparator's nominal offset stays within 0.19 to 0.23 mV.
-The gain bench's nominal long-to-short mismatch on the extracted core is 2.7 % at the slow crossings and -2.4 to
--2.5 % at the fast ones, against about -0.2 % on the schematic core. The bank_gain_mismatch row judges only the
-spread under mismatch, which stays within its limit, but the nominal difference comes from the same coupling
-between the two banks' lanes and side nodes that is listed in signoff/pending under pattern_dark_shift.
+The gain bench's nominal long-to-short mismatch on the extracted core of that commit is 2.7 % at the slow crossings
+and -2.4 to -2.5 % at the fast ones, against about -0.2 % on the schematic core. The bank_gain_mismatch row judges
+only the spread under mismatch, which stays within its limit. That layout coupled each held node's lane to the other
+bank's side node. The shielded layout that followed was not run at the crossings.
 
 The seam and pattern benches were not run at the crossings, since they are whole-array runs rather than block
 benches. One seam run at ff, 70 C and 1.7 V, made while colbias was designed (before the threshold sample and the
