@@ -185,7 +185,8 @@ signoff/pending until then.
      - The kit's n+ junctions leak several times more than its p+ junctions, so x_l lost 1.3 mV over the real
        1.88 ms hold at ff_hot.
      - minor
-     - An off pfet with both diffusions on x returns the missing current.
+     - The p+ drain of an off pfet on x (source, gate and well at vdd) returns the missing current, and the
+       comparator's tail is held at vdd between decisions so that it does not drag x_l.
      - ``hold_droop_mid`` and ``hold_droop_full`` (at most 0.25 mV, every corner) on the real-time droop bench,
        which also prints the hold switch's feedthrough of the parking column.
    * - 24
