@@ -191,13 +191,18 @@ echo "dark_share = $&dark_share"
 echo "trip_well = $&trip"
 echo "trip_ke = $&trip_ke"
 let slope_mv = slope * 1000
-echo "x_l_slope_mv_per_well = $&slope_mv"
-echo "margin_low_mv = $&margin_low"
-echo "margin_high_mv = $&margin_high"
 echo "threshold_mv = $&threshold"
 echo "vth_kick_mv = $&kick"
-echo "comparator_offset_mv = $&offset"
-echo "threshold_well = $&at_threshold"
 echo "x_l_kick_mv = $&x_kick"
+
+* A search that never decided one way leaves that side of the bracket empty and the slope meaningless, so the
+* figures taken from the slope are left unprinted and their rows fail as not measured.
+if (x_low gt 0) & (x_high gt 0)
+  echo "x_l_slope_mv_per_well = $&slope_mv"
+  echo "margin_low_mv = $&margin_low"
+  echo "margin_high_mv = $&margin_high"
+  echo "comparator_offset_mv = $&offset"
+  echo "threshold_well = $&at_threshold"
+end
 .endc
 .end
