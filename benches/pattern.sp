@@ -154,13 +154,11 @@ let case_prev[1] = 0.8
 let case_prev[2] = 0.8
 let case_lit[1] = 0
 let case_lit[2] = 1
-let first = vector(3)
-let second = vector(3)
-let clamp_error = vector(3)
 let index = 0
 while index < 3
   let prev_level = case_prev[index]
   let lit_level = case_lit[index]
+  let number = index + 1
   alterparam xprev = $&prev_level
   alterparam lit = $&lit_level
   reset
@@ -171,41 +169,14 @@ while index < 3
   meas tran vcl_s0 find v(vcl) at=$&t_s0
   meas tran vcl_l find v(vcl) at=$&t_cl_l
   meas tran vcl_s find v(vcl) at=$&t_cl_s
-  let first[index] = 1000 * (s1 - s0)
-  let second[index] = 1000 * (s2 - s0)
-  let error_l = 1000 * abs(vcl_l - vcl_s0)
-  let error_s = 1000 * abs(vcl_s - vcl_s0)
-  let clamp_error[index] = (error_l + error_s + abs(error_l - error_s)) / 2
+  echo "s0_$&number = $&s0"
+  echo "s1_$&number = $&s1"
+  echo "s2_$&number = $&s2"
+  echo "vcl_s0_$&number = $&vcl_s0"
+  echo "vcl_l_$&number = $&vcl_l"
+  echo "vcl_s_$&number = $&vcl_s"
+  unlet s0 s1 s2 vcl_s0 vcl_l vcl_s
   let index = index + 1
 end
-
-let value = first[0]
-echo "s1_minus_s0_mv_1 = $&value"
-let value = first[1]
-echo "s1_minus_s0_mv_2 = $&value"
-let value = first[2]
-echo "s1_minus_s0_mv_3 = $&value"
-let value = second[0]
-echo "s2_minus_s0_mv_1 = $&value"
-let value = second[1]
-echo "s2_minus_s0_mv_2 = $&value"
-let value = second[2]
-echo "s2_minus_s0_mv_3 = $&value"
-let value = clamp_error[0]
-echo "vcl_clamp_error_mv_1 = $&value"
-let value = clamp_error[1]
-echo "vcl_clamp_error_mv_2 = $&value"
-let value = clamp_error[2]
-echo "vcl_clamp_error_mv_3 = $&value"
-
-* LARGEST CHANGES
-let shift_first = vecmax(first) - vecmin(first)
-let shift_second = vecmax(second) - vecmin(second)
-let shift = (shift_first + shift_second + abs(shift_first - shift_second)) / 2
-let worst_clamp = vecmax(clamp_error)
-echo "dark_shift_s1_mv = $&shift_first"
-echo "dark_shift_s2_mv = $&shift_second"
-echo "dark_shift_mv = $&shift"
-echo "vcl_clamp_error_mv = $&worst_clamp"
 .endc
 .end
