@@ -9,8 +9,6 @@ aurcol seam, the collected charge at which the comparator calls the long sample 
 .param tclk=62.5n
 .param well=40000
 .param qe=1.602177e-19
-.param band_low=0.85
-.param band_high=1.1
 .param share=1
 .param tstart=100n
 .param trel={tstart+16*tclk}
@@ -25,8 +23,6 @@ aurcol seam, the collected charge at which the comparator calls the long sample 
 .csparam tlight={tlight}
 .csparam tstop={tstop}
 .csparam wellq={well*qe}
-.csparam band_low={band_low}
-.csparam band_high={band_high}
 .csparam idark_a={idark}
 .csparam half={vdd/2}
 
@@ -132,77 +128,58 @@ let t_strobe = trow + 85 * tclk
 let t_before = t_strobe - 2e-9
 let t_after = trow + 86.5 * tclk
 
-* DARK CHARGE
-* Collected charge counts the dark current from the frame release to cl_l, less the 2 clocks from the reset release
-* to the hold, which CDS takes off.
-let dark_time = (trow + 16 * tclk - trel) - 2 * tclk
-
 * SEARCH
-* Bisection on the lit share of the well, seven trials, each a fresh transient.
+* Bisection on the lit share of the well, seven trials, each a fresh transient. Every trial is printed, and
+* aurcol/seam.py takes the bracket, the trip and the margins from them.
 let low = 0.6
 let high = 1.4
-let x_low = 0
-let x_high = 0
+echo "search_low = $&low"
+echo "search_high = $&high"
+echo "decision_level = $&half"
 let count = 0
 while count < 7
   let middle = (low + high) / 2
+  let number = count + 1
   alterparam share = $&middle
   reset
   tran 2n $&tstop 0 4n
   meas tran held find v(x_l) at=$&t_before
   meas tran decided find v(sat) at=$&t_after
+  echo "trial_share_$&number = $&middle"
+  echo "trial_held_$&number = $&held"
+  echo "trial_sat_$&number = $&decided"
   if decided > half
     let high = middle
-    let x_high = held
   else
     let low = middle
-    let x_low = held
   end
+  unlet held
+  unlet decided
   let count = count + 1
 end
+echo "trial_count = $&count"
 
-* TRIP
-* The trip is the middle of the last bracket in collected charge, dark charge included, as a share of the well.
-* Each margin is the distance to an edge of the band in mV at x_l, from the slope across the last bracket, to set
-* against the comparator's 3 sigma offset.
-let dark_share = idark_a * dark_time / wellq
-let trip = (low + high) / 2 + dark_share
-let trip_ke = trip * wellq / 1.602177e-19 / 1000
-let slope = (x_high - x_low) / (high - low)
-let margin_low = (trip - band_low) * slope * 1000
-let margin_high = (band_high - trip) * slope * 1000
+* DARK CHARGE
+* Collected charge counts the dark current from the frame release to cl_l, less the 2 clocks from the reset release
+* to the hold, which CDS takes off.
+let dark_time = (trow + 16 * tclk - trel) - 2 * tclk
+echo "dark_current_a = $&idark_a"
+echo "dark_time_s = $&dark_time"
+echo "well_charge_c = $&wellq"
+
+* LINES AT THE LAST STROBE
+meas tran last_held find v(x_l) at=$&t_before
 meas tran vth_level find v(vth) at=$&t_before
 meas tran vcl_level find v(vcl) at=$&t_before
 let t_end = t_strobe + tclk
 meas tran vth_low min v(vth) from=$&t_strobe to=$&t_end
 meas tran vth_high max v(vth) from=$&t_strobe to=$&t_end
-let kick = 1000 * ((vth_level - vth_low) + (vth_high - vth_level) + abs((vth_level - vth_low) - (vth_high - vth_level))) / 2
-let threshold = 1000 * (vth_level - vcl_level)
-
-* COMPARATOR AT THE TRIP
-* The held x_l halfway across the last bracket against vth, and how far the last strobe kicked x_l. The collected
-* charge at which the held x_l reaches vth is the threshold that colbias sets, with the comparator's own offset taken
-* out, from the line through the last bracket.
-let offset = 1000 * ((x_low + x_high) / 2 - vth_level)
-let at_threshold = low + (vth_level - x_low) / slope + dark_share
 meas tran x_l_low min v(x_l) from=$&t_strobe to=$&t_end
-let x_kick = 1000 * (held - x_l_low)
-echo "dark_share = $&dark_share"
-echo "trip_well = $&trip"
-echo "trip_ke = $&trip_ke"
-let slope_mv = slope * 1000
-echo "threshold_mv = $&threshold"
-echo "vth_kick_mv = $&kick"
-echo "x_l_kick_mv = $&x_kick"
-
-* A search that never decided one way leaves that side of the bracket empty and the slope meaningless, so the
-* figures taken from the slope are left unprinted and their rows fail as not measured.
-if (x_low gt 0) & (x_high gt 0)
-  echo "x_l_slope_mv_per_well = $&slope_mv"
-  echo "margin_low_mv = $&margin_low"
-  echo "margin_high_mv = $&margin_high"
-  echo "comparator_offset_mv = $&offset"
-  echo "threshold_well = $&at_threshold"
-end
+echo "last_held = $&last_held"
+echo "vth_level = $&vth_level"
+echo "vcl_level = $&vcl_level"
+echo "vth_low = $&vth_low"
+echo "vth_high = $&vth_high"
+echo "x_l_low = $&x_l_low"
 .endc
 .end
