@@ -22,7 +22,7 @@ RREF vddb iref 10meg
 CREF vddb iref 1p
 
 * DEVICE UNDER TEST
-X1 vddb 0 iref vbn vbnc vbp vbpc vcl vth colbias
+X1 vddb 0 iref vbn vbnc vbp vbpc vcl vth 0 colbias
 
 * ROW LINES
 VPWR pwr 0 {vdd*(1-parked)}
@@ -95,6 +95,8 @@ IZT 0 vth dc 0 ac 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save vbn vbnc vbp vbpc vcl vth nmid pmid vdd x1.refclf x1.refbuf x1.vthref x1.wca x1.wcb x1.wtop
 save vbias#branch vdn#branch vdp#branch
 op
@@ -126,23 +128,19 @@ echo "pcas_vsd_v = $&pcas"
 * PARKED ARRAY
 alter vic ac = 1
 ac dec 40 100 1g
-let tvcl = v(vcl)/v(x1.refbuf) / (1 - v(vcl)/v(x1.refbuf))
-let tvcl_db = db(tvcl)
-let tvcl_ph = 180/pi*cph(tvcl)
-meas ac vcl_ugf_heavy when tvcl_db=0 fall=1
-meas ac vcl_ph_heavy find tvcl_ph at=vcl_ugf_heavy
-let pm = 180 + vcl_ph_heavy
-echo "vcl_pm_heavy_deg = $&pm"
+let h = v(vcl)/v(x1.refbuf)
+let loop = h / (1 - h)
+let loop_re = real(loop)
+let loop_im = imag(loop)
+wrdata loop_vcl_heavy.txt loop_re loop_im
 alter vic ac = 0
 alter vit ac = 1
 ac dec 40 100 1g
-let tvth = v(vth)/v(x1.vthref) / (1 - v(vth)/v(x1.vthref))
-let tvth_db = db(tvth)
-let tvth_ph = 180/pi*cph(tvth)
-meas ac vth_ugf_heavy when tvth_db=0 fall=1
-meas ac vth_ph_heavy find tvth_ph at=vth_ugf_heavy
-let pm = 180 + vth_ph_heavy
-echo "vth_pm_heavy_deg = $&pm"
+let h = v(vth)/v(x1.vthref)
+let loop = h / (1 - h)
+let loop_re = real(loop)
+let loop_im = imag(loop)
+wrdata loop_vth_heavy.txt loop_re loop_im
 
 * ARRAY IN AN OUTPUT PHASE
 alterparam parked=0
@@ -154,23 +152,19 @@ echo "bias_ua = $&ibias"
 alter vic ac = 1
 alter vit ac = 0
 ac dec 40 100 1g
-let tvcl = v(vcl)/v(x1.refbuf) / (1 - v(vcl)/v(x1.refbuf))
-let tvcl_db = db(tvcl)
-let tvcl_ph = 180/pi*cph(tvcl)
-meas ac vcl_ugf_light when tvcl_db=0 fall=1
-meas ac vcl_ph_light find tvcl_ph at=vcl_ugf_light
-let pm = 180 + vcl_ph_light
-echo "vcl_pm_light_deg = $&pm"
+let h = v(vcl)/v(x1.refbuf)
+let loop = h / (1 - h)
+let loop_re = real(loop)
+let loop_im = imag(loop)
+wrdata loop_vcl_light.txt loop_re loop_im
 alter vic ac = 0
 alter vit ac = 1
 ac dec 40 100 1g
-let tvth = v(vth)/v(x1.vthref) / (1 - v(vth)/v(x1.vthref))
-let tvth_db = db(tvth)
-let tvth_ph = 180/pi*cph(tvth)
-meas ac vth_ugf_light when tvth_db=0 fall=1
-meas ac vth_ph_light find tvth_ph at=vth_ugf_light
-let pm = 180 + vth_ph_light
-echo "vth_pm_light_deg = $&pm"
+let h = v(vth)/v(x1.vthref)
+let loop = h / (1 - h)
+let loop_re = real(loop)
+let loop_im = imag(loop)
+wrdata loop_vth_light.txt loop_re loop_im
 
 * INNER LOOPS
 * The reference amplifier that drives the vcl buffer, and the loop that copies the replicas' well step into a current.
@@ -179,23 +173,19 @@ alter vit ac = 0
 alter vir ac = 1
 alter cic = 1e-18
 ac dec 40 100 1g
-let tref = v(x1.refbuf)/v(x1.refclf) / (1 - v(x1.refbuf)/v(x1.refclf))
-let tref_db = db(tref)
-let tref_ph = 180/pi*cph(tref)
-meas ac ref_ugf when tref_db=0 fall=1
-meas ac ref_ph find tref_ph at=ref_ugf
-let pm = 180 + ref_ph
-echo "ref_pm_deg = $&pm"
+let h = v(x1.refbuf)/v(x1.refclf)
+let loop = h / (1 - h)
+let loop_re = real(loop)
+let loop_im = imag(loop)
+wrdata loop_ref.txt loop_re loop_im
 alter vir ac = 0
 alter viw ac = 1
 ac dec 40 100 1g
-let twell = v(x1.wtop)/v(x1.wca) / (1 - v(x1.wtop)/v(x1.wca))
-let twell_db = db(twell)
-let twell_ph = 180/pi*cph(twell)
-meas ac well_ugf when twell_db=0 fall=1
-meas ac well_ph find twell_ph at=well_ugf
-let pm = 180 + well_ph
-echo "well_loop_pm_deg = $&pm"
+let h = v(x1.wtop)/v(x1.wca)
+let loop = h / (1 - h)
+let loop_re = real(loop)
+let loop_im = imag(loop)
+wrdata loop_well.txt loop_re loop_im
 
 * LINE IMPEDANCE
 alter viw ac = 0

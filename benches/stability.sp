@@ -18,7 +18,7 @@ VDD vdd 0 {vdd}
 IREF vdd iref 1u
 RREF vdd iref 10meg
 CREF vdd iref 1p
-XBIAS vdd 0 iref vbn vbnc vbp vbpc vcl vth colbias
+XBIAS vdd 0 iref vbn vbnc vbp vbpc vcl vth 0 colbias
 
 * CONTROLS
 VHI hi 0 {vdd}
@@ -63,51 +63,37 @@ XCADC2 aout2 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save out inn aout aout2
 op
 let vout_dc = v(out)
 echo "out_v = $&vout_dc"
 
+* LOOP GAIN
 ac dec 40 1k 1g
-let lg = -v(out)/v(inn)
-let lg_db = db(lg)
-let lg_ph = 180/pi*cph(lg)
-meas ac ugf when lg_db=0 fall=1
-meas ac ph_ugf find lg_ph at=ugf
-meas ac gain_lf find lg_db at=1k
-let pm = 180 + ph_ugf
-let ugf_mhz = ugf/1e6
-echo "phase_margin_deg = $&pm"
-echo "ugf_mhz = $&ugf_mhz"
-echo "dc_gain_db = $&gain_lf"
+let loop = -v(out)/v(inn)
+let loop_re = real(loop)
+let loop_im = imag(loop)
+wrdata loop_adc.txt loop_re loop_im
 
 alterparam cside=10
 reset
 ac dec 40 1k 1g
-let lgl = -v(out)/v(inn)
-let lgl_db = db(lgl)
-let lgl_ph = 180/pi*cph(lgl)
-meas ac ugf_light when lgl_db=0 fall=1
-meas ac ph_light find lgl_ph at=ugf_light
-let pml = 180 + ph_light
-echo "phase_margin_light_deg = $&pml"
+let loop = -v(out)/v(inn)
+let loop_re = real(loop)
+let loop_im = imag(loop)
+wrdata loop_light.txt loop_re loop_im
 
 * SETTLING
 * Each settled level is read at the end of its 3 us window.
 alterparam cside=31.6
 reset
 run
-let t_clip = tclip - 2e-9
-let t_end = tstop - 2e-9
-meas tran step_final find v(aout2) at=$&t_clip
-meas tran back_final find v(aout2) at=$&t_end
-let win_step = (time gt tstep) * (time lt t_clip)
-let win_back = time gt tnext
-let off_step = abs(v(aout2) - step_final) gt settle_band
-let off_back = abs(v(aout2) - back_final) gt settle_band
-let settle = (vecmax(off_step * win_step * time) - tstep) * 1e6
-let recover = (vecmax(off_back * win_back * time) - tnext) * 1e6
-echo "settle_us = $&settle"
-echo "recover_us = $&recover"
+wrdata settle.txt v(aout2)
+echo "step_s = $&tstep"
+echo "clip_s = $&tclip"
+echo "next_s = $&tnext"
+echo "settle_band_v = $&settle_band"
 .endc
 .end
