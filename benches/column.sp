@@ -27,7 +27,7 @@ RREF vddb iref 10meg
 CREF iref 0 1p
 
 * BIAS, ONE PER ARRAY
-XBIAS vddb 0 iref vbn vbnc vbp vbpc vcl vth colbias
+XBIAS vddb 0 iref vbn vbnc vbp vbpc vcl vth 0 colbias
 
 * RESET AND START
 * The 16 MHz clock runs inside the co-simulation, since it reaches no analog node.

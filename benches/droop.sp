@@ -26,7 +26,7 @@ VDD vdd 0 {vdd}
 IREF vdd iref 1u
 RREF vdd iref 10meg
 CREF vdd iref 1p
-XBIAS vdd 0 iref vbn vbnc vbp vbpc vcl vth colbias
+XBIAS vdd 0 iref vbn vbnc vbp vbpc vcl vth 0 colbias
 
 * PIXEL AND COLUMN
 * The photodiode node is driven from the signal level to the reset level, as in a read of a lit pixel, once at

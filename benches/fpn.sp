@@ -16,7 +16,7 @@ VDD vdd 0 {vdd}
 IREF vdd iref 1u
 RREF vdd iref 10meg
 CREF vdd iref 1p
-XBIAS vdd 0 iref vbn vbnc vbp vbpc vcl vth colbias
+XBIAS vdd 0 iref vbn vbnc vbp vbpc vcl vth 0 colbias
 
 * ROW LINES HELD STATIC
 XPWR selsrc 0 0 vdd vdd pwr sky130_fd_sc_hd__buf_2

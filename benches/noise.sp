@@ -18,7 +18,7 @@ VDD vdd 0 {vdd}
 IREF vdd iref 1u
 RREF vdd iref 10meg
 CREF iref 0 1p
-XBIAS vdd 0 iref vbn vbnc vbp vbpc vcl vth colbias
+XBIAS vdd 0 iref vbn vbnc vbp vbpc vcl vth 0 colbias
 
 * PIXEL AT ITS RESET LEVEL
 * The photodiode node is held by the noise input source, so photodiode reset noise is left out as the row asks.

@@ -39,7 +39,7 @@ RREF vddb iref 10meg
 CREF iref 0 1p
 
 * BIAS, ONE PER ARRAY
-XBIAS vddb 0 iref vbn vbnc vbp vbpc vcl vth colbias
+XBIAS vddb 0 iref vbn vbnc vbp vbpc vcl vth 0 colbias
 
 * ROW LINES
 * The sequencer's row table, with a frame reset and a 48-clock long capture before it.

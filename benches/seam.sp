@@ -46,7 +46,7 @@ RREF vddb iref 10meg
 CREF iref 0 1p
 
 * BIAS, ONE PER ARRAY
-XBIAS vddb 0 iref vbn vbnc vbp vbpc vcl vth colbias
+XBIAS vddb 0 iref vbn vbnc vbp vbpc vcl vth 0 colbias
 
 * ROW LINES
 * A frame reset, a long capture of 48 clocks lit for its first 40, then the row table up to the comparator strobe at

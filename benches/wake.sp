@@ -1,19 +1,25 @@
-column and output buffer wake-up from power-down, both wakes of a row
+column and output buffer wake-up from power-down after a colbias standby, both wakes of a row on silicon timing
 .include "benches/wire.spice"
 
 * The default gmin of 1e-12 S across the kit photodiode draws pA, as much as a dark current.
 .option gmin=1e-16
 
+* ROW TIMING
+* colbias wakes lead before each rise of pwr and sleeps again when pwr falls. The mid-row sleep lasts the silicon
+* short capture, so the lines drift as they will between the two wakes of a row.
 .param tclk=62.5n
-.param trow=4u
+.param lead={32*tclk}
+.param trow={lead+2u}
 .param tdown={trow+36*tclk}
-.param tup={trow+49*tclk}
-.param tstop={trow+49*tclk+3u}
+.param tsleep=1.875m
+.param tup={tdown+tsleep}
+.param tstop={tup+3u}
 .param band=1m
 .csparam trow={trow}
 .csparam tdown={tdown}
 .csparam tup={tup}
 .csparam tstop={tstop}
+.csparam lead={lead}
 .csparam band={band}
 
 .include "cells/core.spice"
@@ -32,10 +38,12 @@ RREF vddb iref 10meg
 CREF iref 0 1p
 
 * BIAS, ONE PER ARRAY
-XBIAS vddb 0 iref vbn vbnc vbp vbpc vcl vth colbias
+XBIAS vddb 0 iref vbn vbnc vbp vbpc vcl vth sleep colbias
 
 * ROW LINES
-* Power is off from the start to the row start, and again for the mid-row power-down from clock 36 to 49.
+* Power is off from the start to the row start, and again for the mid-row sleep. colbias starts in standby, from an
+* operating point that stands for a long sleep.
+VSLEEPS sleeps 0 PWL(0 {vdd} {trow-lead} {vdd} {trow-lead+1n} 0 {tdown} 0 {tdown+1n} {vdd} {tup-lead} {vdd} {tup-lead+1n} 0)
 VPWRS pwrs 0 PWL(0 0 {trow} 0 {trow+1n} {vdd} {tdown} {vdd} {tdown+1n} 0 {tup} 0 {tup+1n} {vdd})
 * sel is low whenever park is on, so no selected follower pushes current into vcl through the park switches.
 VSELS sels 0 PWL(0 0 {trow} 0 {trow+1n} {vdd} {tdown} {vdd} {tdown+1n} 0 {tup} 0 {tup+1n} {vdd})
@@ -50,6 +58,7 @@ VLO lo 0 0
 XB in vss vss vdd vdd out sky130_fd_sc_hd__buf_8
 XI in vss vss vdd vdd out_b sky130_fd_sc_hd__inv_8
 .ends driver
+XDSLEEP sleeps sleep sleep_b vdd 0 driver
 XDPWR pwrs pwr pwr_b vdd 0 driver
 XDPARK pwrs park_b park vdd 0 driver
 XDSEL sels sel sel_b vdd 0 driver
@@ -97,49 +106,18 @@ XOTAM vdd 0 busm outm outm vbp vbpc vbn vbnc pwr pwr_b orst orst_b vcl copy319_o
 .ic v(pd)={vdd} v(pdm)={vdd} v(pdi)={vdd}
 .ic v(x_l)=0.8 v(x_s)=0.8 v(x_lm)=0.8 v(x_sm)=0.8
 
-.tran 1n {tstop} 0 2n
-
 .control
 set num_threads=1
-save col colr out vcl
-run
-
-let t_row = trow
-let t_down = tdown
-let t_up = tup
-let t_end = tstop - 10e-9
-
-* SETTLED LEVELS
-* The buffer output is held at vcl through orst, so its settled level is its value at the end of each window.
-let t_b1 = t_down - 10e-9
-meas tran out_set1 find v(out) at=$&t_b1
-meas tran out_set2 find v(out) at=$&t_end
-meas tran vcl_set1 find v(vcl) at=$&t_b1
-meas tran vcl_set2 find v(vcl) at=$&t_end
-
-* LAST TIME OUTSIDE THE BAND IN EACH WINDOW
-let win1 = (time gt t_row) * (time lt t_down)
-let win2 = time gt t_up
-let col_off = abs(v(col) - v(colr)) gt band
-let out_out1 = abs(v(out) - out_set1) gt band
-let out_out2 = abs(v(out) - out_set2) gt band
-let col_row = (vecmax(col_off * win1 * time) - t_row) * 1e6
-let col_mid = (vecmax(col_off * win2 * time) - t_up) * 1e6
-let out_row = (vecmax(out_out1 * win1 * time) - t_row) * 1e6
-let out_mid = (vecmax(out_out2 * win2 * time) - t_up) * 1e6
-let wake_col = (col_row + col_mid + abs(col_row - col_mid)) / 2
-let wake_out = (out_row + out_mid + abs(out_row - out_mid)) / 2
-let wake = (wake_col + wake_out + abs(wake_col - wake_out)) / 2
-echo "col_row_us = $&col_row"
-echo "out_row_us = $&out_row"
-echo "col_mid_us = $&col_mid"
-echo "out_mid_us = $&out_mid"
-echo "wake_us = $&wake"
-
-* SHARED LINE DISTURBANCE
-let vcl_dev1 = vecmax(abs(v(vcl) - vcl_set1) * win1) * 1e3
-let vcl_dev2 = vecmax(abs(v(vcl) - vcl_set2) * win2) * 1e3
-echo "vcl_dev_row_mv = $&vcl_dev1"
-echo "vcl_dev_mid_mv = $&vcl_dev2"
+set wr_singlescale
+set wr_vecnames
+save col colr out vcl vth vbn vbp xbias.refclf xbias.refbuf xbias.vthref
+tran 1n $&tstop 0 20n
+wrdata wake.txt v(col) v(colr) v(out) v(vcl) v(vth)
+wrdata wakebias.txt v(vbn) v(vbp) v(xbias.refclf) v(xbias.refbuf) v(xbias.vthref) v(vcl) v(vth)
+echo "row_start_s = $&trow"
+echo "sleep_start_s = $&tdown"
+echo "mid_start_s = $&tup"
+echo "lead_s = $&lead"
+echo "band_v = $&band"
 .endc
 .end

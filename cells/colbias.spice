@@ -1,8 +1,18 @@
-.subckt colbias vdd vss iref vbn vbnc vbp vbpc vcl vth
+.subckt colbias vdd vss iref vbn vbnc vbp vbpc vcl vth sleep
+
+* STANDBY
+* sleep opens the 50 uA that feeds every line diode, so the lines and every tail hung from vbn stop. The divider,
+* its filters and the reference unit stay on, so the slow nodes keep their levels through the array's sleep.
+XSLN sleep_b sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ control inverter
+XSLP sleep_b sleep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSUP vbp sleep_b upd vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ about 200 Ohm, a few mV at 50 uA
+XSPP vbp sleep_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ P lines off
+XSNN vbn sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ N lines and tails off
+XSGW vg1 sleep_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ well loop output off, so no current reaches vcl through RTH
 
 * REFERENCE
 XMREF iref iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ the N unit itself, takes iref
-XMUP vbp irefq vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=50 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 50 units, scales iref to 50 uA for the line diodes
+XMUP upd irefq vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=50 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 50 units, scales iref to 50 uA for the line diodes
 
 * REFERENCE FILTER
 * The mirrors pass the reference unit's noise to every line 50 times over, and through the sinks it was the largest
