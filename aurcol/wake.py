@@ -9,7 +9,8 @@ from aurcol.waveform import WaveformError, read_columns, settle_time, value_at
 
 SETTLED_BEFORE = 10e-9  # the settled level is read this long before a window ends
 TIMES = ["row_start_s", "sleep_start_s", "mid_start_s", "band_v"]
-TRACES = ["v(col)", "v(colr)", "v(out)", "v(vcl)"]
+EDGES = ["cl_l_open_s", "cl_s_open_s", "cmp_s", "s0_s"]
+TRACES = ["v(col)", "v(colr)", "v(out)", "v(vcl)", "v(vth)"]
 
 
 def largest_step(times, trace, level, start, end):
@@ -26,7 +27,7 @@ def wake_figures(times, traces, row_start, sleep_start, mid_start, band):
         raise WaveformError("the row start, sleep start and mid-row start are out of order or beyond the record")
     if not band > 0:
         raise WaveformError(f"band {band} is not positive")
-    col, reference, out, vcl = (traces[name] for name in TRACES)
+    col, reference, out, vcl = (traces[name] for name in TRACES[:4])
     end = times[-1]
     first_end = sleep_start - SETTLED_BEFORE
     last_end = end - SETTLED_BEFORE
@@ -45,6 +46,23 @@ def wake_figures(times, traces, row_start, sleep_start, mid_start, band):
     return figures
 
 
+def standby_figures(times, traces, cl_l_open, cl_s_open, compare, s0):
+    """How far the standby leaves vcl and vth, in mV, on the row's own edges.
+
+    vcl at each clamp opening is set against vcl at S0, after the mid-row sleep, as the clamp-level row does for
+    the compressed row. The comparator sets vth against x_l, which bank L clamped to vcl when cl_l opened, so vth at
+    the comparator edge less vcl at that opening is set against vth - vcl at the end of the record."""
+    if not cl_l_open < cl_s_open < compare < s0 < times[-1]:
+        raise WaveformError("the clamp openings, comparator edge and S0 are out of order or beyond the record")
+    vcl, vth = traces["v(vcl)"], traces["v(vth)"]
+    level = value_at(times, vcl, s0)
+    shifts = [abs(value_at(times, vcl, edge) - level) for edge in (cl_l_open, cl_s_open)]
+    end = times[-1] - SETTLED_BEFORE
+    settled = value_at(times, vth, end) - value_at(times, vcl, end)
+    threshold_error = abs(value_at(times, vth, compare) - value_at(times, vcl, cl_l_open) - settled)
+    return {"standby_vcl_shift_mv": max(shifts) * 1e3, "standby_vth_error_mv": threshold_error * 1e3}
+
+
 def main(arguments):
     if arguments:
         folder = Path(arguments[0])
@@ -54,14 +72,16 @@ def main(arguments):
         print("usage: python3 -m aurcol.wake [run folder], or with SIGNOFF_DIR set", file=sys.stderr)
         return 2
     try:
-        found = values((folder / "run.log").read_text(errors="replace"), TIMES)
+        found = values((folder / "run.log").read_text(errors="replace"), TIMES + EDGES)
         times, traces = read_columns(folder / "wake.txt", TRACES)
         figures = wake_figures(times, traces, found["row_start_s"], found["sleep_start_s"], found["mid_start_s"],
                                found["band_v"])
+        figures.update(standby_figures(times, traces, *(found[name] for name in EDGES)))
     except (OSError, BenchError, WaveformError) as error:
         print(f"wake figures: {error}", file=sys.stderr)
         return 1
-    order = ["col_row_us", "out_row_us", "col_mid_us", "out_mid_us", "wake_us", "vcl_dev_row_mv", "vcl_dev_mid_mv"]
+    order = ["col_row_us", "out_row_us", "col_mid_us", "out_mid_us", "wake_us", "vcl_dev_row_mv", "vcl_dev_mid_mv",
+             "standby_vcl_shift_mv", "standby_vth_error_mv"]
     for name in order:
         print(f"{name} = {figures[name]:.5g}")
     return 0

@@ -8,19 +8,28 @@ column and output buffer wake-up from power-down after a colbias standby, both w
 * colbias wakes lead before each rise of pwr and sleeps again when pwr falls. The mid-row sleep lasts the silicon
 * short capture, so the lines drift as they will between the two wakes of a row.
 .param tclk=62.5n
-.param lead={32*tclk}
+.param lead={96*tclk}
 .param trow={lead+2u}
 .param tdown={trow+36*tclk}
 .param tsleep=1.875m
 .param tup={tdown+tsleep}
-.param tstop={tup+3u}
+.param tstop={tup+8u}
 .param band=1m
+* Clamp openings, comparator and S0 of the row table, each counted from its window's pwr edge
+.param tcll={trow+16*tclk}
+.param tcls={tup+15*tclk}
+.param tcmp={tup+35*tclk}
+.param ts0={tup+36*tclk}
 .csparam trow={trow}
 .csparam tdown={tdown}
 .csparam tup={tup}
 .csparam tstop={tstop}
 .csparam lead={lead}
 .csparam band={band}
+.csparam tcll={tcll}
+.csparam tcls={tcls}
+.csparam tcmp={tcmp}
+.csparam ts0={ts0}
 
 .include "cells/core.spice"
 .include "benches/photodiode.spice"
@@ -110,14 +119,18 @@ XOTAM vdd 0 busm outm outm vbp vbpc vbn vbnc pwr pwr_b orst orst_b vcl copy319_o
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save col colr out vcl vth vbn vbp xbias.refclf xbias.refbuf xbias.vthref
-tran 1n $&tstop 0 20n
+save col colr out vcl vth
+* The step limit is left to the solver and the PWL corners, so that the 1.875 ms sleep takes few steps.
+tran 1u $&tstop 0 1u
 wrdata wake.txt v(col) v(colr) v(out) v(vcl) v(vth)
-wrdata wakebias.txt v(vbn) v(vbp) v(xbias.refclf) v(xbias.refbuf) v(xbias.vthref) v(vcl) v(vth)
 echo "row_start_s = $&trow"
 echo "sleep_start_s = $&tdown"
 echo "mid_start_s = $&tup"
 echo "lead_s = $&lead"
 echo "band_v = $&band"
+echo "cl_l_open_s = $&tcll"
+echo "cl_s_open_s = $&tcls"
+echo "cmp_s = $&tcmp"
+echo "s0_s = $&ts0"
 .endc
 .end

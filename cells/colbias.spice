@@ -1,14 +1,14 @@
 .subckt colbias vdd vss iref vbn vbnc vbp vbpc vcl vth sleep
 
 * STANDBY
-* sleep opens the 50 uA that feeds every line diode, so the lines and every tail hung from vbn stop. The divider,
-* its filters and the reference unit stay on, so the slow nodes keep their levels through the array's sleep.
+* sleep opens the 50 uA that feeds every line diode, so the lines and every tail hung from vbn stop. The reference
+* unit, the divider and its filters stay on, so the slow nodes keep their levels through the array's sleep. sleep
+* must fall 96 clocks (6 us) before pwr rises, the time vthref takes to come back within 0.1 mV at ss_cold.
 XSLN sleep_b sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ control inverter
 XSLP sleep_b sleep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSUP vbp sleep_b upd vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ about 200 Ohm, a few mV at 50 uA
 XSPP vbp sleep_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ P lines off
 XSNN vbn sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ N lines and tails off
-XSGW vg1 sleep_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ well loop output off, so no current reaches vcl through RTH
 
 * REFERENCE
 XMREF iref iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ the N unit itself, takes iref
@@ -85,6 +85,17 @@ XRI1 rrd refclf rta1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=4 ad=2.9 as=2.9 
 XRI2 refbuf refbuf rta1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ feedback input
 XRL1 rrd rrd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ mirror at 1 uA/um, gm/ID 10, under half the pair's gm
 XRL2 refbuf rrd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* REFERENCE TWIN
+* The filter input's channel holds some 40 fC of gate charge, which left refclf as the follower woke and took the
+* 7 kHz filter 22 us to forget, so vcl drifted through the row. A twin of the filter input takes over that charge
+* while the follower sleeps, at the input's gate-source voltage and drain level. Its W/L is 3.2 times smaller, so it
+* takes 6.25 uA, and its gate area was set in simulation to 1.25 times the input's, which leaves 0.1 mV of the kick
+* at tt.
+XRW1 rwd refclf rws vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=5 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 50 um2, longer so that it holds the charge at a fraction of the current
+XRWL rwd rwd vdd vdd sky130_fd_pr__pfet_01v8 w=6.25 l=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08   $ the mirror diode's density at 6.25 uA
+XRWS rws sleep rwt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ on only in standby
+XRWT rwt irefq vss vss sky130_fd_pr__nfet_01v8 w=6.25 l=2 ad=1.8125 as=1.8125 pd=13.08 ps=13.08   $ 6.25 uA from the always-on reference
 XRC1 vss refbuf vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 m=50 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ MOS capacitor near 37 pF, with the pair's gate 1.7 MHz, sets the follower's noise
 
 * VCL BUFFER
@@ -114,12 +125,18 @@ XWMB wkb vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58
 * and RTH is sized with it.
 XVT1 vta1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 2 uA tail
 XVI1 vd1 wtop vta1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ top of RWS, fed back
-XVI2 vg1 wca vta1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ column level of the upper replica
+XVI2 vgo wca vta1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ column level of the upper replica
 XVL1 vd1 vd1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ mirror at P unit density
-XVL2 vg1 vd1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XVL2 vgo vd1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XVCC vg1 vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45   $ 4 pF, dominant pole of the loop, well under the pole at the top of RWS
-XVP1 wtop vg1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ carries the well current, near 1 uA
-XVP2 vthref vg1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ its copy into RTH, drain near the same level
+XVP1 wtop vg1 vp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ carries the well current, near 1 uA
+XVP2 vthref vg1 vp2 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ its copy into RTH, drain near the same level
+* In standby both copies are cut at the source and vg1 floats on XVCC, so the loop wakes near its last state and no
+* current reaches vcl through RTH. The sleeping pair would leak vg1 up by 0.4 V over the sleep, so vg1 is also cut
+* from the pair. Switches at the drains moved vth - vcl by 0.36 mV, at the sources by 0.05 mV.
+XVSG vgo sleep_b vg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ small, so that its charge moves vg1 by about 0.1 mV
+XVS1 vp1 sleep vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ long, because a short switch leaked 0.2 V onto vthref over the sleep
+XVS2 vp2 sleep vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRWS1 wtop rws1 vss sky130_fd_pr__res_high_po_0p35 l=40   $ nine units, RWS
 XRWS2 rws1 rws2 vss sky130_fd_pr__res_high_po_0p35 l=40
 XRWS3 rws2 rws3 vss sky130_fd_pr__res_high_po_0p35 l=40

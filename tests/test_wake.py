@@ -7,6 +7,8 @@ from aurcol.waveform import WaveformError, settle_time
 
 ROW, SLEEP, MID, END = 4e-6, 6.25e-6, 20e-6, 23e-6
 BAND = 1e-3
+CLOCK = 62.5e-9
+EDGES = (ROW + 16 * CLOCK, MID + 15 * CLOCK, MID + 35 * CLOCK, MID + 36 * CLOCK)
 
 
 def grid():
@@ -38,6 +40,7 @@ def traces(constants, sizes=(0.3, 0.2, 0.1, 0.05)):
         "v(colr)": reference,
         "v(out)": [0.8 - step for step in out_step],
         "v(vcl)": [0.8 for _ in times],
+        "v(vth)": [1.05 for _ in times],
     }
 
 
@@ -52,8 +55,9 @@ def write_run(folder, constants):
     rows += [f" {time:.9e} " + " ".join(f"{waves[name][index]:.9e}" for name in wake.TRACES)
              for index, time in enumerate(times)]
     (folder / "wake.txt").write_text("\n".join(rows) + "\n")
+    edges = "".join(f"{name} = {edge}\n" for name, edge in zip(wake.EDGES, EDGES))
     (folder / "run.log").write_text(
-        f"row_start_s = {ROW}\nsleep_start_s = {SLEEP}\nmid_start_s = {MID}\nband_v = {BAND}\n")
+        f"row_start_s = {ROW}\nsleep_start_s = {SLEEP}\nmid_start_s = {MID}\nband_v = {BAND}\n" + edges)
 
 
 def test_first_order_settle():
@@ -89,6 +93,51 @@ def test_vcl_kick_is_read_in_its_own_window():
     assert found["vcl_dev_row_mv"] == pytest.approx(0.0, abs=1e-9)
 
 
+def stepped(times, levels):
+    """A trace that holds each level from its time on, levels given as (time, volts) in rising time."""
+    trace = []
+    for time in times:
+        trace.append([volts for start, volts in levels if start <= time][-1])
+    return trace
+
+
+@pytest.mark.parametrize("long_shift, short_shift", [(0.3e-3, 0.1e-3), (0.1e-3, 0.3e-3)])
+def test_vcl_shift_takes_the_worse_clamp_opening(long_shift, short_shift):
+    times, waves = traces((0.1e-6,) * 4)
+    cl_l_open, cl_s_open, compare, s0 = EDGES
+    waves["v(vcl)"] = stepped(times, [(0.0, 0.8 + long_shift), (cl_l_open + 0.1e-6, 0.9),
+                                      (cl_s_open - 0.1e-6, 0.8 - short_shift), (cl_s_open + 0.1e-6, 0.8)])
+    found = wake.standby_figures(times, waves, *EDGES)
+    assert found["standby_vcl_shift_mv"] == pytest.approx(0.3, rel=1e-6)
+
+
+def test_vth_error_is_read_at_the_comparator_edge():
+    times, waves = traces((0.1e-6,) * 4)
+    cl_l_open, cl_s_open, compare, s0 = EDGES
+    waves["v(vth)"] = [1.05 - 0.02 * math.exp(-(time - MID) / 1e-6) if time > MID else 0.8 for time in times]
+    found = wake.standby_figures(times, waves, *EDGES)
+    expected = 20.0 * (math.exp(-(compare - MID) / 1e-6) - math.exp(-(END - 10e-9 - MID) / 1e-6))
+    assert found["standby_vth_error_mv"] == pytest.approx(expected, rel=0.01)
+    assert found["standby_vcl_shift_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_vth_is_judged_against_the_long_clamp_level():
+    # vcl and vth move together after the sleep, so the threshold over vcl holds but x_l, clamped before, does not
+    times, waves = traces((0.1e-6,) * 4)
+    waves["v(vcl)"] = [0.8 + (0.5e-3 if time > MID else 0.0) for time in times]
+    waves["v(vth)"] = [value + 0.25 for value in waves["v(vcl)"]]
+    found = wake.standby_figures(times, waves, *EDGES)
+    assert found["standby_vth_error_mv"] == pytest.approx(0.5, rel=1e-6)
+    assert found["standby_vcl_shift_mv"] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_edges_out_of_order_fail():
+    times, waves = traces((0.1e-6,) * 4)
+    cl_l_open, cl_s_open, compare, s0 = EDGES
+    with pytest.raises(WaveformError):
+        wake.standby_figures(times, waves, cl_l_open, cl_s_open, s0, compare)
+
+
 def test_settled_from_the_start_reads_zero():
     times = [index * 1e-8 for index in range(100)]
     assert settle_time(times, [0.0] * 100, BAND, 0.2e-6, 0.9e-6) == 0.0
@@ -110,7 +159,7 @@ def test_command_prints_every_figure(tmp_path, capsys):
     assert wake.main([str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert set(printed) == {"col_row_us", "out_row_us", "col_mid_us", "out_mid_us", "wake_us", "vcl_dev_row_mv",
-                            "vcl_dev_mid_mv"}
+                            "vcl_dev_mid_mv", "standby_vcl_shift_mv", "standby_vth_error_mv"}
     assert float(printed["wake_us"]) == pytest.approx(0.1 * math.log(0.3 / BAND), rel=0.01)
 
 
