@@ -6,10 +6,10 @@ column supply current in power-down
 * Gear integration, because the trapezoidal rule rang the supply current by 7 uA at every step of the output phases.
 .option method=gear
 
-.param twake=10u
-.param tstop=20u
+.param tsleep=20u
+.param tstop=40u
 .param tavg=2u
-.csparam twake={twake}
+.csparam tsleep={tsleep}
 .csparam tstop={tstop}
 .csparam tavg={tavg}
 
@@ -33,8 +33,9 @@ CREF iref 0 1p
 XBIAS vddb 0 iref vbn vbnc vbp vbpc vcl vth sleep colbias
 
 * LINE DRIVERS
-* Power-down as at the end of a row: pwr off, park on, sel off, banks holding, bus held at vcl. colbias starts in
-* standby and wakes at twake, as it does a lead before the next row, so the column is read both ways.
+* Power-down as at the end of a row: pwr off, park on, sel off, banks holding, bus held at vcl. colbias is awake
+* at first, as in the lead before a row, and sleeps from tsleep, so the column is read both ways. An operating point
+* with colbias asleep leaves its held nodes floating and fails at ss_cold.
 .subckt driver in out out_b vdd vss
 XB in vss vss vdd vdd out sky130_fd_sc_hd__buf_2
 XI in vss vss vdd vdd out_b sky130_fd_sc_hd__inv_2
@@ -54,7 +55,7 @@ XDORST hi orst orst_b vdd 0 driver
 XDOPH1 lo oph1 oph1_b vdd 0 driver
 XDOPH2 lo oph2 oph2_b vdd 0 driver
 XDADC lo adc adc_b vdd 0 driver
-VSLEEPS sleeps 0 PWL(0 {vdd} {twake} {vdd} {twake+1n} 0)
+VSLEEPS sleeps 0 PWL(0 0 {tsleep} 0 {tsleep+1n} {vdd})
 XDSLEEP sleeps sleep sleep_b vdd 0 driver
 
 * PIXELS
@@ -82,25 +83,24 @@ set num_threads=1
 save vcol#branch vbias#branch
 run
 
+* COLBIAS AWAKE
+let t_from = tsleep - tavg
+meas tran i_col avg vcol#branch from=$&t_from to=$&tsleep
+meas tran i_bias avg vbias#branch from=$&t_from to=$&tsleep
+let idle = -i_col * 1e9
+let bias = -i_bias * 1e6
+echo "idle_na = $&idle"
+echo "bias_ua = $&bias"
+
 * COLBIAS IN STANDBY
-let t_to = twake
-let t_from = twake - tavg
-meas tran i_col_standby avg vcol#branch from=$&t_from to=$&t_to
-meas tran i_bias_standby avg vbias#branch from=$&t_from to=$&t_to
+let t_from = tstop - tavg
+meas tran i_col_standby avg vcol#branch from=$&t_from to=$&tstop
+meas tran i_bias_standby avg vbias#branch from=$&t_from to=$&tstop
 let idle_standby = -i_col_standby * 1e9
 let bias_standby = -i_bias_standby * 1e6
 let array_sleep = idle_standby + 1e3 * bias_standby / 320
 echo "idle_standby_na = $&idle_standby"
 echo "bias_standby_ua = $&bias_standby"
 echo "array_sleep_na_per_column = $&array_sleep"
-
-* COLBIAS AWAKE
-let t_from = tstop - tavg
-meas tran i_col avg vcol#branch from=$&t_from to=$&tstop
-meas tran i_bias avg vbias#branch from=$&t_from to=$&tstop
-let idle = -i_col * 1e9
-let bias = -i_bias * 1e6
-echo "idle_na = $&idle"
-echo "bias_ua = $&bias"
 .endc
 .end
