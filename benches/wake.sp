@@ -5,13 +5,14 @@ column and output buffer wake-up from power-down after a colbias standby, both w
 .option gmin=1e-16
 
 * ROW TIMING
-* colbias wakes lead before each rise of pwr and sleeps again when pwr falls. The mid-row sleep lasts the silicon
-* short capture, so the lines drift as they will between the two wakes of a row.
+* colbias wakes lead before each rise of pwr and sleeps again when pwr falls. Each sleep lasts the silicon short
+* capture, so the lines drift as they will between the two wakes of a row.
 .param tclk=62.5n
 .param lead={96*tclk}
-.param trow={lead+2u}
-.param tdown={trow+36*tclk}
+.param tsettle=1u
 .param tsleep=1.875m
+.param trow={tsettle+tsleep}
+.param tdown={trow+36*tclk}
 .param tup={tdown+tsleep}
 .param tstop={tup+8u}
 .param band=1m
@@ -50,9 +51,10 @@ CREF iref 0 1p
 XBIAS vddb 0 iref vbn vbnc vbp vbpc vcl vth sleep colbias
 
 * ROW LINES
-* Power is off from the start to the row start, and again for the mid-row sleep. colbias starts in standby, from an
-* operating point that stands for a long sleep.
-VSLEEPS sleeps 0 PWL(0 {vdd} {trow-lead} {vdd} {trow-lead+1n} 0 {tdown} 0 {tdown+1n} {vdd} {tup-lead} {vdd} {tup-lead+1n} 0)
+* Power is off from the start to the row start, and again for the mid-row sleep. colbias starts awake, because an
+* operating point with its held nodes floating fails at ss_cold, and goes to sleep before the row.
+VSLEEPS sleeps 0 PWL(0 0 {tsettle} 0 {tsettle+1n} {vdd} {trow-lead} {vdd} {trow-lead+1n} 0 {tdown} 0 {tdown+1n} {vdd}
++ {tup-lead} {vdd} {tup-lead+1n} 0)
 VPWRS pwrs 0 PWL(0 0 {trow} 0 {trow+1n} {vdd} {tdown} {vdd} {tdown+1n} 0 {tup} 0 {tup+1n} {vdd})
 * sel is low whenever park is on, so no selected follower pushes current into vcl through the park switches.
 VSELS sels 0 PWL(0 0 {trow} 0 {trow+1n} {vdd} {tdown} {vdd} {tdown+1n} 0 {tup} 0 {tup+1n} {vdd})
