@@ -3,7 +3,8 @@
 * STANDBY
 * sleep opens the 50 uA that feeds every line diode, so the lines and every tail hung from vbn stop. The reference
 * unit, the divider and its filters stay on, so the slow nodes keep their levels through the array's sleep. sleep
-* must fall 96 clocks (6 us) before pwr rises, the time vthref takes to come back within 0.1 mV at ss_cold.
+* must fall 96 clocks (6 us) before pwr rises. vthref restarts from vcl through RTH and the vth buffer's input gate,
+* and takes that long at ss_cold to come within 0.1 mV of its level by the comparator edge.
 XSLN sleep_b sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ control inverter
 XSLP sleep_b sleep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSUP vbp sleep_b upd vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ about 200 Ohm, a few mV at 50 uA
@@ -135,7 +136,7 @@ XVP2 vthref vg1 vp2 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 
 * current reaches vcl through RTH. The sleeping pair would leak vg1 up by 0.4 V over the sleep, so vg1 is also cut
 * from the pair. Switches at the drains moved vth - vcl by 0.36 mV, at the sources by 0.05 mV.
 XVSG vgo sleep_b vg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ small, so that its charge moves vg1 by about 0.1 mV
-XVS1 vp1 sleep vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ long, because a short switch leaked 0.2 V onto vthref over the sleep
+XVS1 vp1 sleep vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ long for low leakage, the same drop in both copies
 XVS2 vp2 sleep vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRWS1 wtop rws1 vss sky130_fd_pr__res_high_po_0p35 l=40   $ nine units, RWS
 XRWS2 rws1 rws2 vss sky130_fd_pr__res_high_po_0p35 l=40
