@@ -3,7 +3,7 @@ import math
 import pytest
 
 from aurcol import biasstab, stability
-from tests.test_loop import exact, sweep, write_loop
+from loopcases import exact, sweep, write_loop
 
 STEP, CLIP, NEXT, END = 1e-6, 4e-6, 6.0625e-6, 9.0625e-6
 BAND = 0.5e-3
