@@ -1,5 +1,3 @@
-"""Loop gains with known phase margins, for the measurement tests."""
-
 import math
 
 
