@@ -3,6 +3,9 @@ column and output buffer wake-up from power-down after a colbias standby, both w
 
 * The default gmin of 1e-12 S across the kit photodiode draws pA, as much as a dark current.
 .option gmin=1e-16
+* The sleeps leave the step to the solver, so its truncation error is held 7 times tighter than the default. At the
+* default, the clamp-level figure at tt read 0.075 mV against 0.005 mV here, and the wake times moved by 0.01 us.
+.option trtol=1
 
 * ROW TIMING
 * colbias wakes lead before each rise of pwr and sleeps again when pwr falls. Each sleep lasts the silicon short
@@ -122,7 +125,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save col colr out vcl vth
-* The step limit is left to the solver and the PWL corners, so that the 1.875 ms sleep takes few steps.
+* The step is left to the solver and the PWL corners, so that each 1.875 ms sleep takes few steps.
 tran 1u $&tstop 0 1u
 wrdata wake.txt v(col) v(colr) v(out) v(vcl) v(vth)
 echo "row_start_s = $&trow"
