@@ -46,21 +46,21 @@ def wake_figures(times, traces, row_start, sleep_start, mid_start, band):
     return figures
 
 
-def standby_figures(times, traces, cl_l_open, cl_s_open, compare, s0):
+def standby_figures(times, traces, awake_times, awake, cl_l_open, cl_s_open, compare, s0):
     """How far the standby leaves vcl and vth, in mV, on the row's own edges.
 
     vcl at each clamp opening is set against vcl at S0, after the mid-row sleep, as the clamp-level row does for
-    the compressed row. The comparator sets vth against x_l, which bank L clamped to vcl when cl_l opened, so vth at
-    the comparator edge less vcl at that opening is set against vth - vcl at the end of the record."""
-    if not cl_l_open < cl_s_open < compare < s0 < times[-1]:
+    the compressed row. The comparator sets vth against x_l, which bank L clamped to vcl when cl_l opened, and vth
+    lags vcl after the columns wake whether colbias slept or not, so vth at the comparator edge less vcl at that
+    opening is set against the same in the run with colbias awake throughout."""
+    if not cl_l_open < cl_s_open < compare < s0 < min(times[-1], awake_times[-1]):
         raise WaveformError("the clamp openings, comparator edge and S0 are out of order or beyond the record")
     vcl, vth = traces["v(vcl)"], traces["v(vth)"]
     level = value_at(times, vcl, s0)
     shifts = [abs(value_at(times, vcl, edge) - level) for edge in (cl_l_open, cl_s_open)]
-    end = times[-1] - SETTLED_BEFORE
-    settled = value_at(times, vth, end) - value_at(times, vcl, end)
-    threshold_error = abs(value_at(times, vth, compare) - value_at(times, vcl, cl_l_open) - settled)
-    return {"standby_vcl_shift_mv": max(shifts) * 1e3, "standby_vth_error_mv": threshold_error * 1e3}
+    asleep = value_at(times, vth, compare) - value_at(times, vcl, cl_l_open)
+    reference = value_at(awake_times, awake["v(vth)"], compare) - value_at(awake_times, awake["v(vcl)"], cl_l_open)
+    return {"standby_vcl_shift_mv": max(shifts) * 1e3, "standby_vth_error_mv": abs(asleep - reference) * 1e3}
 
 
 def main(arguments):
@@ -76,7 +76,8 @@ def main(arguments):
         times, traces = read_columns(folder / "wake.txt", TRACES)
         figures = wake_figures(times, traces, found["row_start_s"], found["sleep_start_s"], found["mid_start_s"],
                                found["band_v"])
-        figures.update(standby_figures(times, traces, *(found[name] for name in EDGES)))
+        awake_times, awake = read_columns(folder / "awake.txt", ["v(vcl)", "v(vth)"])
+        figures.update(standby_figures(times, traces, awake_times, awake, *(found[name] for name in EDGES)))
     except (OSError, BenchError, WaveformError) as error:
         print(f"wake figures: {error}", file=sys.stderr)
         return 1

@@ -19,6 +19,8 @@ column and output buffer wake-up from power-down after a colbias standby, both w
 .param tup={tdown+tsleep}
 .param tstop={tup+8u}
 .param band=1m
+* standby = 0 keeps colbias awake, for the reference run
+.param standby=1
 * Clamp openings, comparator and S0 of the row table, each counted from its window's pwr edge
 .param tcll={trow+16*tclk}
 .param tcls={tup+15*tclk}
@@ -56,8 +58,8 @@ XBIAS vddb 0 iref vbn vbnc vbp vbpc vcl vth sleep colbias
 * ROW LINES
 * Power is off from the start to the row start, and again for the mid-row sleep. colbias starts awake, because an
 * operating point with its held nodes floating fails at ss_cold, and goes to sleep before the row.
-VSLEEPS sleeps 0 PWL(0 0 {tsettle} 0 {tsettle+1n} {vdd} {trow-lead} {vdd} {trow-lead+1n} 0 {tdown} 0 {tdown+1n} {vdd}
-+ {tup-lead} {vdd} {tup-lead+1n} 0)
+VSLEEPS sleeps 0 PWL(0 0 {tsettle} 0 {tsettle+1n} {vdd*standby} {trow-lead} {vdd*standby} {trow-lead+1n} 0 {tdown} 0
++ {tdown+1n} {vdd*standby} {tup-lead} {vdd*standby} {tup-lead+1n} 0)
 VPWRS pwrs 0 PWL(0 0 {trow} 0 {trow+1n} {vdd} {tdown} {vdd} {tdown+1n} 0 {tup} 0 {tup+1n} {vdd})
 * sel is low whenever park is on, so no selected follower pushes current into vcl through the park switches.
 VSELS sels 0 PWL(0 0 {trow} 0 {trow+1n} {vdd} {tdown} {vdd} {tdown+1n} 0 {tup} 0 {tup+1n} {vdd})
@@ -128,6 +130,14 @@ save col colr out vcl vth
 * The step is left to the solver and the PWL corners, so that each 1.875 ms sleep takes few steps.
 tran 1u $&tstop 0 1u
 wrdata wake.txt v(col) v(colr) v(out) v(vcl) v(vth)
+
+* REFERENCE RUN
+* The same row with colbias awake throughout, so that what the standby adds to vth can be told from how vth lags
+* vcl after the columns' own wake.
+alterparam standby=0
+reset
+tran 1u $&tstop 0 1u
+wrdata awake.txt v(vcl) v(vth)
 echo "row_start_s = $&trow"
 echo "sleep_start_s = $&tdown"
 echo "mid_start_s = $&tup"

@@ -55,6 +55,9 @@ def write_run(folder, constants):
     rows += [f" {time:.9e} " + " ".join(f"{waves[name][index]:.9e}" for name in wake.TRACES)
              for index, time in enumerate(times)]
     (folder / "wake.txt").write_text("\n".join(rows) + "\n")
+    awake = [" time v(vcl) v(vth)"] + [f" {time:.9e} {waves['v(vcl)'][index]:.9e} {waves['v(vth)'][index]:.9e}"
+                                       for index, time in enumerate(times)]
+    (folder / "awake.txt").write_text("\n".join(awake) + "\n")
     edges = "".join(f"{name} = {edge}\n" for name, edge in zip(wake.EDGES, EDGES))
     (folder / "run.log").write_text(
         f"row_start_s = {ROW}\nsleep_start_s = {SLEEP}\nmid_start_s = {MID}\nband_v = {BAND}\n" + edges)
@@ -101,32 +104,40 @@ def stepped(times, levels):
     return trace
 
 
+def standby(times, waves, awake=None):
+    reference = awake if awake is not None else {"v(vcl)": waves["v(vcl)"], "v(vth)": waves["v(vth)"]}
+    return wake.standby_figures(times, waves, times, reference, *EDGES)
+
+
 @pytest.mark.parametrize("long_shift, short_shift", [(0.3e-3, 0.1e-3), (0.1e-3, 0.3e-3)])
 def test_vcl_shift_takes_the_worse_clamp_opening(long_shift, short_shift):
     times, waves = traces((0.1e-6,) * 4)
     cl_l_open, cl_s_open, compare, s0 = EDGES
     waves["v(vcl)"] = stepped(times, [(0.0, 0.8 + long_shift), (cl_l_open + 0.1e-6, 0.9),
                                       (cl_s_open - 0.1e-6, 0.8 - short_shift), (cl_s_open + 0.1e-6, 0.8)])
-    found = wake.standby_figures(times, waves, *EDGES)
-    assert found["standby_vcl_shift_mv"] == pytest.approx(0.3, rel=1e-6)
+    assert standby(times, waves)["standby_vcl_shift_mv"] == pytest.approx(0.3, rel=1e-6)
 
 
-def test_vth_error_is_read_at_the_comparator_edge():
+def test_vth_error_is_what_the_standby_adds_at_the_comparator_edge():
     times, waves = traces((0.1e-6,) * 4)
     cl_l_open, cl_s_open, compare, s0 = EDGES
-    waves["v(vth)"] = [1.05 - 0.02 * math.exp(-(time - MID) / 1e-6) if time > MID else 0.8 for time in times]
-    found = wake.standby_figures(times, waves, *EDGES)
-    expected = 20.0 * (math.exp(-(compare - MID) / 1e-6) - math.exp(-(END - 10e-9 - MID) / 1e-6))
-    assert found["standby_vth_error_mv"] == pytest.approx(expected, rel=0.01)
-    assert found["standby_vcl_shift_mv"] == pytest.approx(0.0, abs=1e-9)
+    lag = [1.05 - 0.004 * math.exp(-(time - MID) / 1e-6) if time > MID else 1.05 for time in times]
+    awake = {"v(vcl)": list(waves["v(vcl)"]), "v(vth)": lag}
+    waves["v(vth)"] = [value - 0.02 * math.exp(-(time - MID) / 1e-6) if time > MID else value
+                       for time, value in zip(times, lag)]
+    found = standby(times, waves, awake)
+    assert found["standby_vth_error_mv"] == pytest.approx(20.0 * math.exp(-(compare - MID) / 1e-6), rel=0.01)
+    assert standby(times, awake)["standby_vth_error_mv"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_vth_is_judged_against_the_long_clamp_level():
-    # vcl and vth move together after the sleep, so the threshold over vcl holds but x_l, clamped before, does not
+    # vcl and vth both move by 0.5 mV after the sleep, so the threshold over vcl holds but x_l, clamped before, does not
     times, waves = traces((0.1e-6,) * 4)
+    awake = {"v(vcl)": list(waves["v(vcl)"]), "v(vth)": list(waves["v(vth)"])}
     waves["v(vcl)"] = [0.8 + (0.5e-3 if time > MID else 0.0) for time in times]
     waves["v(vth)"] = [value + 0.25 for value in waves["v(vcl)"]]
-    found = wake.standby_figures(times, waves, *EDGES)
+    awake["v(vth)"] = [0.8 + 0.25 for _ in times]
+    found = standby(times, waves, awake)
     assert found["standby_vth_error_mv"] == pytest.approx(0.5, rel=1e-6)
     assert found["standby_vcl_shift_mv"] == pytest.approx(0.5, rel=1e-6)
 
@@ -135,7 +146,14 @@ def test_edges_out_of_order_fail():
     times, waves = traces((0.1e-6,) * 4)
     cl_l_open, cl_s_open, compare, s0 = EDGES
     with pytest.raises(WaveformError):
-        wake.standby_figures(times, waves, cl_l_open, cl_s_open, s0, compare)
+        wake.standby_figures(times, waves, times, waves, cl_l_open, cl_s_open, s0, compare)
+
+
+def test_missing_reference_run_fails(tmp_path, capsys):
+    write_run(tmp_path, (0.1e-6,) * 4)
+    (tmp_path / "awake.txt").unlink()
+    assert wake.main([str(tmp_path)]) != 0
+    assert "wake_us" not in capsys.readouterr().out
 
 
 def test_settled_from_the_start_reads_zero():
