@@ -4,7 +4,8 @@
 * sleep opens the 50 uA that feeds every line diode, so the lines and every tail hung from vbn stop. The reference
 * unit, the divider and its filters stay on, so the slow nodes keep their levels through the array's sleep. sleep
 * must fall 96 clocks (6 us) before pwr rises. vthref restarts from vcl through RTH and the vth buffer's input gate,
-* and takes that long at ss_cold to come within 0.1 mV of its level by the comparator edge.
+* and needs that long to come within about 0.1 mV of its awake level by the comparator edge (0.28 mV at ff with
+* high resistors and capacitors).
 XSLN sleep_b sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ control inverter
 XSLP sleep_b sleep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSUP vbp sleep_b upd vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ about 200 Ohm, a few mV at 50 uA
