@@ -6,8 +6,10 @@ column supply current in power-down
 * Gear integration, because the trapezoidal rule rang the supply current by 7 uA at every step of the output phases.
 .option method=gear
 
-.param tstop=20u
+.param tsleep=20u
+.param tstop=40u
 .param tavg=2u
+.csparam tsleep={tsleep}
 .csparam tstop={tstop}
 .csparam tavg={tavg}
 
@@ -28,10 +30,12 @@ RREF vddb iref 10meg
 CREF iref 0 1p
 
 * BIAS, ONE PER ARRAY
-XBIAS vddb 0 iref vbn vbnc vbp vbpc vcl vth colbias
+XBIAS vddb 0 iref vbn vbnc vbp vbpc vcl vth sleep colbias
 
 * LINE DRIVERS
-* Power-down as at the end of a row: pwr off, park on, sel off, banks holding, bus held at vcl.
+* Power-down as at the end of a row: pwr off, park on, sel off, banks holding, bus held at vcl. colbias is awake
+* at first, as in the lead before a row, and sleeps from tsleep, so the column is read both ways. An operating point
+* with colbias asleep leaves its held nodes floating and fails at ss_cold.
 .subckt driver in out out_b vdd vss
 XB in vss vss vdd vdd out sky130_fd_sc_hd__buf_2
 XI in vss vss vdd vdd out_b sky130_fd_sc_hd__inv_2
@@ -51,6 +55,8 @@ XDORST hi orst orst_b vdd 0 driver
 XDOPH1 lo oph1 oph1_b vdd 0 driver
 XDOPH2 lo oph2 oph2_b vdd 0 driver
 XDADC lo adc adc_b vdd 0 driver
+VSLEEPS sleeps 0 PWL(0 0 {tsleep} 0 {tsleep+1n} {vdd})
+XDSLEEP sleeps sleep sleep_b vdd 0 driver
 
 * PIXELS
 XPIX vdd 0 pd sel rst_b col pixel3t
@@ -76,14 +82,25 @@ XCADC adcap 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 set num_threads=1
 save vcol#branch vbias#branch
 run
-let t_from = tstop - tavg
-meas tran i_col avg vcol#branch from=$&t_from to=$&tstop
-meas tran i_bias avg vbias#branch from=$&t_from to=$&tstop
+
+* COLBIAS AWAKE
+let t_from = tsleep - tavg
+meas tran i_col avg vcol#branch from=$&t_from to=$&tsleep
+meas tran i_bias avg vbias#branch from=$&t_from to=$&tsleep
 let idle = -i_col * 1e9
 let bias = -i_bias * 1e6
-let array_sleep = idle + 1e3 * bias / 320
 echo "idle_na = $&idle"
 echo "bias_ua = $&bias"
+
+* COLBIAS IN STANDBY
+let t_from = tstop - tavg
+meas tran i_col_standby avg vcol#branch from=$&t_from to=$&tstop
+meas tran i_bias_standby avg vbias#branch from=$&t_from to=$&tstop
+let idle_standby = -i_col_standby * 1e9
+let bias_standby = -i_bias_standby * 1e6
+let array_sleep = idle_standby + 1e3 * bias_standby / 320
+echo "idle_standby_na = $&idle_standby"
+echo "bias_standby_ua = $&bias_standby"
 echo "array_sleep_na_per_column = $&array_sleep"
 .endc
 .end

@@ -1,20 +1,41 @@
-column and output buffer wake-up from power-down, both wakes of a row
+column and output buffer wake-up from power-down after a colbias standby, both wakes of a row on silicon timing
 .include "benches/wire.spice"
 
 * The default gmin of 1e-12 S across the kit photodiode draws pA, as much as a dark current.
 .option gmin=1e-16
+* The sleeps leave the step to the solver, so its truncation error is held 7 times tighter than the default. At the
+* default, the clamp-level figure at tt read 0.075 mV against 0.005 mV here, and the wake times moved by 0.01 us.
+.option trtol=1
 
+* ROW TIMING
+* colbias wakes lead before each rise of pwr and sleeps again when pwr falls. Each sleep lasts the silicon short
+* capture, so the lines drift as they will between the two wakes of a row.
 .param tclk=62.5n
-.param trow=4u
+.param lead={96*tclk}
+.param tsettle=1u
+.param tsleep=1.875m
+.param trow={tsettle+tsleep}
 .param tdown={trow+36*tclk}
-.param tup={trow+49*tclk}
-.param tstop={trow+49*tclk+3u}
+.param tup={tdown+tsleep}
+.param tstop={tup+8u}
 .param band=1m
+* standby = 0 keeps colbias awake, for the reference run
+.param standby=1
+* Clamp openings, comparator and S0 of the row table, each counted from its window's pwr edge
+.param tcll={trow+16*tclk}
+.param tcls={tup+15*tclk}
+.param tcmp={tup+35*tclk}
+.param ts0={tup+36*tclk}
 .csparam trow={trow}
 .csparam tdown={tdown}
 .csparam tup={tup}
 .csparam tstop={tstop}
+.csparam lead={lead}
 .csparam band={band}
+.csparam tcll={tcll}
+.csparam tcls={tcls}
+.csparam tcmp={tcmp}
+.csparam ts0={ts0}
 
 .include "cells/core.spice"
 .include "benches/photodiode.spice"
@@ -32,10 +53,13 @@ RREF vddb iref 10meg
 CREF iref 0 1p
 
 * BIAS, ONE PER ARRAY
-XBIAS vddb 0 iref vbn vbnc vbp vbpc vcl vth colbias
+XBIAS vddb 0 iref vbn vbnc vbp vbpc vcl vth sleep colbias
 
 * ROW LINES
-* Power is off from the start to the row start, and again for the mid-row power-down from clock 36 to 49.
+* Power is off from the start to the row start, and again for the mid-row sleep. colbias starts awake, because an
+* operating point with its held nodes floating fails at ss_cold, and goes to sleep before the row.
+VSLEEPS sleeps 0 PWL(0 0 {tsettle} 0 {tsettle+1n} {vdd*standby} {trow-lead} {vdd*standby} {trow-lead+1n} 0 {tdown} 0
++ {tdown+1n} {vdd*standby} {tup-lead} {vdd*standby} {tup-lead+1n} 0)
 VPWRS pwrs 0 PWL(0 0 {trow} 0 {trow+1n} {vdd} {tdown} {vdd} {tdown+1n} 0 {tup} 0 {tup+1n} {vdd})
 * sel is low whenever park is on, so no selected follower pushes current into vcl through the park switches.
 VSELS sels 0 PWL(0 0 {trow} 0 {trow+1n} {vdd} {tdown} {vdd} {tdown+1n} 0 {tup} 0 {tup+1n} {vdd})
@@ -50,6 +74,7 @@ VLO lo 0 0
 XB in vss vss vdd vdd out sky130_fd_sc_hd__buf_8
 XI in vss vss vdd vdd out_b sky130_fd_sc_hd__inv_8
 .ends driver
+XDSLEEP sleeps sleep sleep_b vdd 0 driver
 XDPWR pwrs pwr pwr_b vdd 0 driver
 XDPARK pwrs park_b park vdd 0 driver
 XDSEL sels sel sel_b vdd 0 driver
@@ -97,49 +122,30 @@ XOTAM vdd 0 busm outm outm vbp vbpc vbn vbnc pwr pwr_b orst orst_b vcl copy319_o
 .ic v(pd)={vdd} v(pdm)={vdd} v(pdi)={vdd}
 .ic v(x_l)=0.8 v(x_s)=0.8 v(x_lm)=0.8 v(x_sm)=0.8
 
-.tran 1n {tstop} 0 2n
-
 .control
 set num_threads=1
-save col colr out vcl
-run
+set wr_singlescale
+set wr_vecnames
+save col colr out vcl vth
+* The step is left to the solver and the PWL corners, so that each 1.875 ms sleep takes few steps.
+tran 1u $&tstop 0 1u
+wrdata wake.txt v(col) v(colr) v(out) v(vcl) v(vth)
 
-let t_row = trow
-let t_down = tdown
-let t_up = tup
-let t_end = tstop - 10e-9
-
-* SETTLED LEVELS
-* The buffer output is held at vcl through orst, so its settled level is its value at the end of each window.
-let t_b1 = t_down - 10e-9
-meas tran out_set1 find v(out) at=$&t_b1
-meas tran out_set2 find v(out) at=$&t_end
-meas tran vcl_set1 find v(vcl) at=$&t_b1
-meas tran vcl_set2 find v(vcl) at=$&t_end
-
-* LAST TIME OUTSIDE THE BAND IN EACH WINDOW
-let win1 = (time gt t_row) * (time lt t_down)
-let win2 = time gt t_up
-let col_off = abs(v(col) - v(colr)) gt band
-let out_out1 = abs(v(out) - out_set1) gt band
-let out_out2 = abs(v(out) - out_set2) gt band
-let col_row = (vecmax(col_off * win1 * time) - t_row) * 1e6
-let col_mid = (vecmax(col_off * win2 * time) - t_up) * 1e6
-let out_row = (vecmax(out_out1 * win1 * time) - t_row) * 1e6
-let out_mid = (vecmax(out_out2 * win2 * time) - t_up) * 1e6
-let wake_col = (col_row + col_mid + abs(col_row - col_mid)) / 2
-let wake_out = (out_row + out_mid + abs(out_row - out_mid)) / 2
-let wake = (wake_col + wake_out + abs(wake_col - wake_out)) / 2
-echo "col_row_us = $&col_row"
-echo "out_row_us = $&out_row"
-echo "col_mid_us = $&col_mid"
-echo "out_mid_us = $&out_mid"
-echo "wake_us = $&wake"
-
-* SHARED LINE DISTURBANCE
-let vcl_dev1 = vecmax(abs(v(vcl) - vcl_set1) * win1) * 1e3
-let vcl_dev2 = vecmax(abs(v(vcl) - vcl_set2) * win2) * 1e3
-echo "vcl_dev_row_mv = $&vcl_dev1"
-echo "vcl_dev_mid_mv = $&vcl_dev2"
+* REFERENCE RUN
+* The same row with colbias awake throughout, so that what the standby adds to vth can be told from how vth lags
+* vcl after the columns' own wake.
+alterparam standby=0
+reset
+tran 1u $&tstop 0 1u
+wrdata awake.txt v(vcl) v(vth)
+echo "row_start_s = $&trow"
+echo "sleep_start_s = $&tdown"
+echo "mid_start_s = $&tup"
+echo "lead_s = $&lead"
+echo "band_v = $&band"
+echo "cl_l_open_s = $&tcll"
+echo "cl_s_open_s = $&tcls"
+echo "cmp_s = $&tcmp"
+echo "s0_s = $&ts0"
 .endc
 .end
