@@ -324,3 +324,27 @@ is still open is also a row in signoff/pending.
   schematic one, although the core bench matches the banks within 0.01 %. Its cause at column level is not found yet.
 - Trap: the kit's KLayout deck checks capm.2b, capm.3 and capm.11 against metal2 instead of metal3. Only Magic's
   rules caught the capm.11 spacing.
+
+## Seam threshold across corners
+
+- Seen: on the extracted core the seam bench puts the threshold (the charge at which the held x_l reaches vth) at
+  1.149 of the well at ss_cold, 1.030 at tt and 0.914 at ff_hot. With the comparator's offset the trip is 1.103,
+  0.992 and 0.877, so seam_trip misses at ss_cold, seam_room_high at ss_cold (-0.6 mV) and seam_room_low at ff_hot
+  (7.2 mV).
+- Cause: vth - vcl comes from two pixel-follower replicas whose gates differ by 2/9 vdd, a voltage. The well at the
+  pd node is a charge, 40000 e- over the node's capacitance, which is 18.9 fF at ss_cold and 13.4 fF at ff_hot
+  (MIM and junction corners). A voltage step therefore sets the threshold at a charge proportional to C_pd times
+  vdd, 32.1 against 25.5 (fF V), a ratio of 1.26 between ss_cold and ff_hot, and the run gives 1.149 / 0.914 = 1.257.
+  With 15 mV of room at about 400 mV a well, the trip must lie within 0.8875 to 1.0625 of the well, a ratio of
+  1.197. No choice of the step's size or of the comparator's offset fits both corners, so the rows are out of reach
+  for a replica that steps by a voltage.
+- Attempt 1: the replica resistor ratio (RTH over RWS) retuned three times (7/10, 7/9, then units 1.05 times as
+  long), which centres the threshold between ss_cold and ff_hot but cannot narrow its spread.
+- Attempt 2: the comparator's own error taken out. A 2/1 input pair and a 2/0.3 latch (offset 4 mV sigma), and vth
+  sampled onto a copy of C_H in each column, so both inputs are held nodes and the kick is common-mode.
+- Attempt 3: in the drawn core, vth_s moved off the array and the comparator's tail into the middle slot, which
+  took the comparator's offset in the seam bench from about -40 mV to -8.5 to -9.6 mV.
+- Open: a replica that steps a copy of the pd node by a charge (for example a clocked current of N times 40000 e-
+  a period into N copies of the node, as a switched-capacitor resistor) would follow C_pd and vdd. It needs a
+  clock in colbias and a start-up in every bench, and it is not built. The same cause gives the 0.793 of the well
+  at ff, 70 C and 1.7 V.
