@@ -348,3 +348,18 @@ is still open is also a row in signoff/pending.
   a period into N copies of the node, as a switched-capacitor resistor) would follow C_pd and vdd. It needs a
   clock in colbias and a start-up in every bench, and it is not built. The same cause gives the 0.793 of the well
   at ff, 70 C and 1.7 V.
+
+## Held nodes' wiring against 5 % of C_H
+
+- Seen: the core configuration's held_node_wiring is 14.7 % of C_H on x_l and 14.6 % on x_s (45.7 fF against the
+  15 fF that 5 % of 300 fF allows).
+- Cause: the 14 MIM units of both banks sit in one column 350.7 um tall, so that each bank's group shares every
+  gradient (bank_gain_match 0.1 %), and each held node must reach units spread over that height. A metal3 lane
+  beside a vss guard takes about 0.1 fF/um, so a lane the array's length costs about 35 fF before the units' own
+  pads. The guards themselves are needed: without them each lane took 2.6 fF from the other bank's plates and the
+  pattern row missed by a factor of ten.
+- Attempt 1: a trunk over the array (50 fF). Attempt 2: lanes at the column's edge with small plate pads (23 fF
+  before the threshold sample joined the array, 27.6 to 30.6 fF after, over three array orders and two vth_s
+  slots). Attempt 3: guarded and fenced lanes with 7 um and then 5 um units (36.8 to 49.3 fF, 45.7 fF kept).
+- Open: the row is out of reach while the banks share one common-centroid column at a 10 um pitch. A second
+  metal column for the held nodes, or units stacked two a slot, would shorten the lanes and has not been drawn.
