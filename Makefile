@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 RTL := rtl/rowseq.sv
 
-.PHONY: all deps cosim copies logic gmid layout column crossings plots test clean
+.PHONY: all deps cosim cosim-order copies logic gmid layout column crossings plots test clean
 
 all: cosim copies
 
@@ -19,6 +19,10 @@ cosim: $(BUILD)/rowseq_cosim.vvp
 
 logic: $(BUILD)/rowseq_tb.vvp
 	vvp -n $<
+
+# Edge times of a few bits of the d_cosim vector, each printed beside its expected value.
+cosim-order: cosim
+	ngspice -b tests/rtl/cosim_order.sp | grep "_clocks = "
 
 # LOAD COPIES
 # The other 319 columns and the 15 idle pixels, with m on every device (ngspice drops m on a subcircuit instance).
