@@ -111,6 +111,16 @@ module rowseq #(
   logic [SLOT_BITS-1:0] slot, slot_next;
   logic read_next, release_next, read_follows;
   logic oph1_early, oph2_early;
+  logic [1:0] reset_sync;
+  logic reset_n;
+
+  // RESET RELEASE
+  // rst_n clears every flop at once but is released through two flops, so no input timing is assumed for it.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset_sync <= '0;
+    else reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
 
   // STATE AND COUNTERS
   always_comb begin
@@ -144,8 +154,8 @@ module rowseq #(
 
   // REGISTERED DECODE
   // Outputs are decoded from the next state, so each line changes on the clock edge that starts its clock.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       state <= IDLE;
       count <= '0;
       slot <= '0;
@@ -223,8 +233,8 @@ module rowseq #(
   // The bank output switches close half a clock after orst releases the bus and open half a clock before orst
   // takes it back, so a bank never meets the bus while orst holds it at vcl (break before make at clocks
   // OPH1_START, ORST_AT, OPH2_START and ROW_END). Each opening is half a clock after its ADC sampling edge.
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(negedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       oph1 <= 1'b0;
       oph2 <= 1'b0;
     end else begin

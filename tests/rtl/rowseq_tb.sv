@@ -25,6 +25,7 @@ module rowseq_tb;
     #1;
     compressed.check_known("after reset");
     silicon.check_known("after reset");
+    repeat (2) @(posedge clk);            // the release passes two flops
 
     fork
       compressed.run();
