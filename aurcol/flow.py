@@ -17,6 +17,7 @@ STAGES = "sky130hd/rowseq/base"
 
 CORNERS = ("slow", "fast")
 PROCESS = {"slow": "__ss_", "fast": "__ff_"}  # Liberty name of each corner
+RC = {"slow": "max", "fast": "min"}            # the kit's OpenRCX rule set of each corner
 FLOW_MINUTES = 45
 TIMING_MINUTES = 5
 TOLERANCE_NS = 2e-4
@@ -135,6 +136,9 @@ def read_timing(text, corner):
     liberty = Path(_header(text, "liberty")).name
     if PROCESS[corner] not in liberty:
         raise FlowError(f"{corner} corner timed with {liberty}")
+    rules = Path(_header(text, "rc_rules")).name
+    if rules != rc_rules_name(corner):
+        raise FlowError(f"{corner} corner extracted with {rules}")
 
     sections = _sections(text)
     for name in ("units", "check", "setup", "hold", "end"):
@@ -149,6 +153,17 @@ def read_timing(text, corner):
         raise FlowError(f"check_setup at {corner}: {complaints[0]}")
 
     return {check: _section_worst(sections[check], check) for check in ("setup", "hold")}
+
+
+def rc_rules_name(corner):
+    return f"rules.openrcx.sky130A.{RC[corner]}.calibre"
+
+
+def _rc_rules(corner):
+    rules = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "openlane" / rc_rules_name(corner)
+    if not rules.is_file():
+        raise FlowError(f"missing RC rules {rules}")
+    return rules
 
 
 def read_timing_file(path, corner):
@@ -233,8 +248,9 @@ def run(reuse=False):
         report = WORK / f"timing_{corner}.rpt"
         corner_environment = dict(environment, FLOW_CORNER=corner,
                                   FLOW_LIBERTY=_liberty(environment, corner),
+                                  FLOW_RC_RULES=str(_rc_rules(corner)),
                                   FLOW_ODB=str(results / "6_final.odb"),
-                                  FLOW_SPEF=str(results / "6_final.spef"),
+                                  FLOW_SPEF=str(WORK / f"{corner}.spef"),
                                   FLOW_SDC=str(SDC))
         _run(["openroad", "-exit", "-no_init", "-no_splash", str(TIMING_SCRIPT)],
              TIMING_MINUTES, report, corner_environment)

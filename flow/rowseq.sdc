@@ -17,3 +17,6 @@ set_input_delay -clock clk -max [expr {0.2 * $period}] $inputs
 set_input_delay -clock clk -min 1.0 $inputs
 set_output_delay -clock clk -max [expr {0.2 * $period}] $outputs
 set_output_delay -clock clk -min 0.0 $outputs
+
+# rst_n is released through the sequencer's own two-flop synchroniser, so its timing to the clock is free.
+set_false_path -from [get_ports rst_n]

@@ -78,6 +78,18 @@ def test_slow_corner_with_fast_liberty_fails():
         flow.read_timing(text, "slow")
 
 
+def test_slow_corner_with_minimum_rc_fails():
+    text = slow_text().replace("sky130A.max.calibre", "sky130A.min.calibre")
+    with pytest.raises(FlowError, match="extracted with"):
+        flow.read_timing(text, "slow")
+
+
+def test_fast_corner_with_maximum_rc_fails():
+    text = (CASES / "timing_fast.rpt").read_text().replace("sky130A.min.calibre", "sky130A.max.calibre")
+    with pytest.raises(FlowError, match="extracted with"):
+        flow.read_timing(text, "fast")
+
+
 # MISSING OR GARBLED REPORTS
 def test_missing_files_fail(tmp_path):
     with pytest.raises(FlowError):
@@ -94,6 +106,7 @@ def test_missing_files_fail(tmp_path):
     ("             0.0420   slack (MET)", "   0.0420   slack (VIOLATED)"),
     ("worst slack max 3.2100", "worst slack max 7.5000"),
     ("== end\n", ""),                                             # cut short
+    ("rc_rules = /kit/rules.openrcx.sky130A.max.calibre\n", ""),  # extracted with the stock SPEF
     (" time 1ns", " time 1ps"),
     ("== check\n", "== check\nWarning: There are 2 unconstrained endpoints.\n"),
     ("Path Type: min", "Path Type: max"),
