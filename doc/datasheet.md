@@ -19,14 +19,17 @@ core were run on its extracted layout.
 
 ## Operation
 
-The sequencer (rtl/rowseq.sv, 16 MHz) releases the frame reset of a row, and 480,000 clocks later (480 in benches,
-where time is compressed 1000 times) reads it. Bank L clamps the long signal, the pixel is reset, and bank L holds
+The sequencer (rtl/rowseq.sv, 16 MHz) reads the rows of a frame back to back. It releases the frame reset of row r
+during the read of row r - 16 (r - 4 in benches), at the clock that leaves exactly 480,000 clocks of long capture
+(480 in benches, where time is compressed 1000 times) up to the read of row r. Bank L clamps the long signal, the pixel is reset, and bank L holds
 the reset level two clocks after the release, which starts the short capture. The column sleeps with the row
 deselected, then bank S does the same for the short capture. Each column samples vth onto a copy of C_H as bank L
 holds, so the comparator decides between two held nodes of equal capacitance. The comparator decides on bank L, the
 ADC takes S0 with the buffer input at vcl, then S1 from the picked bank and S2 from the other, and the delivered
-values are S1 - S0 and S2 - S0. The flag long_first tells which bank S1 came from. The row ends 138 clocks (8.6 us)
-after it starts, within the 12 us allowed.
+values are S1 - S0 and S2 - S0. The flag long_first tells which bank S1 came from. The read ends 138 clocks (8.6 us)
+after it starts, within the 12 us allowed. A row takes 30,108 clocks (1.88 ms) on silicon, so a frame of 240 rows
+takes 452 ms. In benches a row takes 139 clocks, because one idle clock after S2 moves each frame release off the
+sampling edges.
 
 ## Ports of the column slice
 
