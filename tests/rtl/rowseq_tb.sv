@@ -208,6 +208,12 @@ module rowseq_check #(
     end
   end
 
+  // BREAK BEFORE MAKE
+  // orst must not hold the bus at vcl while a bank output meets it.
+  always @(orst or oph1 or oph2)
+    if (rst_n && orst === 1'b1 && (oph1 === 1'b1 || oph2 === 1'b1))
+      fail($sformatf("orst and a bank on the bus together at clock %0d", k));
+
   // COMPARATOR
   // sat holds the opposite answer until the latch decides during the cmp clock.
   always @(negedge clk)
