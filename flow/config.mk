@@ -10,6 +10,9 @@ export VERILOG_FILES = $(AURCOL_ROOT)/rtl/rowseq.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(AURCOL_ROOT)/flow/rowseq.sdc
 
+# The silicon sequencer, with its real long capture.
+export VERILOG_TOP_PARAMS = LONG 480000
+
 # CORNERS
 KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
