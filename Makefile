@@ -22,7 +22,7 @@ logic: $(BUILD)/rowseq_tb.vvp
 
 # Edge times of a few bits of the d_cosim vector, each printed beside its expected value.
 cosim-order: cosim
-	ngspice -b tests/rtl/cosim_order.sp | grep "_clocks = "
+	ngspice -b tests/rtl/cosim_order.sp | grep -E "_clocks = |misplaced_bits = "
 
 # LOAD COPIES
 # The other 319 columns and the 15 idle pixels, with m on every device (ngspice drops m on a subcircuit instance).

@@ -47,7 +47,7 @@ meas tran t_rstb7 when v(rstb7)=$&half rise=1 td=300n
 meas tran t_cl_l when v(cl_l)=$&half fall=1
 let clock = 62.5e-9
 let pwr_clocks = (t_pwr - t_busy) / clock
-let bias_clocks = (t_bias - t_busy) / clock
+let bias_wake_clocks = (t_bias - t_busy) / clock
 let sel0_clocks = (t_sel0 - t_busy) / clock
 let sel3_clocks = (t_sel3 - t_busy) / clock
 let sel7_clocks = (t_sel7 - t_busy) / clock
@@ -55,14 +55,21 @@ let release0_clocks = (t_rstb0 - t_busy) / clock
 let release4_clocks = (t_rstb4 - t_busy) / clock
 let release7_clocks = (t_rstb7 - t_busy) / clock
 let cl_l_clocks = (t_cl_l - t_busy) / clock
-echo "pwr_clocks = $&pwr_clocks (556)"
-echo "bias_wake_clocks = $&bias_clocks (524)"
-echo "sel0_clocks = $&sel0_clocks (556)"
-echo "sel3_clocks = $&sel3_clocks (973)"
-echo "sel7_clocks = $&sel7_clocks (1529)"
-echo "release0_clocks = $&release0_clocks (90)"
-echo "release4_clocks = $&release4_clocks (646)"
-echo "release7_clocks = $&release7_clocks (1063)"
-echo "cl_l_clocks = $&cl_l_clocks (572)"
+echo "pwr_clocks = $&pwr_clocks"
+echo "bias_wake_clocks = $&bias_wake_clocks"
+echo "sel0_clocks = $&sel0_clocks"
+echo "sel3_clocks = $&sel3_clocks"
+echo "sel7_clocks = $&sel7_clocks"
+echo "release0_clocks = $&release0_clocks"
+echo "release4_clocks = $&release4_clocks"
+echo "release7_clocks = $&release7_clocks"
+echo "cl_l_clocks = $&cl_l_clocks"
+
+* MISPLACED BITS
+let misplaced = (abs(pwr_clocks - 556) gt 0.5) + (abs(bias_wake_clocks - 524) gt 0.5) + (abs(sel0_clocks - 556) gt 0.5)
+let misplaced = misplaced + (abs(sel3_clocks - 973) gt 0.5) + (abs(sel7_clocks - 1529) gt 0.5)
+let misplaced = misplaced + (abs(release0_clocks - 90) gt 0.5) + (abs(release4_clocks - 646) gt 0.5)
+let misplaced = misplaced + (abs(release7_clocks - 1063) gt 0.5) + (abs(cl_l_clocks - 572) gt 0.5)
+echo "misplaced_bits = $&misplaced"
 .endc
 .end
