@@ -33,7 +33,7 @@ XBIAS vddb 0 iref vbn vbnc vbp vbpc vcl vth colbias
 * RESET AND START
 * The 16 MHz clock runs inside the co-simulation, since it reaches no analog node.
 VRSTS rsts 0 PWL(0 0 100n 0 101n {vdd})
-VSTARTS starts 0 PWL(0 0 290n 0 291n {vdd} 360n {vdd} 361n 0)
+VSTARTS starts 0 PWL(0 0 160n 0 161n {vdd} 230n {vdd} 231n 0)
 XBRST rsts 0 0 vdd vdd rstn sky130_fd_sc_hd__buf_2
 XBSTART starts 0 0 vdd vdd start sky130_fd_sc_hd__buf_2
 

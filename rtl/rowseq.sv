@@ -111,16 +111,15 @@ module rowseq #(
   logic [SLOT_BITS-1:0] slot, slot_next;
   logic read_next, release_next, read_follows;
   logic oph1_early, oph2_early;
-  logic [1:0] reset_sync;
   logic reset_n;
 
   // RESET RELEASE
-  // rst_n clears every flop at once but is released through two flops, so no input timing is assumed for it.
+  // rst_n clears every flop at once and is released through one flop, so no input timing is assumed for it.
+  // One flop is enough at 16 MHz, where it has a whole clock to settle, and a start one clock after the
+  // release is still taken.
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) reset_sync <= '0;
-    else reset_sync <= {reset_sync[0], 1'b1};
-
-  assign reset_n = reset_sync[1];
+    if (!rst_n) reset_n <= 1'b0;
+    else reset_n <= 1'b1;
 
   // STATE AND COUNTERS
   always_comb begin

@@ -4,7 +4,7 @@ Bit order of the sequencer's d_cosim vector against the frame table
 
 * INPUTS
 VRSTN rstn 0 PWL(0 0 100n 0 101n {vdd})
-VSTART start 0 PWL(0 0 290n 0 291n {vdd} 360n {vdd} 361n 0)
+VSTART start 0 PWL(0 0 160n 0 161n {vdd} 230n {vdd} 231n 0)
 VSAT sat 0 0
 
 * SEQUENCER IN ICARUS

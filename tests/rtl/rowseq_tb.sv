@@ -25,7 +25,7 @@ module rowseq_tb;
     #1;
     compressed.check_known("after reset");
     silicon.check_known("after reset");
-    repeat (2) @(posedge clk);            // the release passes two flops
+    @(posedge clk);                       // the release passes one flop
 
     fork
       compressed.run();
