@@ -28,7 +28,7 @@ RREF vddb iref 10meg
 CREF iref 0 1p
 
 * BIAS, ONE PER ARRAY
-XBIAS vddb 0 iref vbn vbnc vbp vbpc vcl vth 0 colbias
+XBIAS vddb 0 iref vbn vbnc vbp vbpc vcl vth bias_sleep colbias
 
 * RESET AND START
 * The 16 MHz clock runs inside the co-simulation, since it reaches no analog node.
@@ -51,7 +51,7 @@ ASEQ [d_rstn d_start d_sat] [d_pwr d_park d_cl_l d_hd_l d_cl_s d_hd_s d_cmp d_or
 * a 4 ns limit took 12 minutes. sat still has 85 ns from the cmp edge to the clock that samples it.
 .model rowseq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rowseq_cosim.vvp"] irreversible=1 delay=40n
 AOUT [d_pwr d_park d_cl_l d_hd_l d_cl_s d_hd_s d_cmp d_orst d_oph1 d_oph2 d_adc d_lf d_bias_sleep]
-+ [s_pwr s_park s_cl_l s_hd_l s_cl_s s_hd_s s_cmp s_orst s_oph1 s_oph2 s_adc lf bias_sleep] toanalog
++ [s_pwr s_park s_cl_l s_hd_l s_cl_s s_hd_s s_cmp s_orst s_oph1 s_oph2 s_adc lf s_bias_sleep] toanalog
 AROW [d_sel0 d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_sel6 d_sel7 d_rst_b0 d_rst_b1 d_rst_b2 d_rst_b3 d_rst_b4 d_rst_b5 d_rst_b6 d_rst_b7]
 + [s_sel0 s_sel1 s_sel2 s_sel3 s_sel4 s_sel5 s_sel6 s_sel7 s_rst_b0 s_rst_b1 s_rst_b2 s_rst_b3 s_rst_b4 s_rst_b5 s_rst_b6 s_rst_b7] toanalog
 .model toanalog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=5n t_fall=5n)
@@ -72,6 +72,7 @@ XDORST s_orst orst orst_b vdd 0 driver
 XDOPH1 s_oph1 oph1 oph1_n vdd 0 driver
 XDOPH2 s_oph2 oph2 oph2_n vdd 0 driver
 XDADC s_adc adc adc_b vdd 0 driver
+XDBIAS s_bias_sleep 0 0 vdd vdd bias_sleep sky130_fd_sc_hd__buf_2
 
 * ROW LINES
 * Rows 0 to 4 carry the other columns' pixels too, rows 5 to 7 only this column's.

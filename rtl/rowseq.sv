@@ -5,7 +5,7 @@ module rowseq #(
     parameter int COUNT_BITS = 19,
     parameter int ROWS = 240,            // rows a frame
     parameter int ROW_BITS = 8,
-    parameter int BIAS_LEAD = 32         // clocks by which colbias wakes ahead of each pwr rising edge
+    parameter int BIAS_LEAD = 96         // clocks by which colbias wakes ahead of each pwr rising edge
 ) (
     input  logic clk,
     input  logic rst_n,

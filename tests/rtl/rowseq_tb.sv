@@ -70,7 +70,7 @@ module rowseq_check #(
   localparam int S = SHORT - 30;           // shift of every edge from the short capture on, against the compressed row
   localparam int SLOTS = LEAD_ROWS + ROWS;
   localparam int FRAME_CLOCKS = SLOTS * ROW_CLOCKS;
-  localparam int BIAS_LEAD = 32;
+  localparam int BIAS_LEAD = 96;
 
   logic start = 1'b0, sat = 1'b0;
   logic pwr, park, sel, rst_b, cl_l, hd_l, cl_s, hd_s, cmp, orst, oph1, oph2, adc, long_first, busy;
@@ -168,6 +168,10 @@ module rowseq_check #(
     if (failures <= 10) $display("%s%s", NAME, what);
   endtask
 
+  // AWAKE CLOCKS
+  // Counted over the read slots of whole frames and given a read row, for the datasheet's power table.
+  int frame_clocks = 0, column_awake = 0, bias_awake = 0;
+
   // CHECK AFTER EACH RISING EDGE
   always @(posedge clk) begin
     #1;
@@ -188,6 +192,11 @@ module rowseq_check #(
       if (k >= 0) begin
         slot = k / ROW_CLOCKS;
         c = k % ROW_CLOCKS;
+        if (slot >= LEAD_ROWS) begin
+          frame_clocks++;
+          if (pwr === 1'b1) column_awake++;
+          if (bias_sleep === 1'b0) bias_awake++;
+        end
         if (want.frame_rst) compare("frame_addr", frame_addr === ROW_BITS'(slot), 1'b1);
         if (slot >= LEAD_ROWS && (want.sel || !want.rst_b))
           compare("row_addr", row_addr === ROW_BITS'(slot - LEAD_ROWS), 1'b1);
@@ -303,6 +312,9 @@ module rowseq_check #(
   task automatic run();
     overlapped = 0;
     rows_timed = 0;
+    frame_clocks = 0;
+    column_awake = 0;
+    bias_awake = 0;
     for (int frame = 0; frame < FRAMES; frame++) begin
       start_frame();
       wait (busy === 1'b1);
@@ -316,6 +328,9 @@ module rowseq_check #(
     $display("%slong_capture_clocks = %0d", NAME, first_long);
     $display("%sshort_capture_clocks = %0d", NAME, first_short);
     $display("%soverlapped_releases = %0d", NAME, overlapped);
+    $display("%sclocks_per_row = %0.2f", NAME, real'(frame_clocks) / (FRAMES * ROWS));
+    $display("%scolumn_awake_clocks_per_row = %0.2f", NAME, real'(column_awake) / (FRAMES * ROWS));
+    $display("%sbias_awake_clocks_per_row = %0.2f", NAME, real'(bias_awake) / (FRAMES * ROWS));
   endtask
 
   // RESET TEST
