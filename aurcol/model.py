@@ -34,13 +34,20 @@ class Parameters:
     reset_noise_e: float = 71.9  # rms after CDS, kT/C of 16 fF at 27 C doubled in power
     offset_fpn_mv: float = 0.8  # sigma at the column line after CDS
     bank_mismatch_pct: float = 0.15  # sigma of the short bank's gain against the long bank's
-    dark_current: float = 2.06e-15  # A on silicon, the corner's dark current plus the junction's own leakage
+    dark_current: float = 2.06e-15  # A on silicon out of pd, the corner's dark current plus the node's own, can be negative
+    long_offset_v: float = 0.0  # delivered, long capture only, the select edge's kick on pd
+    trip_e: float | None = None  # collected long charge at which the comparator trips, None for the well
+    clip_v: float | None = None  # delivered value of a sample whose column has bottomed out
     t_long: float = 30e-3  # s
     ratio: int = 16
 
     @property
     def t_short(self):
         return self.t_long / self.ratio
+
+    @property
+    def trip(self):
+        return self.q_sat if self.trip_e is None else self.trip_e
 
     @property
     def delivered_gain(self):
@@ -58,10 +65,19 @@ class Parameters:
             value = getattr(self, name)
             if not (math.isfinite(value) and value > 0):
                 raise ModelError(f"{name} = {value} must be a positive number")
-        for name in ("read_noise_uv", "reset_noise_e", "offset_fpn_mv", "bank_mismatch_pct", "dark_current"):
+        for name in ("read_noise_uv", "reset_noise_e", "offset_fpn_mv", "bank_mismatch_pct"):
             value = getattr(self, name)
             if not (math.isfinite(value) and value >= 0):
                 raise ModelError(f"{name} = {value} must be a number of at least 0")
+        for name in ("dark_current", "output_offset_v", "long_offset_v"):
+            if not math.isfinite(getattr(self, name)):
+                raise ModelError(f"{name} = {getattr(self, name)} is not a number")
+        if not (math.isfinite(self.trip) and self.trip > 0):
+            raise ModelError(f"trip_e = {self.trip_e} must be a positive number")
+        if self.conversion_gain_uv * 1e-6 * self.trip > self.swing_v:
+            raise ModelError(f"a trip at {self.trip:.0f} e- lies beyond the {self.swing_v:.3f} V swing")
+        if self.clip_v is not None and not (math.isfinite(self.clip_v) and self.clip_v > self.output_offset_v):
+            raise ModelError(f"clip_v = {self.clip_v} must be a number above the output offset")
         if int(self.ratio) != self.ratio or self.ratio < 2:
             raise ModelError(f"ratio = {self.ratio} must be an integer of at least 2")
         if self.conversion_gain_uv * 1e-6 * self.q_sat > self.swing_v:
@@ -70,16 +86,24 @@ class Parameters:
 
 
 # SIGNAL
-def collected(current, time, parameters):
-    """Q(i) in electrons: photo and dark charge of one capture, saturating at Q_sat."""
+def raw_charge(current, time, parameters):
+    """Photo and dark charge of one capture in electrons, before any limit.
+
+    A net node current into pd holds the node at the reset level, so the charge never goes below zero.
+    """
     if current < 0 or time <= 0:
         raise ModelError(f"photocurrent {current} A and capture time {time} s are out of range")
-    return min((current + parameters.dark_current) * time / ELECTRON, parameters.q_sat)
+    return max((current + parameters.dark_current) * time / ELECTRON, 0.0)
+
+
+def collected(current, time, parameters):
+    """Q(i) in electrons: photo and dark charge of one capture, saturating at Q_sat."""
+    return min(raw_charge(current, time, parameters), parameters.q_sat)
 
 
 def seam_current(parameters):
-    """Photocurrent at which the long capture saturates, q Q_sat / t_long - i_dc."""
-    return ELECTRON * parameters.q_sat / parameters.t_long - parameters.dark_current
+    """Photocurrent at which the comparator calls the long capture saturated, q Q_trip / t_long - i_dc."""
+    return ELECTRON * parameters.trip / parameters.t_long - parameters.dark_current
 
 
 def largest_current(parameters, ratio=None):
@@ -88,11 +112,14 @@ def largest_current(parameters, ratio=None):
     return ratio * ELECTRON * parameters.q_sat / parameters.t_long - parameters.dark_current
 
 
+def long_picked(current, parameters):
+    return raw_charge(current, parameters.t_long, parameters) < parameters.trip
+
+
 def picked(current, parameters):
-    """Last Sample Before Saturation: the long capture unless it is saturated, as (time, charge)."""
-    long_charge = collected(current, parameters.t_long, parameters)
-    if long_charge < parameters.q_sat:
-        return parameters.t_long, long_charge
+    """Last Sample Before Saturation: the long capture unless the comparator trips on it, as (time, charge)."""
+    if long_picked(current, parameters):
+        return parameters.t_long, raw_charge(current, parameters.t_long, parameters)
     return parameters.t_short, collected(current, parameters.t_short, parameters)
 
 
@@ -105,6 +132,18 @@ def merged(current, parameters):
 def delivered(charge, parameters):
     """S1 - S0 in volts for a collected charge in electrons."""
     return parameters.output_offset_v + parameters.delivered_gain * min(charge, parameters.q_sat)
+
+
+def delivered_pick(current, parameters):
+    """S1 - S0 of the picked sample in volts, with the long capture's offset and the column's own clip."""
+    long = long_picked(current, parameters)
+    charge = raw_charge(current, parameters.t_long if long else parameters.t_short, parameters)
+    value = parameters.output_offset_v + parameters.delivered_gain * charge
+    if long:
+        value += parameters.long_offset_v
+    if parameters.clip_v is not None:
+        value = min(value, parameters.clip_v)
+    return value
 
 
 # NOISE
@@ -151,7 +190,7 @@ def seam_dip_db(parameters):
 
 def smallest_current(parameters):
     """Input-referred noise current in the dark over the long capture."""
-    dark = parameters.dark_current * parameters.t_long / ELECTRON
+    dark = abs(parameters.dark_current) * parameters.t_long / ELECTRON
     return ELECTRON / parameters.t_long * math.sqrt(dark + read_power(parameters))
 
 
@@ -164,26 +203,26 @@ def dynamic_range_db(parameters, dual=True):
 
 
 # TRANSFER CURVE
-def transfer_points(parameters, count=12, seam_points=7):
-    """Silicon photocurrents of the transfer comparison, from dark to past the seam.
+def transfer_points(parameters):
+    """Named silicon photocurrents of the transfer comparison, from dark to both captures saturated.
 
-    Below the seam the points are evenly spread up to 0.95 of it. Above it they grow geometrically from
-    1.05 of it to 0.9 of the short capture's saturation. Where the dark current alone saturates the long
-    capture there is no seam and all points spread evenly up to 0.9 of the short capture's saturation.
+    Two points sit at 0.9 and 1.1 of the seam, so the comparator's decision is part of the comparison. The last
+    point leaves four wells in the short capture, which bottoms out the column.
     """
-    if count < seam_points + 2:
-        raise ModelError(f"{count} points leave too few above the seam")
     seam = seam_current(parameters)
-    top = 0.9 * largest_current(parameters)
-    if top <= 0:
-        raise ModelError("the dark current alone saturates the short capture")
     if seam <= 0:
-        return [top * index / (count - 1) for index in range(count)]
-    low = [0.95 * seam * index / (seam_points - 1) for index in range(seam_points)]
-    above = count - seam_points
-    start = 1.05 * seam
-    step = (top / start) ** (1 / (above - 1))
-    return low + [start * step**index for index in range(above)]
+        raise ModelError("the dark current alone trips the comparator, so there is no seam")
+    short_well = largest_current(parameters)
+    return [
+        ("dark", 0.0),
+        ("quarter_long", 0.25 * seam),
+        ("mid_long", 0.5 * seam),
+        ("below_seam", 0.9 * seam),
+        ("above_seam", 1.1 * seam),
+        ("mid_short", 0.5 * short_well),
+        ("top_short", 0.9 * short_well),
+        ("both_saturated", 4 * short_well),
+    ]
 
 
 def transfer_error_pct(model_values, transistor_values, full_swing):

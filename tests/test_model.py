@@ -124,22 +124,90 @@ class DynamicRange(unittest.TestCase):
 
 
 class TransferPoints(unittest.TestCase):
-    def test_points_cover_both_sides_of_the_seam(self):
-        values = parameters(dark_current=2e-15)
-        points = model.transfer_points(values)
+    def test_points_straddle_the_seam_at_a_tenth(self):
+        values = parameters(dark_current=2e-15, trip_e=36000.0)
+        points = dict(model.transfer_points(values))
         seam = model.seam_current(values)
-        self.assertEqual(len(points), 12)
-        self.assertEqual(points[0], 0.0)
-        self.assertEqual(sum(1 for point in points if point < seam), 7)
-        self.assertEqual(points, sorted(points))
-        self.assertLess(points[-1], model.largest_current(values))
+        self.assertEqual(points["dark"], 0.0)
+        self.assertAlmostEqual(points["below_seam"], 0.9 * seam, delta=1e-24)
+        self.assertAlmostEqual(points["above_seam"], 1.1 * seam, delta=1e-24)
+        self.assertTrue(model.long_picked(points["below_seam"], values))
+        self.assertFalse(model.long_picked(points["above_seam"], values))
 
-    def test_points_without_a_seam_stay_below_short_saturation(self):
-        values = parameters(dark_current=2e-12)
-        points = model.transfer_points(values)
-        self.assertEqual(len(points), 12)
-        for point in points:
-            self.assertLess(model.picked(point, values)[1], 40000)
+    def test_points_rise_and_end_with_both_captures_saturated(self):
+        values = parameters(dark_current=2e-15)
+        currents = [current for _, current in model.transfer_points(values)]
+        self.assertEqual(currents, sorted(currents))
+        top = model.raw_charge(currents[-1], values.t_short, values)
+        self.assertGreater(top, 3.9 * 40000)
+
+    def test_no_points_when_dark_current_trips_the_comparator(self):
+        with self.assertRaises(model.ModelError):
+            model.transfer_points(parameters(dark_current=2e-12))
+
+
+class NodeCurrentIntoPd(unittest.TestCase):
+    def setUp(self):
+        self.values = parameters(dark_current=-5e-15)
+
+    def test_seam_moves_up_by_the_current_into_pd(self):
+        self.assertAlmostEqual(model.seam_current(self.values) * 1e15, 218.6, delta=0.05)
+
+    def test_signals_below_the_node_current_are_clipped_at_zero(self):
+        self.assertEqual(model.collected(3e-15, 30e-3, self.values), 0.0)
+        self.assertEqual(model.collected(0.0, 30e-3, self.values), 0.0)
+        expected = 5e-15 * 30e-3 / model.ELECTRON
+        self.assertAlmostEqual(model.collected(10e-15, 30e-3, self.values), expected, delta=1e-6)
+
+    def test_dip_stays_exact(self):
+        values = parameters(dark_current=-5e-15, **QUIET)
+        self.assertAlmostEqual(model.seam_dip_db(values), 10 * math.log10(16), delta=1e-9)
+
+    def test_dark_point_delivers_the_offsets_alone(self):
+        values = parameters(dark_current=-5e-15, output_offset_v=0.001, long_offset_v=0.012)
+        self.assertAlmostEqual(model.delivered_pick(0.0, values), 0.013, delta=1e-12)
+
+
+class Trip(unittest.TestCase):
+    def test_comparator_trip_sets_the_seam(self):
+        values = parameters(dark_current=0.0, trip_e=36000.0)
+        self.assertAlmostEqual(model.seam_current(values) * 1e15, 0.9 * 213.6, delta=0.05)
+        self.assertTrue(model.long_picked(0.99 * model.seam_current(values), values))
+        self.assertFalse(model.long_picked(1.01 * model.seam_current(values), values))
+
+    def test_trip_above_the_well_keeps_the_long_sample_unclipped(self):
+        values = parameters(dark_current=0.0, trip_e=42000.0)
+        time, charge = model.picked(41000 * model.ELECTRON / 30e-3, values)
+        self.assertEqual(time, 30e-3)
+        self.assertAlmostEqual(charge, 41000, delta=1e-6)
+
+    def test_trip_beyond_the_swing_fails(self):
+        with self.assertRaises(model.ModelError):
+            parameters(trip_e=60000.0)
+        with self.assertRaises(model.ModelError):
+            parameters(trip_e=0.0)
+
+
+class DeliveredPick(unittest.TestCase):
+    def setUp(self):
+        self.values = parameters(conversion_gain_uv=10.0, bank_gain=0.5, output_offset_v=0.002, long_offset_v=0.01,
+                                 dark_current=0.0, clip_v=0.5)
+
+    def test_long_sample_carries_the_select_kick(self):
+        current = 20000 * model.ELECTRON / 30e-3
+        self.assertAlmostEqual(model.delivered_pick(current, self.values), 0.002 + 0.01 + 0.1, delta=1e-12)
+
+    def test_short_sample_has_no_kick(self):
+        current = 16 * 20000 * model.ELECTRON / 30e-3
+        self.assertAlmostEqual(model.delivered_pick(current, self.values), 0.002 + 0.1, delta=1e-12)
+
+    def test_bottomed_column_clips(self):
+        current = 16 * 200000 * model.ELECTRON / 30e-3
+        self.assertEqual(model.delivered_pick(current, self.values), 0.5)
+
+    def test_clip_below_the_offset_fails(self):
+        with self.assertRaises(model.ModelError):
+            parameters(output_offset_v=0.01, clip_v=0.005)
 
 
 class TransferError(unittest.TestCase):
@@ -173,7 +241,8 @@ class TransferError(unittest.TestCase):
 class Checks(unittest.TestCase):
     def test_bad_parameters_fail(self):
         for changes in (dict(conversion_gain_uv=0.0), dict(bank_gain=-0.5), dict(ratio=15.5),
-                        dict(dark_current=float("nan")), dict(read_noise_uv=-1.0), dict(swing_v=0.3)):
+                        dict(dark_current=float("nan")), dict(read_noise_uv=-1.0), dict(swing_v=0.3),
+                        dict(long_offset_v=float("inf"))):
             with self.subTest(**changes), self.assertRaises(model.ModelError):
                 parameters(**changes)
 
