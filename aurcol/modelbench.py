@@ -1,30 +1,46 @@
 import math
 import os
 import re
+import statistics
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from aurcol import logread, model, swing
+from aurcol import logread, model, noise, swing
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATES = ROOT / "benches" / "model"
+KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
+                   "sky130_fd_sc_hd.spice")
 COMPRESSION = 1000  # bench currents over silicon currents
 CLOCK = 62.5e-9
-LIGHT_CLOCKS = 24  # light from the reset release, off 8 clocks before the signal sample
-SIGNAL_CLOCKS = 32  # reset release to signal sample
-RESET_CLOCKS = 2  # reset release to reset-level sample
-READ_CLOCKS = 96
+EDGE = 1e-9
 RAMP_CURRENT = 1e-9  # pixel deck ramp, added to the corner dark current
 RAMP_START = 2.125e-6
 PARALLEL = 2
+SAMPLES = 10  # fixed-seed mismatch runs of the core deck, seeds 1 to 10
 LEFTOVER = re.compile(r"@[A-Z]+@")
 
-# Budget figures of the design, not simulated by this bench.
-READ_NOISE_UV = 345.0
-OFFSET_FPN_MV = 0.8
-BANK_MISMATCH_PCT = 0.15
+# The one colbias instance of every model deck.
+COLBIAS = "XBIAS {supply} 0 iref vbn vbnc vbp vbpc vcl vth colbias"
+
+# CORE DECK ROWS
+CORE_CLOCKS = 144
+PD_RESET_DROP = 0.1  # reset level below vdd, V
+PD_STEP = 0.25  # pd step of the gain row, V
+PD_BOTTOM = 0.0  # pd of the bottomed row, V
+
+# KICK DECK ROWS
+KICK_CLOCKS = 96
+KICK_RELEASE = 4
+KICK_SELECT = 8
+
+# TRIP STAIRCASE
+TRIP_CLOCKS = 42
+TRIP_ROWS = 8
+TRIP_FIRST = (0.20, 0.55)  # pd drops of the first staircase, V
 
 
 class BenchFailure(Exception):
@@ -40,36 +56,60 @@ def idle_pixels():
     return "\n".join(lines)
 
 
-def control_line(node, start_high, edges, rows):
-    """A control and its complement, each through 1 kOhm with 1 ns edges, toggling at the given clocks of every row."""
+def line(node, high, stop, complement=True):
+    """A control, and its complement, each through 1 kOhm with 1 ns edges, high over the given (start, end) times."""
+    spans = []
+    for start, end in sorted(high):
+        if end <= start:
+            raise BenchFailure(f"{node} has a pulse that ends before it starts at {start:.4e} s")
+        if spans and start <= spans[-1][1] + EDGE:
+            spans[-1] = (spans[-1][0], max(end, spans[-1][1]))
+        else:
+            spans.append((start, end))
     text = []
-    for name, first in ((node, start_high), (node + "_b", not start_high)):
-        points, level = [(0.0, first)], first
-        for row in range(rows):
-            base = row * READ_CLOCKS * CLOCK
-            toggles = [base] if level != first else []
-            toggles += [base + clock * CLOCK for clock in edges]
-            for time in toggles:
-                points.append((time, level))
-                level = not level
-                points.append((time + 1e-9, level))
-        words = " ".join(f"{time:.6e} {'{vdd}' if high else '0'}" for time, high in points)
+    for name, inverted in ((node, False), (node + "_b", True))[:2 if complement else 1]:
+        level = (bool(spans) and spans[0][0] <= 0) != inverted
+        points = [(0.0, level)]
+        for start, end in spans:
+            for time in (start, end):
+                if 0 < time < stop:
+                    points.append((time, level))
+                    level = not level
+                    points.append((time + EDGE, level))
+        words = " ".join(f"{time:.6e} {'{vdd}' if state else '0'}" for time, state in points)
         text.append(f"VP{name.upper()} {name}_src 0 PWL({words})")
         text.append(f"RP{name.upper()} {name}_src {name} 1k")
     return "\n".join(text)
 
 
-def read_controls(rows, with_reset):
-    lines = [
-        control_line("cl", True, [48], rows),
-        control_line("hd", True, [67], rows),
-        control_line("orst", True, [70, 95], rows),
-        control_line("out", False, [70.25, 95], rows),
-        control_line("adc", True, [69, 70, 94], rows),
-    ]
-    if with_reset:
-        lines.append(control_line("rst", True, [16, 49, 65], rows))
-    return "\n".join(lines)
+def row_pulses(clocks, rows, row_clocks):
+    """Absolute (start, end) times of the same pulses, given in clocks, in every row."""
+    return [((row * row_clocks + start) * CLOCK, (row * row_clocks + end) * CLOCK)
+            for row in range(rows) for start, end in clocks]
+
+
+def control_line(node, start_high, edges, rows, row_clocks=KICK_CLOCKS):
+    """A control that starts every row at the given level and toggles at the given clocks of the row."""
+    marks = ([0.0] if start_high else []) + list(edges) + ([row_clocks] if (len(edges) + start_high) % 2 else [])
+    return line(node, row_pulses(list(zip(marks[0::2], marks[1::2])), rows, row_clocks), rows * row_clocks * CLOCK)
+
+
+def levels(points):
+    """PWL words for a source that steps between (time, value) levels with 1 ns edges."""
+    words, last = [], None
+    for time, value in points:
+        if last is not None and value != last:
+            words.append(f"{time:.6e} {last:.6g}")
+            words.append(f"{time + EDGE:.6e} {value:.6g}")
+        elif last is None:
+            words.append(f"0 {value:.6g}")
+        last = value
+    return " ".join(words)
+
+
+def measures(names):
+    """meas lines for (name, expression, clock) triples of a transient."""
+    return "\n".join(f"meas tran {name} find {expression} at={clock * CLOCK:.6e}" for name, expression, clock in names)
 
 
 def render(template, folder, name, **fields):
@@ -84,17 +124,91 @@ def render(template, folder, name, **fields):
     return path
 
 
-def run(deck, names):
-    log = deck.with_suffix(".log")
+def kit_cells(names, folder):
+    """The kit's own SPICE of the named standard cells, as one file in the run's folder."""
+    try:
+        text = KIT_LIBRARY.read_text()
+    except OSError as error:
+        raise BenchFailure(f"no standard-cell SPICE in the kit: {error}") from None
+    parts = []
+    for name in names:
+        match = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends", text, re.M | re.S)
+        if not match:
+            raise BenchFailure(f"the kit has no {name}")
+        parts.append(match.group(0))
+    path = Path(folder, "kit_cells.spice")
+    path.write_text("\n\n".join(parts) + "\n")
+    return path
+
+
+def adopt(deck, folder, settings, listed):
+    """A project deck made runnable here: the corner's header and cells first, its own copies of listed cells
+    dropped, and its other includes taken from the project's root.
+
+    A drawn cell's extraction flattens its inner nets, so a probe such as v(xcore.xl.side) becomes
+    v(xcore.xl_side) wherever the cells file holds that flat name, as signoff does for its own decks.
+    """
+    lines = Path(deck).read_text().splitlines()
+    if not lines:
+        raise BenchFailure(f"{deck} is empty")
+    try:
+        cells = set(re.findall(r"[\w#]+", Path(settings["SIGNOFF_NETLIST"]).read_text().lower()))
+    except OSError:
+        cells = set()
+
+    def flat(match):
+        inner = f"{match.group(2)}_{match.group(3)}"
+        return f"{match.group(1)}.{inner}" if inner.lower() in cells else match.group(0)
+
+    body = []
+    for text in lines[1:]:
+        text = re.sub(r"\b(x\w+)\.(x\w+)\.(\w+)\b", flat, text, flags=re.I)
+        match = re.match(r'^\.include\s+"?([^"\s]+)"?\s*$', text, re.I)
+        if match and Path(match.group(1)).stem in listed and match.group(1).startswith("cells/"):
+            continue
+        if match and not Path(match.group(1)).is_absolute():
+            text = f'.include "{ROOT / match.group(1)}"'
+        body.append(text)
+    include = [f".include {settings['SIGNOFF_HEADER']}", f".include {settings['SIGNOFF_NETLIST']}"]
+    Path(folder).mkdir(exist_ok=True)
+    path = Path(folder, "run.sp")
+    path.write_text("\n".join([lines[0], ""] + include + body) + "\n")
+    return path
+
+
+def mismatch_header(header, seed, folder):
+    """The corner's header with the kit's mismatch switched on and the given seed, as signoff's samples run."""
+    text = Path(header).read_text()
+    text, switched = re.subn(r"^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1", text, flags=re.M)
+    text, seeded = re.subn(r"^\.option seed=\S+\s*$", f".option seed={seed}", text, flags=re.M)
+    if switched != 1 or seeded != 1:
+        raise BenchFailure(f"{header} has no MC_MM_SWITCH=0 or seed line to change")
+    path = Path(folder, f"header_seed{seed}.spice")
+    path.write_text(text)
+    return path
+
+
+# RUNS
+CPU_SECONDS = {}
+CPU_LOCK = threading.Lock()
+
+
+def run(deck, names, log=None):
+    log = Path(log) if log else deck.with_suffix(".log")
     with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    with CPU_LOCK:
+        CPU_SECONDS[deck.name if log.name != "run.log" else deck.parent.name] = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchFailure(f"ngspice exited with {result.returncode} on {deck.name}, see {log}")
-    for line in text.splitlines():
-        lowered = line.lower()
+    if process.returncode != 0:
+        raise BenchFailure(f"ngspice exited with {process.returncode} on {deck.name}, see {log}")
+    for row in text.splitlines():
+        lowered = row.lower()
         if lowered.startswith("error") or " failed" in lowered or "no such vector" in lowered:
-            raise BenchFailure(f"{deck.name}: {line.strip()}")
+            raise BenchFailure(f"{deck.name}: {row.strip()}")
     try:
         return logread.values(text, names)
     except logread.BenchError as error:
@@ -231,22 +345,212 @@ def column_swing(samples, start):
     return pd_swing, top_col - points[-1][1]
 
 
-# POINTS
-def read_dark_charge(charge, idark, node_at):
-    """Charge in coulombs that the corner's dark current and the node's own current leave in one read's CDS difference.
+# BLOCK FIGURES
+def core_figures(values, rows):
+    """Offset, both bank gains and their mismatch from the core deck's still row (0) and step row (1), and the
+    bottomed column's delivered level from row 2 where it was run."""
+    def row(index):
+        try:
+            return {name: values[f"{name}_r{index}"] for name in ("s0", "s1", "s2", "cl0", "cl1", "cs0", "cs1")}
+        except KeyError as error:
+            raise BenchFailure(f"the core deck printed no {error.args[0]}") from None
 
-    node_at(q) is the node's current after q electrons. The light raises q evenly, then the node waits at the
-    full charge until the clamp opens. The reset level carries two clocks of both currents.
+    still, step = row(0), row(1)
+    column_long = (step["cl1"] - step["cl0"]) - (still["cl1"] - still["cl0"])
+    column_short = (step["cs1"] - step["cs0"]) - (still["cs1"] - still["cs0"])
+    if not (column_long > 0.05 and column_short > 0.05):
+        raise BenchFailure(f"the step row moved the column by only {column_long:.4f} V and {column_short:.4f} V")
+    offset = still["s1"] - still["s0"]
+    gain_long = ((step["s1"] - step["s0"]) - offset) / column_long
+    gain_short = ((step["s2"] - step["s0"]) - (still["s2"] - still["s0"])) / column_short
+    if not (0.2 < gain_long < 1 and 0.2 < gain_short < 1):
+        raise BenchFailure(f"bank gains {gain_long:.4f} and {gain_short:.4f} are outside any working bank")
+    figures = {
+        "offset": offset,
+        "gain_long": gain_long,
+        "gain_short": gain_short,
+        "offset_column_mv": 1e3 * offset / gain_long,
+        "mismatch_pct": 100 * (gain_long / gain_short - 1),
+    }
+    if rows > 2:
+        bottom = row(2)
+        figures["clip"] = bottom["s2"] - bottom["s0"]
+    return figures
+
+
+def core_deck(folder, name, header, netlist, vdd, rows):
+    """The core deck: a still row, a row stepped by PD_STEP in front of both banks, and a bottomed row."""
+    reset = vdd - PD_RESET_DROP
+    drops = [0.0, PD_STEP, reset - PD_BOTTOM][:rows]
+    points = [(0.0, reset)]
+    for index, drop in enumerate(drops):
+        base = index * CORE_CLOCKS
+        if drop:
+            points += [((base - 8) * CLOCK, reset - drop), ((base + 17) * CLOCK, reset),
+                       ((base + 40) * CLOCK, reset - drop), ((base + 66) * CLOCK, reset)]
+    stop = rows * CORE_CLOCKS * CLOCK
+    controls = [
+        line("cl_l", row_pulses([(0, 16)], rows, CORE_CLOCKS), stop),
+        line("hd_l", row_pulses([(0, 35)], rows, CORE_CLOCKS), stop),
+        line("cl_s", row_pulses([(36, 65)], rows, CORE_CLOCKS), stop),
+        line("hd_s", row_pulses([(36, 84)], rows, CORE_CLOCKS), stop),
+        line("cmp", row_pulses([(85, 86)], rows, CORE_CLOCKS), stop, complement=False),
+        line("orst", row_pulses([(0, 87), (112.25, 113), (138, CORE_CLOCKS)], rows, CORE_CLOCKS), stop),
+        line("out_l", row_pulses([(87.25, 112)], rows, CORE_CLOCKS), stop),
+        line("out_s", row_pulses([(113.25, 138)], rows, CORE_CLOCKS), stop),
+        line("adc", row_pulses([(50, 86), (87, 111), (113, 137)], rows, CORE_CLOCKS), stop),
+    ]
+    names = []
+    for index in range(rows):
+        base = index * CORE_CLOCKS
+        names += [(f"s0_r{index}", "v(adcap)", base + 86.32), (f"s1_r{index}", "v(adcap)", base + 111.32),
+                  (f"s2_r{index}", "v(adcap)", base + 137.32), (f"cl0_r{index}", "v(col)", base + 16),
+                  (f"cl1_r{index}", "v(col)", base + 35), (f"cs0_r{index}", "v(col)", base + 65),
+                  (f"cs1_r{index}", "v(col)", base + 84)]
+    deck = render("core.sp", folder, name, HEADER=header, NETLIST=netlist, ROOT=ROOT, COLBIAS=COLBIAS.format(supply="vdd"),
+                  PD=levels(points), CONTROLS="\n".join(controls), STOP=f"{stop:.6e}", MEASURES=measures(names))
+    return deck, [entry[0] for entry in names]
+
+
+def kick_deck(folder, common):
+    """Two dark reads released at clock 4, the second parked and deselected until clock 8."""
+    stop = 2 * KICK_CLOCKS * CLOCK
+    second = KICK_CLOCKS * CLOCK
+    controls = [
+        control_line("rst_b", False, [KICK_RELEASE, 49, 65], 2),
+        line("sel", [(0, second), (second + KICK_SELECT * CLOCK, stop)], stop, complement=False),
+        line("pwr", [(0, second), (second + KICK_SELECT * CLOCK, stop)], stop),
+        line("park", [(second, second + KICK_SELECT * CLOCK)], stop, complement=False),
+        control_line("cl", True, [48], 2),
+        control_line("hd", True, [67], 2),
+        control_line("orst", True, [70, 95], 2),
+        control_line("out", False, [70.25, 95], 2),
+        control_line("adc", True, [69, 70, 94], 2),
+    ]
+    names = []
+    for index in range(2):
+        base = index * KICK_CLOCKS
+        names += [(f"s0_r{index}", "v(adcap)", base + 69.32), (f"s1_r{index}", "v(adcap)", base + 94.32)]
+    names += [("pd_before", "v(pd)", KICK_CLOCKS + KICK_SELECT - 0.1), ("pd_after", "v(pd)", KICK_CLOCKS + KICK_SELECT + 4)]
+    deck = render("kick.sp", folder, "model_kick.sp", IDLE=idle_pixels(), CONTROLS="\n".join(controls),
+                  STOP=f"{stop:.6e}", MEASURES=measures(names), COLBIAS=COLBIAS.format(supply="vdd"), **common)
+    return deck, [entry[0] for entry in names]
+
+
+def kick_figures(values):
+    """The select edge's kick at the delivered output and on pd."""
+    plain = values["s1_r0"] - values["s0_r0"]
+    kicked = values["s1_r1"] - values["s0_r1"]
+    return kicked - plain, values["pd_before"] - values["pd_after"]
+
+
+def trip_deck(folder, name, common, vdd, drops):
+    """A staircase of pd drops in front of bank L, one comparator decision a row."""
+    reset = vdd - PD_RESET_DROP
+    rows = len(drops)
+    points = [(0.0, reset)]
+    for index, drop in enumerate(drops):
+        base = index * TRIP_CLOCKS
+        points += [(max(base - 4, 0) * CLOCK, reset - drop), ((base + 17) * CLOCK, reset)]
+    stop = rows * TRIP_CLOCKS * CLOCK
+    controls = [
+        line("pwr", row_pulses([(0, 39)], rows, TRIP_CLOCKS), stop),
+        line("park", row_pulses([(39, TRIP_CLOCKS)], rows, TRIP_CLOCKS), stop, complement=False),
+        line("cl_l", row_pulses([(0, 16)], rows, TRIP_CLOCKS), stop),
+        line("hd_l", row_pulses([(0, 35)], rows, TRIP_CLOCKS), stop),
+        line("cl_s", [(0, stop)], stop),
+        line("hd_s", [(0, stop)], stop),
+        line("cmp", row_pulses([(36, 37)], rows, TRIP_CLOCKS), stop, complement=False),
+        line("orst", [(0, stop)], stop),
+        line("out_l", [], stop),
+        line("out_s", [], stop),
+    ]
+    names = []
+    for index in range(rows):
+        base = index * TRIP_CLOCKS
+        names += [(f"c0_r{index}", "v(col)", base + 16), (f"c1_r{index}", "v(col)", base + 35),
+                  (f"sat_r{index}", "v(sat)", base + 38.5)]
+    deck = render("trip.sp", folder, name, CONTROLS="\n".join(controls), STOP=f"{stop:.6e}", PD=levels(points),
+                  MEASURES=measures(names), COLBIAS=COLBIAS.format(supply="vdd"), **common)
+    return deck, [entry[0] for entry in names]
+
+
+def trip_decisions(values, rows, vdd):
+    """(column step, tripped) of every row of a staircase, in its own order."""
+    decisions = []
+    for index in range(rows):
+        try:
+            step = values[f"c1_r{index}"] - values[f"c0_r{index}"]
+            level = values[f"sat_r{index}"]
+        except KeyError as error:
+            raise BenchFailure(f"the staircase printed no {error.args[0]}") from None
+        if 0.1 * vdd < level < 0.9 * vdd:
+            raise BenchFailure(f"row {index} left sat at {level:.3f} V, undecided")
+        decisions.append((step, level > 0.5 * vdd))
+    return decisions
+
+
+def trip_bracket(decisions):
+    """The two neighbouring rows between which the comparator starts to trip, as their column steps.
+
+    Rows must rise in column step, stay untripped up to the bracket and tripped after it.
+    """
+    if len(decisions) < 2:
+        raise BenchFailure("a staircase needs two rows at least")
+    steps = [step for step, _ in decisions]
+    if any(b <= a for a, b in zip(steps, steps[1:])):
+        raise BenchFailure("the staircase's column steps do not rise")
+    tripped = [state for _, state in decisions]
+    if not any(tripped):
+        raise BenchFailure(f"the comparator never tripped up to a {steps[-1]:.4f} V column step")
+    if all(tripped):
+        raise BenchFailure(f"the comparator tripped already at a {steps[0]:.4f} V column step")
+    first = tripped.index(True)
+    if not all(tripped[first:]):
+        raise BenchFailure("the comparator's decisions do not stay tripped as the step rises")
+    return steps[first - 1], steps[first]
+
+
+def finer_drops(drops, decisions):
+    """pd drops of a second staircase, evenly inside the first one's bracket."""
+    low, high = trip_bracket(decisions)
+    index = [step for step, _ in decisions].index(high)
+    start, end = drops[index - 1], drops[index]
+    return [start + (end - start) * (row + 1) / (TRIP_ROWS + 1) for row in range(TRIP_ROWS)]
+
+
+def trip_charge(column_step, kick, bank_gain, conversion_gain):
+    """Collected long charge in electrons at which the comparator trips, the select kick taken off."""
+    if not (bank_gain > 0 and conversion_gain > 0):
+        raise BenchFailure("trip charge needs positive gains")
+    return (column_step - kick / bank_gain) / conversion_gain
+
+
+def spread(values):
+    """Sample standard deviation of the mismatch runs."""
+    if len(values) < 2:
+        raise BenchFailure(f"{len(values)} mismatch samples are too few for a sigma")
+    if not all(math.isfinite(value) for value in values):
+        raise BenchFailure("a mismatch sample is not a finite number")
+    return statistics.stdev(values)
+
+
+# LIGHT
+def read_dark_charge(charge, idark, node_at, light_clocks, signal_clocks, reset_clocks=2):
+    """Charge in coulombs that the corner's dark current and the node's own current leave in one CDS difference.
+
+    node_at(q) is the node's current after q electrons. The light raises q evenly over its window, then the node
+    waits at the full charge until the clamp opens. The reset level carries reset_clocks of both currents.
     """
     steps = 20
     during = sum(node_at(charge * (index + 0.5) / steps) for index in range(steps)) / steps
-    node = during * LIGHT_CLOCKS + node_at(charge) * (SIGNAL_CLOCKS - LIGHT_CLOCKS) - node_at(0.0) * RESET_CLOCKS
-    return (idark * (SIGNAL_CLOCKS - RESET_CLOCKS) + node) * CLOCK
+    node = during * light_clocks + node_at(charge) * (signal_clocks - light_clocks) - node_at(0.0) * reset_clocks
+    return (idark * (signal_clocks - reset_clocks) + node) * CLOCK
 
 
-def light_current(charge, dark_charge):
-    """Bench light current that leaves the given charge in the CDS difference of one read."""
-    return (charge * model.ELECTRON - dark_charge) / (LIGHT_CLOCKS * CLOCK)
+def light_current(charge, dark_charge, light_clocks):
+    """Bench light current that leaves the given charge in one CDS difference."""
+    return (charge * model.ELECTRON - dark_charge) / (light_clocks * CLOCK)
 
 
 def environment():
@@ -263,115 +567,172 @@ def environment():
     return settings
 
 
+def noise_figures(folder, kelvin):
+    """Read noise at the column line from the noise deck's run, by the project's noise estimate."""
+    try:
+        found = logread.values((folder / "run.log").read_text(), ["c_x_on_f", "c_x_off_f", "c_bus_f"])
+        column = noise.filtered(noise.spectrum(folder / "noise_col.txt"), noise.spectrum(folder / "transfer_col.txt"))
+        terms, _, _, _ = noise.budget(column, noise.spectrum(folder / "noise_ota.txt"),
+                                      noise.spectrum(folder / "noise_vcl.txt"), found["c_x_on_f"],
+                                      found["c_x_off_f"], found["c_bus_f"], kelvin)
+    except (OSError, logread.BenchError) as error:
+        raise BenchFailure(f"noise deck: {error}") from None
+    return terms
+
+
 def measure(settings):
     folder = Path(settings["SIGNOFF_DIR"])
-    common = dict(HEADER=settings["SIGNOFF_HEADER"], NETLIST=settings["SIGNOFF_NETLIST"], ROOT=ROOT)
-    idark = settings["SIGNOFF_IDARK"]
+    header, netlist = settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
+    kit = kit_cells(["sky130_fd_sc_hd__inv_1"], folder)
+    common = dict(HEADER=header, NETLIST=netlist, ROOT=ROOT)
+    idark, vdd = settings["SIGNOFF_IDARK"], settings["SIGNOFF_VDD"]
+    sources = {}
 
-    # BLOCKS
+    # BLOCK RUNS
     ramp_stop = RAMP_START + 2.5 * model.Parameters().q_sat * model.ELECTRON / RAMP_CURRENT
     pixel_deck = render("pixel.sp", folder, "model_pixel.sp", IDLE=idle_pixels(), STOP=f"{ramp_stop:.4e}",
-                        RAMP=f"{RAMP_CURRENT:.4e}", CURVE="model_curve.txt", **common)
-    bank_deck = render("bank.sp", folder, "model_bank.sp", CONTROLS=read_controls(2, False),
-                       STOP=f"{2 * READ_CLOCKS * CLOCK:.4e}", **common)
-    vdd = settings["SIGNOFF_VDD"]
+                        RAMP=f"{RAMP_CURRENT:.4e}", CURVE="model_curve.txt", COLBIAS=COLBIAS.format(supply="vdd"),
+                        **common)
     leak_deck = render("leak.sp", folder, "model_leak.sp", TOP=f"{vdd + 0.02:.4f}", BOTTOM=f"{vdd - 0.9:.4f}",
-                       LEAK="model_leak.txt", **common)
-    with ThreadPoolExecutor(PARALLEL) as pool:
-        pixel_job = pool.submit(run, pixel_deck, ["curve_written"])
-        bank_job = pool.submit(run, bank_deck, ["bank_offset", "column_step", "k_eff"])
-        leak_job = pool.submit(run, leak_deck, ["leak_written"])
-        pixel, bank, _ = pixel_job.result(), bank_job.result(), leak_job.result()
+                       LEAK="model_leak.txt", COLBIAS=COLBIAS.format(supply="vdd"), **common)
+    core, core_names = core_deck(folder, "model_core.sp", header, netlist, vdd, 3)
+    kick, kick_names = kick_deck(folder, common)
+    noise_deck = adopt(ROOT / "benches" / "noise.sp", folder / "noise", settings, ("core", "cdsbank", "satcomp",
+                                                                                  "pixel3t", "colsink", "ota",
+                                                                                  "colbias"))
+    first_drops = [TRIP_FIRST[0] + (TRIP_FIRST[1] - TRIP_FIRST[0]) * row / (TRIP_ROWS - 1) for row in range(TRIP_ROWS)]
+    trip_common = dict(common, KIT=kit)
+    trip_first, trip_names = trip_deck(folder, "model_trip1.sp", trip_common, vdd, first_drops)
+    samples = []
+    for seed in range(1, SAMPLES + 1):
+        seeded = mismatch_header(header, seed, folder)
+        samples.append(core_deck(folder, f"model_core_seed{seed}.sp", seeded, netlist, vdd, 2))
 
-    # PIXEL PARAMETERS
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        jobs = {
+            "trip1": pool.submit(run, trip_first, trip_names),
+            "pixel": pool.submit(run, pixel_deck, ["curve_written"]),
+            "leak": pool.submit(run, leak_deck, ["leak_written"]),
+            "core": pool.submit(run, core, core_names),
+            "kick": pool.submit(run, kick, kick_names),
+            "noise": pool.submit(run, noise_deck, ["c_x_on_f"], noise_deck.parent / "run.log"),
+        }
+        sample_jobs = [pool.submit(run, deck, names) for deck, names in samples]
+        first = trip_decisions(jobs["trip1"].result(), TRIP_ROWS, vdd)
+        second_drops = finer_drops(first_drops, first)
+        trip_second, _ = trip_deck(folder, "model_trip2.sp", trip_common, vdd, second_drops)
+        second_job = pool.submit(run, trip_second, trip_names)
+        results = {name: job.result() for name, job in jobs.items()}
+        sample_results = [job.result() for job in sample_jobs]
+        second = trip_decisions(second_job.result(), TRIP_ROWS, vdd)
+
+    # PIXEL
     node_sweep, leak = bench_node(read_leak(folder / "model_leak.txt"),
                                   vdd - replica_drop(ROOT / "benches" / "photodiode.spice"))
-    samples = read_curve(folder / "model_curve.txt")
-    curve = charge_curve(samples, RAMP_START, RAMP_CURRENT + idark, node_sweep)
+    samples_curve = read_curve(folder / "model_curve.txt")
+    curve = charge_curve(samples_curve, RAMP_START, RAMP_CURRENT + idark, node_sweep)
     q_sat = model.Parameters().q_sat
     gain, capacitance, linearity = fit_conversion(curve, q_sat)
-    pd_swing, col_swing = column_swing(samples, RAMP_START)
+    pd_swing, col_swing = column_swing(samples_curve, RAMP_START)
     charge_to_pd = [(charge, pd) for charge, pd, _ in curve]
     node_mid = interpolate(node_sweep, interpolate(charge_to_pd, q_sat / 2))
-
-    # WELL WITHIN THE LINEAR SWING
     if gain * q_sat > col_swing:
         q_sat = col_swing / gain
-    if not 0.2 < bank["k_eff"] < 1:
-        raise BenchFailure(f"k_eff = {bank['k_eff']} is outside any working bank")
+    sources["conversion_gain_uv"] = "model_pixel.sp, least-squares slope of the column against the ramp's charge"
+    sources["column_swing_v"] = "model_pixel.sp, column fall over the photodiode's 1 % linear swing"
+    sources["node_ff"] = "model_pixel.sp, photodiode fall against the ramp's charge"
+
+    # BANKS
+    bank = core_figures(results["core"], 3)
+    sources["k_eff"] = "model_core.sp, bank L's delivered step over the column step"
+    sources["output_offset_mv"] = "model_core.sp, bank L's delivered S1 - S0 with pd still"
+    sources["clip_mv"] = "model_core.sp, bank S's delivered S2 - S0 with pd driven to 0 V"
+    mismatch = [core_figures(values, 2) for values in sample_results]
+    offset_fpn = spread([figure["offset_column_mv"] for figure in mismatch])
+    bank_mismatch = spread([figure["mismatch_pct"] for figure in mismatch])
+    sources["offset_fpn_mv"] = f"model_core_seed1.sp to seed{SAMPLES}, sigma of bank L's offset at the column"
+    sources["bank_mismatch_pct"] = f"model_core_seed1.sp to seed{SAMPLES}, sigma of bank L's gain over bank S's"
+
+    # SELECT KICK, NOISE, NODE CURRENT
+    kick_v, kick_pd = kick_figures(results["kick"])
+    sources["long_offset_mv"] = "model_kick.sp, dark read released deselected less one released selected"
+    terms = noise_figures(noise_deck.parent, settings["SIGNOFF_TEMP"] + 273.15)
+    sources["read_noise_uv"] = "noise/run.sp, the noise deck through the project's noise estimate"
+    dark_current = idark / COMPRESSION + leak
+    sources["dark_current_fa"] = "model_leak.sp, the corner's dark current plus the node's own at the replica's bias"
+
+    # SEAM
+    low, high = trip_bracket(second)
+    column_trip = 0.5 * (low + high)
+    trip_e = trip_charge(column_trip, kick_v, bank["gain_long"], gain)
+    sources["trip_e"] = "model_trip1.sp and model_trip2.sp, column step where the comparator starts to trip"
 
     parameters = model.Parameters(
         conversion_gain_uv=gain * 1e6,
-        bank_gain=bank["k_eff"],
-        output_offset_v=bank["bank_offset"],
+        bank_gain=bank["gain_long"],
+        output_offset_v=bank["offset"],
         q_sat=q_sat,
         swing_v=col_swing,
-        read_noise_uv=READ_NOISE_UV,
+        read_noise_uv=terms["total"] * 1e6,
         reset_noise_e=model.ktc_reset_noise_e(capacitance, settings["SIGNOFF_TEMP"]),
-        offset_fpn_mv=OFFSET_FPN_MV,
-        bank_mismatch_pct=BANK_MISMATCH_PCT,
-        dark_current=idark / COMPRESSION + leak,
+        offset_fpn_mv=offset_fpn,
+        bank_mismatch_pct=bank_mismatch,
+        dark_current=dark_current,
+        long_offset_v=kick_v,
+        trip_e=trip_e,
+        clip_v=bank["clip"],
     ).check()
 
-    # TRANSFER CURVE
-    currents = model.transfer_points(parameters)
-    decks = []
-    for index, current in enumerate(currents):
-        _, charge = model.picked(current, parameters)
-        dark_charge = read_dark_charge(charge, idark, lambda q: interpolate(node_sweep, interpolate(charge_to_pd, q)))
-        light = light_current(charge, dark_charge)
-        if light < 0:
-            raise BenchFailure(f"point {index} needs {light} A of light, below the bench's own dark charge")
-        decks.append(render("read.sp", folder, f"model_read{index:02d}.sp", IDLE=idle_pixels(), LIGHT=f"{light:.6e}",
-                            CONTROLS=read_controls(1, True), STOP=f"{READ_CLOCKS * CLOCK:.4e}", **common))
-    with ThreadPoolExecutor(PARALLEL) as pool:
-        reads = list(pool.map(lambda deck: run(deck, ["delivered", "pd_drop"]), decks))
-
-    predicted = [model.delivered(model.picked(current, parameters)[1], parameters) for current in currents]
-    measured = [read["delivered"] for read in reads]
-    error = model.transfer_error_pct(predicted, measured, parameters.full_swing_v)
-
     figures = {
-        "transfer_error_pct": error,
         "conversion_gain_uv": parameters.conversion_gain_uv,
-        "delivered_gain_uv": parameters.delivered_gain * 1e6,
-        "k_eff": parameters.bank_gain,
-        "output_offset_mv": 1e3 * parameters.output_offset_v,
         "node_ff": capacitance * 1e15,
         "pixel_linearity_pct": linearity,
         "pd_swing_v": pd_swing,
         "column_swing_v": col_swing,
-        "q_sat_e": parameters.q_sat,
-        "full_swing_mv": 1e3 * parameters.full_swing_v,
-        "reset_noise_e": parameters.reset_noise_e,
+        "k_eff": parameters.bank_gain,
+        "k_eff_short": bank["gain_short"],
+        "output_offset_mv": 1e3 * parameters.output_offset_v,
+        "clip_mv": 1e3 * parameters.clip_v,
+        "offset_fpn_mv": offset_fpn,
+        "bank_mismatch_pct": bank_mismatch,
+        "long_offset_mv": 1e3 * kick_v,
+        "kick_pd_mv": 1e3 * kick_pd,
+        "read_noise_uv": parameters.read_noise_uv,
         "dark_current_fa": parameters.dark_current * 1e15,
         "node_replica_fa": leak * 1e15,
         "node_current_mid_fa": node_mid * 1e15,
+        "trip_column_mv": 1e3 * column_trip,
+        "trip_e": trip_e,
+        "trip_well": trip_e / model.Parameters().q_sat,
+        "q_sat_e": parameters.q_sat,
+        "delivered_gain_uv": parameters.delivered_gain * 1e6,
+        "full_swing_mv": 1e3 * parameters.full_swing_v,
+        "reset_noise_e": parameters.reset_noise_e,
         "dr_db": model.dynamic_range_db(parameters),
-        "read_noise_budget_uv": parameters.read_noise_uv,
-        "offset_fpn_budget_mv": parameters.offset_fpn_mv,
-        "bank_mismatch_budget_pct": parameters.bank_mismatch_pct,
     }
-    # SEAM
-    # Where the dark current alone fills the long well there is no seam and no single-capture range.
     if model.seam_current(parameters) > 0:
         figures["dr_single_db"] = model.dynamic_range_db(parameters, dual=False)
         figures["seam_fa"] = model.seam_current(parameters) * 1e15
         figures["seam_dip_db"] = model.seam_dip_db(parameters)
-    points = zip(currents, predicted, measured)
-    return figures, points
+    return figures, sources, []
 
 
 def main():
     try:
-        figures, points = measure(environment())
-    except (BenchFailure, model.ModelError, swing.WaveformError) as error:
+        figures, sources, points = measure(environment())
+    except (BenchFailure, model.ModelError, swing.WaveformError, noise.BenchError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for current, predicted, measured in points:
-        print(f"* point {current * 1e15:10.2f} fA  model {predicted * 1e3:9.3f} mV  transistors {measured * 1e3:9.3f} mV")
+    for name, text in sources.items():
+        print(f"* {name} from {text}")
+    for label, current, predicted, measured in points:
+        print(f"* point {label:15s} {current * 1e15:10.2f} fA  model {predicted * 1e3:9.3f} mV"
+              f"  transistors {measured * 1e3:9.3f} mV")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    for name, seconds in sorted(CPU_SECONDS.items()):
+        print(f"* cpu {name} {seconds:.1f} s")
+    print(f"cpu_minutes = {sum(CPU_SECONDS.values()) / 60:.4g}")
     return 0
 
 

@@ -90,12 +90,12 @@ class NodeCurrent(unittest.TestCase):
 
     def test_read_dark_charge_of_a_constant_node_current(self):
         # Dark flows for 30 clocks, a constant node current for the 32 clocks of the signal less the 2 of the reset level.
-        dark = modelbench.read_dark_charge(30000, 4e-11, lambda charge: -3e-10)
+        dark = modelbench.read_dark_charge(30000, 4e-11, lambda charge: -3e-10, 24, 32)
         self.assertAlmostEqual(dark, (4e-11 * 30 - 3e-10 * 30) * 62.5e-9, delta=1e-22)
 
     def test_read_dark_charge_follows_the_node_over_the_light(self):
         # A node current rising with charge averages to its middle value over the light.
-        dark = modelbench.read_dark_charge(40000, 0.0, lambda charge: 1e-10 * charge / 40000)
+        dark = modelbench.read_dark_charge(40000, 0.0, lambda charge: 1e-10 * charge / 40000, 24, 32)
         expected = (0.5e-10 * 24 + 1e-10 * 8) * 62.5e-9
         self.assertAlmostEqual(dark, expected, delta=1e-22)
 
@@ -111,12 +111,18 @@ class Swing(unittest.TestCase):
 
 class Light(unittest.TestCase):
     def test_full_well_without_dark(self):
-        light = modelbench.light_current(40000, 0.0)
+        light = modelbench.light_current(40000, 0.0, 24)
         self.assertAlmostEqual(light, 40000 * model.ELECTRON / (24 * 62.5e-9), delta=1e-15)
+
+    def test_long_window_of_the_chain(self):
+        dark = modelbench.read_dark_charge(40000, 2e-12, lambda charge: 0.0, 472, 482)
+        self.assertAlmostEqual(dark, 2e-12 * 480 * 62.5e-9, delta=1e-22)
+        light = modelbench.light_current(40000, dark, 472)
+        self.assertAlmostEqual((light * 472 * 62.5e-9 + dark) / model.ELECTRON, 40000, delta=1e-6)
 
     def test_dark_charge_is_taken_off(self):
         dark = 1e-15
-        light = modelbench.light_current(40000, dark)
+        light = modelbench.light_current(40000, dark, 24)
         self.assertAlmostEqual((light * 24 * 62.5e-9 + dark) / model.ELECTRON, 40000, delta=1e-6)
 
 
@@ -195,7 +201,185 @@ class Files(unittest.TestCase):
 
     def test_unfilled_template_fails(self):
         with self.assertRaises(modelbench.BenchFailure):
-            modelbench.render("read.sp", self.folder.name, "read.sp", HEADER="h", NETLIST="n", ROOT="r")
+            modelbench.render("kick.sp", self.folder.name, "kick.sp", HEADER="h", NETLIST="n", ROOT="r")
+
+
+def core_values(gain_long=0.65, gain_short=0.64, offset=0.001, column=0.2, rows=2, clip=0.55):
+    """Printed values of a core deck: a still row, a row that steps the column in front of both banks, a bottomed row."""
+    values = {}
+    for index in range(rows):
+        step = column if index == 1 else 0.0
+        values.update({f"s0_r{index}": 1.0, f"cl0_r{index}": 0.9 - step, f"cl1_r{index}": 0.9,
+                       f"cs0_r{index}": 0.9 - step, f"cs1_r{index}": 0.9,
+                       f"s1_r{index}": 1.0 + offset + gain_long * step, f"s2_r{index}": 1.0 + 0.002 + gain_short * step})
+    if rows > 2:
+        values["s2_r2"] = 1.0 + clip
+    return values
+
+
+class Banks(unittest.TestCase):
+    def test_known_gains_offset_and_mismatch(self):
+        figures = modelbench.core_figures(core_values(rows=3), 3)
+        self.assertAlmostEqual(figures["gain_long"], 0.65, delta=1e-9)
+        self.assertAlmostEqual(figures["gain_short"], 0.64, delta=1e-9)
+        self.assertAlmostEqual(figures["offset"], 0.001, delta=1e-12)
+        self.assertAlmostEqual(figures["offset_column_mv"], 1 / 0.65, delta=1e-9)
+        self.assertAlmostEqual(figures["mismatch_pct"], 100 * (0.65 / 0.64 - 1), delta=1e-9)
+        self.assertAlmostEqual(figures["clip"], 0.55, delta=1e-12)
+
+    def test_mismatch_changes_sign_with_the_banks(self):
+        first = modelbench.core_figures(core_values(gain_long=0.65, gain_short=0.64), 2)["mismatch_pct"]
+        second = modelbench.core_figures(core_values(gain_long=0.64, gain_short=0.65), 2)["mismatch_pct"]
+        self.assertGreater(first, 1.5)
+        self.assertLess(second, -1.5)
+
+    def test_column_moving_the_wrong_way_fails(self):
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.core_figures(core_values(column=-0.2), 2)
+
+    def test_missing_row_fails(self):
+        values = core_values()
+        del values["s2_r1"]
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.core_figures(values, 2)
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.core_figures(core_values(), 3)
+
+
+class Kick(unittest.TestCase):
+    def test_kick_is_the_deselected_read_less_the_selected_one(self):
+        values = {"s0_r0": 0.8, "s1_r0": 0.81, "s0_r1": 0.8, "s1_r1": 0.822, "pd_before": 1.70, "pd_after": 1.68}
+        delivered, pd = modelbench.kick_figures(values)
+        self.assertAlmostEqual(delivered, 0.012, delta=1e-12)
+        self.assertAlmostEqual(pd, 0.02, delta=1e-12)
+        swapped = dict(values, s1_r0=0.822, s1_r1=0.81)
+        self.assertAlmostEqual(modelbench.kick_figures(swapped)[0], -0.012, delta=1e-12)
+
+
+def staircase(steps, decisions, vdd=1.8):
+    values = {}
+    for index, (step, tripped) in enumerate(zip(steps, decisions)):
+        values.update({f"c0_r{index}": 0.9 - step, f"c1_r{index}": 0.9, f"sat_r{index}": vdd if tripped else 0.0})
+    return values
+
+
+class Trip(unittest.TestCase):
+    steps = [0.20, 0.25, 0.30, 0.35, 0.40]
+
+    def test_bracket_of_a_known_staircase(self):
+        decisions = modelbench.trip_decisions(staircase(self.steps, [0, 0, 0, 1, 1]), 5, 1.8)
+        low, high = modelbench.trip_bracket(decisions)
+        self.assertAlmostEqual(low, 0.30, delta=1e-12)
+        self.assertAlmostEqual(high, 0.35, delta=1e-12)
+
+    def test_bracket_at_either_end(self):
+        self.assertAlmostEqual(modelbench.trip_bracket(list(zip(self.steps, [0, 1, 1, 1, 1])))[0], 0.20, delta=1e-12)
+        self.assertAlmostEqual(modelbench.trip_bracket(list(zip(self.steps, [0, 0, 0, 0, 1])))[1], 0.40, delta=1e-12)
+
+    def test_no_bracket_fails(self):
+        for decisions in ([0, 0, 0, 0, 0], [1, 1, 1, 1, 1], [0, 1, 0, 1, 1]):
+            with self.subTest(decisions=decisions), self.assertRaises(modelbench.BenchFailure):
+                modelbench.trip_bracket(list(zip(self.steps, decisions)))
+
+    def test_falling_staircase_fails(self):
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.trip_bracket(list(zip(reversed(self.steps), [0, 0, 0, 1, 1])))
+
+    def test_undecided_or_missing_row_fails(self):
+        values = staircase(self.steps, [0, 0, 0, 1, 1])
+        values["sat_r2"] = 0.9
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.trip_decisions(values, 5, 1.8)
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.trip_decisions(staircase(self.steps, [0, 0, 0, 1, 1]), 6, 1.8)
+
+    def test_finer_staircase_lies_inside_the_bracket(self):
+        drops = [0.2, 0.3, 0.4, 0.5]
+        decisions = list(zip([0.17, 0.26, 0.35, 0.44], [False, False, True, True]))
+        finer = modelbench.finer_drops(drops, decisions)
+        self.assertEqual(len(finer), modelbench.TRIP_ROWS)
+        self.assertAlmostEqual(finer[0], 0.3 + 0.1 / (modelbench.TRIP_ROWS + 1), delta=1e-12)
+        self.assertLess(finer[-1], 0.4)
+
+    def test_trip_charge_takes_the_kick_off(self):
+        self.assertAlmostEqual(modelbench.trip_charge(0.35, 0.012, 0.6, 8e-6), (0.35 - 0.02) / 8e-6, delta=1e-6)
+        self.assertAlmostEqual(modelbench.trip_charge(0.35, 0.0, 0.6, 4e-6), 0.35 / 4e-6, delta=1e-6)
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.trip_charge(0.35, 0.0, 0.0, 8e-6)
+
+
+class Mismatch(unittest.TestCase):
+    def test_known_sigma(self):
+        self.assertAlmostEqual(modelbench.spread([1.0, 2.0, 3.0, 4.0]), (5 / 3) ** 0.5, delta=1e-12)
+        self.assertAlmostEqual(modelbench.spread([-2.0, 2.0]), 8 ** 0.5, delta=1e-12)
+
+    def test_too_few_or_garbled_samples_fail(self):
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.spread([1.0])
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.spread([1.0, float("nan"), 2.0])
+
+    def test_header_gets_mismatch_and_seed(self):
+        with tempfile.TemporaryDirectory() as folder:
+            header = Path(folder, "header.spice")
+            header.write_text("* tt\n.param MC_MM_SWITCH=0\n.option seed=1 \n.temp 27\n")
+            text = modelbench.mismatch_header(header, 7, folder).read_text()
+            self.assertIn(".param MC_MM_SWITCH=1\n", text)
+            self.assertIn(".option seed=7\n", text)
+            self.assertNotIn("seed=1", text)
+            header.write_text("* tt\n.temp 27\n")
+            with self.assertRaises(modelbench.BenchFailure):
+                modelbench.mismatch_header(header, 7, folder)
+
+
+class DeckText(unittest.TestCase):
+    def test_pulses_toggle_at_their_times(self):
+        text = modelbench.line("cmp", [(1e-6, 2e-6)], 4e-6, complement=False)
+        self.assertEqual(text.splitlines()[0], "VPCMP cmp_src 0 PWL(0.000000e+00 0 1.000000e-06 0 1.001000e-06 {vdd} "
+                                               "2.000000e-06 {vdd} 2.001000e-06 0)")
+
+    def test_touching_pulses_merge_and_reversed_ones_fail(self):
+        text = modelbench.line("pwr", [(0.0, 1e-6), (1e-6, 2e-6)], 4e-6)
+        self.assertEqual(text.splitlines()[0], "VPPWR pwr_src 0 PWL(0.000000e+00 {vdd} 2.000000e-06 {vdd} "
+                                               "2.001000e-06 0)")
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.line("pwr", [(2e-6, 1e-6)], 4e-6)
+
+    def test_levels_step_with_one_ns_edges(self):
+        self.assertEqual(modelbench.levels([(0.0, 1.7), (1e-6, 1.45), (2e-6, 1.7)]),
+                         "0 1.7 1.000000e-06 1.7 1.001000e-06 1.45 2.000000e-06 1.45 2.001000e-06 1.7")
+
+    def test_adopted_deck_takes_the_corner_and_drops_listed_cells(self):
+        with tempfile.TemporaryDirectory() as folder:
+            deck = Path(folder, "deck.sp")
+            deck.write_text('title\n.include "cells/core.spice"\n.include "cells/column.spice"\n'
+                            '.include "benches/wire.spice"\nV1 a 0 1\n.end\n')
+            settings = {"SIGNOFF_HEADER": "/h/header.spice", "SIGNOFF_NETLIST": "/h/cells.spice"}
+            lines = modelbench.adopt(deck, Path(folder, "run"), settings, ("core",)).read_text().splitlines()
+            self.assertEqual(lines[0], "title")
+            self.assertEqual(lines[2:4], [".include /h/header.spice", ".include /h/cells.spice"])
+            self.assertNotIn("core.spice", "\n".join(lines))
+            self.assertIn(f'.include "{ROOT / "cells" / "column.spice"}"', lines)
+            self.assertIn(f'.include "{ROOT / "benches" / "wire.spice"}"', lines)
+
+    def test_probes_into_a_drawn_cell_take_its_flat_names(self):
+        with tempfile.TemporaryDirectory() as folder:
+            cells = Path(folder, "cells.spice")
+            cells.write_text(".subckt core col x_l\nX2 x_l xl_side sky130_fd_pr__cap_mim_m3_1 l=14.8 w=5\n.ends\n")
+            deck = Path(folder, "deck.sp")
+            deck.write_text("title\nlet a = v(xcore.xl.side) - v(xcore.xs.side)\n.end\n")
+            settings = {"SIGNOFF_HEADER": "/h/header.spice", "SIGNOFF_NETLIST": str(cells)}
+            text = modelbench.adopt(deck, Path(folder, "run"), settings, ()).read_text()
+            self.assertIn("let a = v(xcore.xl_side) - v(xcore.xs.side)", text)
+
+    @unittest.skipUnless(modelbench.KIT_LIBRARY.is_file(), "the kit's standard cells are not installed")
+    def test_kit_cells_are_copied_and_unknown_ones_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            text = modelbench.kit_cells(["sky130_fd_sc_hd__inv_1"], folder).read_text()
+            self.assertTrue(text.startswith(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y"))
+            self.assertTrue(text.rstrip().endswith(".ends"))
+            with self.assertRaises(modelbench.BenchFailure):
+                modelbench.kit_cells(["sky130_fd_sc_hd__nothing_1"], folder)
 
 
 @unittest.skipUnless(shutil.which("ngspice"), "ngspice is not installed")

@@ -14,7 +14,7 @@ IREF vdd irefsrc 1u
 RREF irefsrc vdd 10meg
 CREF irefsrc 0 1p
 RIREF irefsrc iref 1k
-XBIAS vdd 0 iref vbn vbnc vbp vbpc vcl vth colbias
+@COLBIAS@
 
 * PIXEL WITH ITS NODE HELD
 * VPD supplies what the junction and the reset device's off current take from pd.

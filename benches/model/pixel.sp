@@ -19,7 +19,7 @@ IREF vdd irefsrc 1u
 RREF irefsrc vdd 10meg
 CREF irefsrc 0 1p
 RIREF irefsrc iref 1k
-XBIAS vdd 0 iref vbn vbnc vbp vbpc vcl vth colbias
+@COLBIAS@
 
 * ROW AND COLUMN CONTROLS
 VSEL selsrc 0 {vdd}

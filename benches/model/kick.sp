@@ -1,13 +1,10 @@
-model point: one read of the whole chain, pixel to adc load, collecting the charge of one point
+model block: the select edge's kick on a photodiode released with its row deselected
 
 .include @ROOT@/benches/wire.spice
 
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/photodiode.spice
-
-.param tc=62.5n
-.param tr=1n
 
 * The default gmin of 1e-12 S across the kit photodiode draws pA, as much as a dark current.
 .option gmin=1e-16
@@ -18,24 +15,18 @@ IREF vdd irefsrc 1u
 RREF irefsrc vdd 10meg
 CREF irefsrc 0 1p
 RIREF irefsrc iref 1k
-XBIAS vdd 0 iref vbn vbnc vbp vbpc vcl vth colbias
+@COLBIAS@
 
 * STATIC LINES
-VPWR pwr 0 {vdd}
-VPWRB pwr_b 0 0
-VPARK park 0 0
-VSEL selsrc 0 {vdd}
-RSEL selsrc sel 1k
 VSELI sel_idle 0 0
 VRSTI rst_idle 0 {vdd}
 
-* READ PIXEL
-* The light is on from the reset release to eight clocks before the signal sample. The reset level then
-* carries dark charge only, as on silicon, and the column has settled when the clamp opens. Compressed
-* light left on up to the sample makes the column lag pd by about 2 % of the signal.
+* READ PIXEL IN THE DARK
+* Both rows release the reset at clock 4. The first row is selected throughout. The second is parked and
+* deselected until clock 8, as a row released during another row's sleep, so its select edge lands on a
+* floating photodiode.
 XPIX vdd 0 pd sel rst_b col pixel3t
 XPH pd 0 photo
-ILIGHT pd 0 PWL(0 0 {16*tc} 0 {16*tc+tr} @LIGHT@ {40*tc} @LIGHT@ {40*tc+tr} 0)
 
 * IDLE PIXELS
 @IDLE@
@@ -58,20 +49,8 @@ XADC adcap 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   $ 2 pF
 
 .control
 set num_threads=1
-save v(adcap) v(col) v(pd)
+save v(adcap) v(pd)
 tran 1n @STOP@ 0 2n
-let tc = 62.5n
-let t = 69*tc + 20n
-meas tran s0 find v(adcap) at=$&t
-let t = 94*tc + 20n
-meas tran s1 find v(adcap) at=$&t
-let t = 48*tc
-meas tran pd_signal find v(pd) at=$&t
-let t = 67*tc
-meas tran pd_reset find v(pd) at=$&t
-let delivered = s1 - s0
-let pd_drop = pd_reset - pd_signal
-echo "delivered = $&delivered"
-echo "pd_drop = $&pd_drop"
+@MEASURES@
 .endc
 .end
