@@ -23,7 +23,7 @@ PARALLEL = 2
 SAMPLES = 10  # fixed-seed mismatch runs of the core deck, seeds 1 to 10
 LEFTOVER = re.compile(r"@[A-Z]+@")
 
-# The one colbias instance of every model deck.
+# The one colbias instance of every model deck. The decks fill in sleep too, for a standby port.
 COLBIAS = "XBIAS {supply} 0 iref vbn vbnc vbp vbpc vcl vth colbias"
 
 # CORE DECK ROWS
@@ -33,9 +33,19 @@ PD_STEP = 0.25  # pd step of the gain row, V
 PD_BOTTOM = 0.0  # pd of the bottomed row, V
 
 # KICK DECK ROWS
-KICK_CLOCKS = 96
 KICK_RELEASE = 4
-KICK_SELECT = 8
+
+# CHAINED TRANSIENT
+BENCH_ROWS = 8  # rows of the compressed sequencer's d_cosim build
+COSIM = ROOT / "build" / "rowseq_cosim.vvp"
+COSIM_DELAY = 25e-9  # above the largest step, so d_cosim never cuts a step back behind Icarus
+CHAIN_STEP = 20e-9
+SCHEDULE_STOP = 200e-6
+SHARED_LINES = ["pwr", "park", "cl_l", "hd_l", "cl_s", "hd_s", "cmp", "orst", "oph1", "oph2", "adc", "lf", "busy",
+                "bias_sleep"]
+DARK_CLOCKS = 8  # light off before each clamp opening
+SAMPLE_DELAY = 20e-9  # an ADC sample is read this long after its switch opens
+IDLE_PIXELS = 8  # with the bench rows, 15 pixels besides the one read
 
 # TRIP STAIRCASE
 TRIP_CLOCKS = 42
@@ -88,7 +98,7 @@ def row_pulses(clocks, rows, row_clocks):
             for row in range(rows) for start, end in clocks]
 
 
-def control_line(node, start_high, edges, rows, row_clocks=KICK_CLOCKS):
+def control_line(node, start_high, edges, rows, row_clocks=96):
     """A control that starts every row at the given level and toggles at the given clocks of the row."""
     marks = ([0.0] if start_high else []) + list(edges) + ([row_clocks] if (len(edges) + start_high) % 2 else [])
     return line(node, row_pulses(list(zip(marks[0::2], marks[1::2])), rows, row_clocks), rows * row_clocks * CLOCK)
@@ -407,33 +417,38 @@ def core_deck(folder, name, header, netlist, vdd, rows):
                   (f"s2_r{index}", "v(adcap)", base + 137.32), (f"cl0_r{index}", "v(col)", base + 16),
                   (f"cl1_r{index}", "v(col)", base + 35), (f"cs0_r{index}", "v(col)", base + 65),
                   (f"cs1_r{index}", "v(col)", base + 84)]
-    deck = render("core.sp", folder, name, HEADER=header, NETLIST=netlist, ROOT=ROOT, COLBIAS=COLBIAS.format(supply="vdd"),
+    deck = render("core.sp", folder, name, HEADER=header, NETLIST=netlist, ROOT=ROOT, COLBIAS=COLBIAS.format(supply="vdd", sleep="0"),
                   PD=levels(points), CONTROLS="\n".join(controls), STOP=f"{stop:.6e}", MEASURES=measures(names))
     return deck, [entry[0] for entry in names]
 
 
-def kick_deck(folder, common):
-    """Two dark reads released at clock 4, the second parked and deselected until clock 8."""
-    stop = 2 * KICK_CLOCKS * CLOCK
-    second = KICK_CLOCKS * CLOCK
+def kick_deck(folder, common, wait):
+    """Two dark reads released at clock 4 and sampled as the chain samples a long capture, the second row parked
+    and deselected for the given wait in clocks, as a row released during other rows' reads."""
+    clamp = KICK_RELEASE + wait + 16
+    row_clocks = clamp + 48
+    stop = 2 * row_clocks * CLOCK
+    second = row_clocks * CLOCK
+    selected = second + (KICK_RELEASE + wait) * CLOCK
     controls = [
-        control_line("rst_b", False, [KICK_RELEASE, 49, 65], 2),
-        line("sel", [(0, second), (second + KICK_SELECT * CLOCK, stop)], stop, complement=False),
-        line("pwr", [(0, second), (second + KICK_SELECT * CLOCK, stop)], stop),
-        line("park", [(second, second + KICK_SELECT * CLOCK)], stop, complement=False),
-        control_line("cl", True, [48], 2),
-        control_line("hd", True, [67], 2),
-        control_line("orst", True, [70, 95], 2),
-        control_line("out", False, [70.25, 95], 2),
-        control_line("adc", True, [69, 70, 94], 2),
+        control_line("rst_b", False, [KICK_RELEASE, clamp + 1, clamp + 17], 2, row_clocks),
+        line("sel", [(0, second), (selected, stop)], stop, complement=False),
+        line("pwr", [(0, second), (selected, stop)], stop),
+        line("park", [(second, selected)], stop, complement=False),
+        control_line("cl", True, [clamp], 2, row_clocks),
+        control_line("hd", True, [clamp + 19], 2, row_clocks),
+        control_line("orst", True, [clamp + 22, clamp + 47], 2, row_clocks),
+        control_line("out", False, [clamp + 22.25, clamp + 47], 2, row_clocks),
+        control_line("adc", True, [clamp + 21, clamp + 22, clamp + 46], 2, row_clocks),
     ]
     names = []
     for index in range(2):
-        base = index * KICK_CLOCKS
-        names += [(f"s0_r{index}", "v(adcap)", base + 69.32), (f"s1_r{index}", "v(adcap)", base + 94.32)]
-    names += [("pd_before", "v(pd)", KICK_CLOCKS + KICK_SELECT - 0.1), ("pd_after", "v(pd)", KICK_CLOCKS + KICK_SELECT + 4)]
+        base = index * row_clocks
+        names += [(f"s0_r{index}", "v(adcap)", base + clamp + 21.32), (f"s1_r{index}", "v(adcap)", base + clamp + 46.32)]
+    names += [("pd_before", "v(pd)", row_clocks + KICK_RELEASE + wait - 0.1),
+              ("pd_after", "v(pd)", row_clocks + KICK_RELEASE + wait + 4)]
     deck = render("kick.sp", folder, "model_kick.sp", IDLE=idle_pixels(), CONTROLS="\n".join(controls),
-                  STOP=f"{stop:.6e}", MEASURES=measures(names), COLBIAS=COLBIAS.format(supply="vdd"), **common)
+                  STOP=f"{stop:.6e}", MEASURES=measures(names), COLBIAS=COLBIAS.format(supply="vdd", sleep="0"), **common)
     return deck, [entry[0] for entry in names]
 
 
@@ -471,7 +486,7 @@ def trip_deck(folder, name, common, vdd, drops):
         names += [(f"c0_r{index}", "v(col)", base + 16), (f"c1_r{index}", "v(col)", base + 35),
                   (f"sat_r{index}", "v(sat)", base + 38.5)]
     deck = render("trip.sp", folder, name, CONTROLS="\n".join(controls), STOP=f"{stop:.6e}", PD=levels(points),
-                  MEASURES=measures(names), COLBIAS=COLBIAS.format(supply="vdd"), **common)
+                  MEASURES=measures(names), COLBIAS=COLBIAS.format(supply="vdd", sleep="0"), **common)
     return deck, [entry[0] for entry in names]
 
 
@@ -535,6 +550,186 @@ def spread(values):
     return statistics.stdev(values)
 
 
+# SCHEDULE
+def sequencer_lines(rows):
+    return SHARED_LINES + [f"sel{row}" for row in range(rows)] + [f"rst_b{row}" for row in range(rows)]
+
+
+def schedule_deck(folder, vdd, rows):
+    names = sequencer_lines(rows)
+    return render("schedule.sp", folder, "model_schedule.sp", VDD=f"{vdd:.4g}", VVP=COSIM,
+                  DELAY=f"{COSIM_DELAY:.3e}", DIGITAL=" ".join(f"d_{name}" for name in names),
+                  LINES=" ".join(names), LOADS="\n".join(f"RL{index} {name} 0 1meg" for index, name in enumerate(names)),
+                  STOP=f"{SCHEDULE_STOP:.4e}", SCHEDULE="model_schedule.txt",
+                  VECTORS=" ".join(f"v({name})" for name in names))
+
+
+def read_waves(path, names):
+    """Time and the named columns of a wrdata file written with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchFailure(f"no waveforms at {path}")
+    rows = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(rows) < 3:
+        raise BenchFailure(f"{path} holds fewer than two samples")
+    header = [name.lower() for name in rows[0]]
+    try:
+        columns = [header.index("time")] + [header.index(f"v({name})") for name in names]
+    except ValueError:
+        raise BenchFailure(f"{path} lacks a column of {', '.join(names)}") from None
+    waves = {name: [] for name in ["time"] + list(names)}
+    for number, words in enumerate(rows[1:], start=2):
+        try:
+            values = [float(words[column]) for column in columns]
+        except (ValueError, IndexError):
+            raise BenchFailure(f"{path}:{number} is not a row of numbers") from None
+        for name, value in zip(waves, values):
+            waves[name].append(value)
+    return waves
+
+
+def edges(times, values, threshold):
+    """(time, rising) of every crossing of the threshold, interpolated between samples."""
+    found = []
+    for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
+        if (v0 < threshold) != (v1 < threshold):
+            found.append((t0 + (t1 - t0) * (threshold - v0) / (v1 - v0), v1 > v0))
+    return found
+
+
+def row_schedule(waves, rows, vdd):
+    """Edge times of every bench row's read: its frame release, the row table's openings and the ADC samples."""
+    half = vdd / 2
+    used = ["time", "cl_l", "hd_l", "cl_s", "hd_s", "adc"] + [f"{line}{row}" for line in ("sel", "rst_b")
+                                                               for row in range(rows)]
+    missing = [name for name in used if name not in waves]
+    if missing:
+        raise BenchFailure(f"the schedule lacks {', '.join(missing)}")
+    crossings = {name: edges(waves["time"], values, half) for name, values in waves.items() if name != "time"}
+
+    def after(name, time, rising, count=1):
+        found = [edge for edge, up in crossings[name] if up == rising and edge > time][:count]
+        if len(found) < count:
+            raise BenchFailure(f"{name} has no {'rising' if rising else 'falling'} edge after {time:.4e} s")
+        return found if count > 1 else found[0]
+
+    schedule = []
+    for row in range(rows):
+        starts = [edge for edge, up in crossings[f"sel{row}"] if up]
+        if not starts:
+            raise BenchFailure(f"row {row} is never selected")
+        start = starts[0]
+        releases = [edge for edge, up in crossings[f"rst_b{row}"] if up and edge < start]
+        if not releases:
+            raise BenchFailure(f"row {row} is selected before any frame release")
+        times = {"release": releases[-1], "start": start}
+        times["cl_l"] = after("cl_l", start, False)
+        times["release_l"] = after(f"rst_b{row}", times["cl_l"], True)
+        times["hd_l"] = after("hd_l", times["release_l"], False)
+        times["cl_s"] = after("cl_s", times["hd_l"], False)
+        times["release_s"] = after(f"rst_b{row}", times["cl_s"], True)
+        times["hd_s"] = after("hd_s", times["release_s"], False)
+        times["s0"], times["s1"], times["s2"] = after("adc", times["hd_s"], False, 3)
+        if row and times["start"] < schedule[-1]["s2"]:
+            raise BenchFailure(f"row {row} starts before row {row - 1} is read")
+        schedule.append(times)
+    return schedule
+
+
+def capture_clocks(times):
+    """Effective long and short captures in clocks: release to clamp opening less release to hold."""
+    long = (times["cl_l"] - times["release"] - (times["hd_l"] - times["release_l"])) / CLOCK
+    short = (times["cl_s"] - times["release_l"] - (times["hd_s"] - times["release_s"])) / CLOCK
+    return long, short
+
+
+# CHAIN
+def row_light(current, times, parameters, idark, node_at):
+    """(start, end, current) of a row's long and short light windows, each ending DARK_CLOCKS before its clamp
+    opens, and carrying the model's charge of that capture less the bench's own dark charge."""
+    windows = []
+    for release, clamp, reset, hold, time in (("release", "cl_l", "release_l", "hd_l", parameters.t_long),
+                                              ("release_l", "cl_s", "release_s", "hd_s", parameters.t_short)):
+        signal_clocks = (times[clamp] - times[release]) / CLOCK
+        light_clocks = signal_clocks - DARK_CLOCKS
+        end = times[clamp] - DARK_CLOCKS * CLOCK
+        if current == 0:
+            windows.append((times[release], end, 0.0))
+            continue
+        charge = model.raw_charge(current, time, parameters)
+        dark = read_dark_charge(charge, idark, node_at, light_clocks, signal_clocks,
+                                (times[hold] - times[reset]) / CLOCK)
+        light = light_current(charge, dark, light_clocks)
+        if light < 0:
+            raise BenchFailure(f"{current * 1e15:.2f} fA needs {light:.3e} A of light, below the bench's own dark charge")
+        windows.append((times[release], end, light))
+    return windows
+
+
+def core_view(netlist):
+    """'schematic' when the netlist's core instantiates the banks, 'extracted' when it is flat."""
+    try:
+        text = Path(netlist).read_text().lower()
+    except OSError as error:
+        raise BenchFailure(f"no cells file: {error}") from None
+    match = re.search(r"^\.subckt core .*?^\.ends", text, re.M | re.S)
+    if not match:
+        raise BenchFailure(f"{netlist} holds no core")
+    return "schematic" if re.search(r"^x\S*\s.*\scdsbank\s*$", match.group(0), re.M) else "extracted"
+
+
+def chain_deck(folder, common, kit, schedule, lights, vdd):
+    names = sequencer_lines(len(schedule))
+    sources = [name if name in ("lf", "busy", "bias_sleep") else f"s_{name}" for name in names]
+    rows = []
+    for row, windows in enumerate(lights):
+        points = [(0.0, 0.0)] + [point for start, end, light in windows for point in ((start, light * 1e9), (end, 0.0))]
+        rows += [f"XDSEL{row} s_sel{row} 0 0 vdd vdd sel{row} sky130_fd_sc_hd__buf_4",
+                 f"XDRST{row} s_rst_b{row} 0 0 vdd vdd rst_b{row} sky130_fd_sc_hd__buf_4",
+                 f"XPIX{row} vddc 0 pd{row} sel{row} rst_b{row} col pixel3t",
+                 f"XDARK{row} pd{row} 0 photo",
+                 f"VLUM{row} lum{row} 0 PWL({levels(points)})",
+                 f"BLIGHT{row} pd{row} 0 I = 1e-9 * v(lum{row}) * (1 - exp(min(-(v(pd{row}) + 0.18) / 0.02, 10)))"]
+    rows += ["RLF lf 0 1meg", "RBUSY busy 0 1meg"]
+    idle = [f"XIDLE{index} vddc 0 pdi{index} sel_idle rst_idle col pixel3t" for index in range(IDLE_PIXELS)]
+    idle += [f"XDARKI{index} pdi{index} 0 photo" for index in range(IDLE_PIXELS)]
+    idle += [f".ic v(pdi{index})=1.2" for index in range(IDLE_PIXELS)]
+    copies = [f"XPIXM{row} vddm 0 pdm{row} sel{row} rst_b{row} colm copy319_pixel3t" for row in range(len(schedule))]
+    copies += [f"XDARKM{row} pdm{row} 0 photo m=319" for row in range(len(schedule))]
+    lines, values = [], []
+    for row, times in enumerate(schedule):
+        for sample in ("s0", "s1", "s2"):
+            lines.append(f"meas tran {sample}_r{row} find v(adcap) at={times[sample] + SAMPLE_DELAY:.6e}")
+            values.append(f"{sample}_r{row}")
+        lines.append(f"meas tran sat_r{row} find v(sat) at={times['s0']:.6e}")
+        values.append(f"sat_r{row}")
+    lines.append(f"meas tran cl_l_first when v(cl_l)={vdd / 2:.4g} fall=1")
+    values.append("cl_l_first")
+    stop = schedule[-1]["s2"] + 0.5e-6
+    deck = render("chain.sp", folder, "model_chain.sp", KIT=kit, VVP=COSIM, DELAY=f"{COSIM_DELAY:.3e}",
+                  DIGITAL=" ".join(f"d_{name}" for name in names), SOURCES=" ".join(sources), ROWS="\n".join(rows),
+                  IDLE="\n".join(idle), COPIES="\n".join(copies), COLBIAS=COLBIAS.format(supply="vddb", sleep="bias_sleep"),
+                  STOP=f"{stop:.6e}", STEP=f"{CHAIN_STEP:.3e}", MEASURES="\n".join(lines), **common)
+    return deck, values
+
+
+def chain_reads(values, schedule, vdd):
+    """(S1 - S0, long picked) of every row of the chain, after checking that its edges are the schedule's."""
+    if abs(values["cl_l_first"] - schedule[0]["cl_l"]) > 5e-9:
+        raise BenchFailure(f"the chain's first cl_l opening at {values['cl_l_first']:.6e} s is not the schedule's")
+    reads = []
+    for row in range(len(schedule)):
+        try:
+            delivered = values[f"s1_r{row}"] - values[f"s0_r{row}"]
+            level = values[f"sat_r{row}"]
+        except KeyError as error:
+            raise BenchFailure(f"the chain printed no {error.args[0]}") from None
+        if 0.1 * vdd < level < 0.9 * vdd:
+            raise BenchFailure(f"row {row} left sat at {level:.3f} V, undecided")
+        reads.append((delivered, level < 0.5 * vdd))
+    return reads
+
+
 # LIGHT
 def read_dark_charge(charge, idark, node_at, light_clocks, signal_clocks, reset_clocks=2):
     """Charge in coulombs that the corner's dark current and the node's own current leave in one CDS difference.
@@ -583,20 +778,35 @@ def noise_figures(folder, kelvin):
 def measure(settings):
     folder = Path(settings["SIGNOFF_DIR"])
     header, netlist = settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
-    kit = kit_cells(["sky130_fd_sc_hd__inv_1"], folder)
+    kit = kit_cells(["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__mux2_1", "sky130_fd_sc_hd__buf_2",
+                     "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__inv_8"], folder)
     common = dict(HEADER=header, NETLIST=netlist, ROOT=ROOT)
     idark, vdd = settings["SIGNOFF_IDARK"], settings["SIGNOFF_VDD"]
     sources = {}
 
+    # SCHEDULE
+    # The sequencer alone gives every row's edges, which place the chain's light windows and the kick deck's wait.
+    lines = sequencer_lines(BENCH_ROWS)
+    run(schedule_deck(folder, vdd, BENCH_ROWS), ["schedule_written"])
+    schedule = row_schedule(read_waves(folder / "model_schedule.txt", lines), BENCH_ROWS, vdd)
+    target = (model.Parameters().t_long / COMPRESSION / CLOCK, model.Parameters().t_short / COMPRESSION / CLOCK)
+    for row, times in enumerate(schedule):
+        captures = capture_clocks(times)
+        if any(abs(clocks - wanted) > 0.5 for clocks, wanted in zip(captures, target)):
+            raise BenchFailure(f"row {row} captures {captures[0]:.2f} and {captures[1]:.2f} clocks, not {target}")
+    waits = {round((times["start"] - times["release"]) / CLOCK) for times in schedule}
+    if len(waits) != 1:
+        raise BenchFailure(f"rows wait {sorted(waits)} clocks deselected, not one wait")
+
     # BLOCK RUNS
     ramp_stop = RAMP_START + 2.5 * model.Parameters().q_sat * model.ELECTRON / RAMP_CURRENT
     pixel_deck = render("pixel.sp", folder, "model_pixel.sp", IDLE=idle_pixels(), STOP=f"{ramp_stop:.4e}",
-                        RAMP=f"{RAMP_CURRENT:.4e}", CURVE="model_curve.txt", COLBIAS=COLBIAS.format(supply="vdd"),
+                        RAMP=f"{RAMP_CURRENT:.4e}", CURVE="model_curve.txt", COLBIAS=COLBIAS.format(supply="vdd", sleep="0"),
                         **common)
     leak_deck = render("leak.sp", folder, "model_leak.sp", TOP=f"{vdd + 0.02:.4f}", BOTTOM=f"{vdd - 0.9:.4f}",
-                       LEAK="model_leak.txt", COLBIAS=COLBIAS.format(supply="vdd"), **common)
+                       LEAK="model_leak.txt", COLBIAS=COLBIAS.format(supply="vdd", sleep="0"), **common)
     core, core_names = core_deck(folder, "model_core.sp", header, netlist, vdd, 3)
-    kick, kick_names = kick_deck(folder, common)
+    kick, kick_names = kick_deck(folder, common, waits.pop())
     noise_deck = adopt(ROOT / "benches" / "noise.sp", folder / "noise", settings, ("core", "cdsbank", "satcomp",
                                                                                   "pixel3t", "colsink", "ota",
                                                                                   "colbias"))
@@ -683,7 +893,27 @@ def measure(settings):
         clip_v=bank["clip"],
     ).check()
 
+    # CHAINED TRANSIENT
+    points = model.transfer_points(parameters)
+    if len(points) != BENCH_ROWS:
+        raise BenchFailure(f"{len(points)} transfer points for {BENCH_ROWS} bench rows")
+    node_at = lambda charge: interpolate(node_sweep, interpolate(charge_to_pd, charge))
+    lights = [row_light(current, times, parameters, idark, node_at) for (_, current), times in zip(points, schedule)]
+    chain, chain_names = chain_deck(folder, common, kit, schedule, lights, vdd)
+    reads = chain_reads(run(chain, chain_names), schedule, vdd)
+    view = core_view(netlist)
+    sources["transfer_error_pct"] = (f"model_chain.sp, {BENCH_ROWS} rows of one transient of the column with the "
+                                     f"{view} core, the sequencer in d_cosim and the comparator deciding")
+    predicted = [model.delivered_pick(current, parameters) for _, current in points]
+    measured = [delivered for delivered, _ in reads]
+    error = model.transfer_error_pct(predicted, measured, parameters.full_swing_v)
+    table = [(label, current, value, read, model.long_picked(current, parameters), long)
+             for (label, current), value, (read, long) in zip(points, predicted, reads)]
+
     figures = {
+        "transfer_error_pct": error,
+        "picks_agree": float(all(row[4] == row[5] for row in table)),
+        "chain_extracted": float(view == "extracted"),
         "conversion_gain_uv": parameters.conversion_gain_uv,
         "node_ff": capacitance * 1e15,
         "pixel_linearity_pct": linearity,
@@ -714,7 +944,7 @@ def measure(settings):
         figures["dr_single_db"] = model.dynamic_range_db(parameters, dual=False)
         figures["seam_fa"] = model.seam_current(parameters) * 1e15
         figures["seam_dip_db"] = model.seam_dip_db(parameters)
-    return figures, sources, []
+    return figures, sources, table
 
 
 def main():
@@ -725,9 +955,9 @@ def main():
         return 1
     for name, text in sources.items():
         print(f"* {name} from {text}")
-    for label, current, predicted, measured in points:
-        print(f"* point {label:15s} {current * 1e15:10.2f} fA  model {predicted * 1e3:9.3f} mV"
-              f"  transistors {measured * 1e3:9.3f} mV")
+    for label, current, predicted, measured, model_long, long in points:
+        print(f"* point {label:15s} {current * 1e15:10.2f} fA  model {predicted * 1e3:9.3f} mV "
+              f"{'long ' if model_long else 'short'}  transistors {measured * 1e3:9.3f} mV {'long' if long else 'short'}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for name, seconds in sorted(CPU_SECONDS.items()):

@@ -382,6 +382,163 @@ class DeckText(unittest.TestCase):
                 modelbench.kit_cells(["sky130_fd_sc_hd__nothing_1"], folder)
 
 
+def sequence(rows=2, release_gap=10e-6, row_time=9e-6, vdd=1.8, step=10e-9, swap=False):
+    """Waveforms of a chained row sequence: each row released release_gap before its read, with the row table's
+    openings at fixed offsets into the row. swap exchanges the first two rows' selects."""
+    lead = release_gap + 1e-6
+    table = {"cl_l": 1e-6, "hd_l": 2.2e-6, "cl_s": 4e-6, "hd_s": 5.2e-6}
+    stop = lead + rows * row_time + 1e-6
+    times = [index * step for index in range(int(stop / step) + 1)]
+
+    def pulses(spans):
+        return [vdd if any(start <= time < end for start, end in spans) else 0.0 for time in times]
+
+    starts = [lead + row * row_time for row in range(rows)]
+    waves = {"time": times}
+    for name, offset in table.items():
+        waves[name] = pulses([(start, start + offset) for start in starts])
+    waves["adc"] = pulses([(start + 5.4e-6, start + 5.6e-6) for start in starts] +
+                          [(start + 5.7e-6, start + 7.1e-6) for start in starts] +
+                          [(start + 7.2e-6, start + 8.7e-6) for start in starts])
+    for row, start in enumerate(starts):
+        release = start - release_gap
+        waves[f"sel{row}"] = pulses([(start, start + row_time - 0.2e-6)])
+        resets = [(release - 1e-6, release), (start + 1.05e-6, start + 2.075e-6), (start + 4.05e-6, start + 5.075e-6)]
+        waves[f"rst_b{row}"] = [vdd - value for value in pulses(resets)]
+    if swap:
+        waves["sel0"], waves["sel1"] = waves["sel1"], waves["sel0"]
+    return waves
+
+
+class Schedule(unittest.TestCase):
+    def test_edges_of_a_known_pulse(self):
+        found = modelbench.edges([0.0, 1.0, 2.0, 3.0, 4.0], [0.0, 0.0, 1.8, 1.8, 0.0], 0.9)
+        self.assertEqual(len(found), 2)
+        self.assertAlmostEqual(found[0][0], 1.5, delta=1e-12)
+        self.assertTrue(found[0][1])
+        self.assertAlmostEqual(found[1][0], 3.5, delta=1e-12)
+        self.assertFalse(found[1][1])
+
+    def test_rows_get_their_own_edges(self):
+        schedule = modelbench.row_schedule(sequence(), 2, 1.8)
+        first, second = schedule
+        self.assertAlmostEqual(second["start"] - first["start"], 9e-6, delta=2e-8)
+        self.assertAlmostEqual(first["start"] - first["release"], 10e-6, delta=2e-8)
+        self.assertAlmostEqual(first["cl_l"] - first["start"], 1e-6, delta=2e-8)
+        self.assertAlmostEqual(first["release_l"] - first["start"], 2.075e-6, delta=2e-8)
+        self.assertAlmostEqual(first["release_s"] - first["start"], 5.075e-6, delta=2e-8)
+        self.assertLess(first["s0"], first["s1"])
+        self.assertAlmostEqual(first["s1"] - first["start"], 7.1e-6, delta=2e-8)
+        self.assertAlmostEqual(first["s2"] - first["start"], 8.7e-6, delta=2e-8)
+
+    def test_captures_in_clocks(self):
+        times = {"release": 0.0, "cl_l": 482 * 62.5e-9, "release_l": 483 * 62.5e-9, "hd_l": 485 * 62.5e-9,
+                 "cl_s": 515 * 62.5e-9, "release_s": 516 * 62.5e-9, "hd_s": 518 * 62.5e-9}
+        long, short = modelbench.capture_clocks(times)
+        self.assertAlmostEqual(long, 480, delta=1e-9)
+        self.assertAlmostEqual(short, 30, delta=1e-9)
+
+    def test_rows_out_of_order_fail(self):
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.row_schedule(sequence(swap=True), 2, 1.8)
+
+    def test_missing_row_fails(self):
+        waves = sequence()
+        waves["sel1"] = [0.0] * len(waves["time"])
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.row_schedule(waves, 2, 1.8)
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.row_schedule(sequence(), 3, 1.8)
+
+    def test_waves_round_trip_and_garbled_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder, "waves.txt")
+            path.write_text(" time v(sel0) v(cl_l)\n 0 0 1.8\n 1e-9 1.8 0\n")
+            waves = modelbench.read_waves(path, ["sel0", "cl_l"])
+            self.assertEqual(waves["sel0"], [0.0, 1.8])
+            self.assertEqual(waves["cl_l"], [1.8, 0.0])
+            with self.assertRaises(modelbench.BenchFailure):
+                modelbench.read_waves(path, ["sel1"])
+            path.write_text(" time v(sel0)\n 0 0\n 1e-9 x\n")
+            with self.assertRaises(modelbench.BenchFailure):
+                modelbench.read_waves(path, ["sel0"])
+            with self.assertRaises(modelbench.BenchFailure):
+                modelbench.read_waves(Path(folder, "none.txt"), ["sel0"])
+
+
+CLOCK = 62.5e-9
+TIMES = {"release": 0.0, "cl_l": 482 * CLOCK, "release_l": 483 * CLOCK, "hd_l": 485 * CLOCK,
+         "cl_s": 515 * CLOCK, "release_s": 516 * CLOCK, "hd_s": 518 * CLOCK}
+
+
+class ChainLight(unittest.TestCase):
+    def setUp(self):
+        self.values = model.with_changes(model.Parameters(), dark_current=0.0)
+
+    def test_windows_end_eight_clocks_before_each_clamp(self):
+        (long_start, long_end, _), (short_start, short_end, _) = modelbench.row_light(
+            1e-13, TIMES, self.values, 0.0, lambda charge: 0.0)
+        self.assertEqual(long_start, 0.0)
+        self.assertAlmostEqual(long_end, 474 * CLOCK, delta=1e-15)
+        self.assertAlmostEqual(short_start, 483 * CLOCK, delta=1e-15)
+        self.assertAlmostEqual(short_end, 507 * CLOCK, delta=1e-15)
+
+    def test_window_charge_is_the_captures_charge(self):
+        current = 1e-13
+        (_, _, long), (_, _, short) = modelbench.row_light(current, TIMES, self.values, 0.0, lambda charge: 0.0)
+        self.assertAlmostEqual(long * 474 * CLOCK, current * 30e-3, delta=1e-22)
+        self.assertAlmostEqual(short * 24 * CLOCK, current * 30e-3 / 16, delta=1e-22)
+
+    def test_bench_dark_charge_is_taken_off(self):
+        current = 1e-13
+        (_, _, plain), _ = modelbench.row_light(current, TIMES, self.values, 0.0, lambda charge: 0.0)
+        (_, _, dark), _ = modelbench.row_light(current, TIMES, self.values, 1e-12, lambda charge: 0.0)
+        self.assertAlmostEqual((plain - dark) * 474, 1e-12 * 480, delta=1e-20)
+
+    def test_dark_row_has_no_light_and_too_little_charge_fails(self):
+        windows = modelbench.row_light(0.0, TIMES, self.values, 1e-12, lambda charge: 0.0)
+        self.assertEqual([window[2] for window in windows], [0.0, 0.0])
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.row_light(1e-16, TIMES, self.values, 1e-10, lambda charge: 0.0)
+
+
+class ChainReads(unittest.TestCase):
+    schedule = [{"cl_l": 35.75e-6}, {"cl_l": 44.4e-6}]
+
+    def values(self, **changes):
+        values = {"cl_l_first": 35.752e-6, "s0_r0": 0.79, "s1_r0": 0.81, "sat_r0": 0.0,
+                  "s0_r1": 0.79, "s1_r1": 0.85, "sat_r1": 1.8}
+        values.update(changes)
+        return values
+
+    def test_rows_give_their_differences_and_picks(self):
+        reads = modelbench.chain_reads(self.values(), self.schedule, 1.8)
+        self.assertAlmostEqual(reads[0][0], 0.02, delta=1e-12)
+        self.assertTrue(reads[0][1])
+        self.assertAlmostEqual(reads[1][0], 0.06, delta=1e-12)
+        self.assertFalse(reads[1][1])
+
+    def test_shifted_edges_undecided_or_missing_rows_fail(self):
+        for changes in (dict(cl_l_first=35.8e-6), dict(sat_r1=0.9)):
+            with self.subTest(**changes), self.assertRaises(modelbench.BenchFailure):
+                modelbench.chain_reads(self.values(**changes), self.schedule, 1.8)
+        values = self.values()
+        del values["s1_r1"]
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.chain_reads(values, self.schedule, 1.8)
+
+    def test_core_view_from_the_cells_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder, "cells.spice")
+            path.write_text(".subckt core col x_l\nXL vdd vss col x_l bus vcl a b c d e f cdsbank\n.ends\n")
+            self.assertEqual(modelbench.core_view(path), "schematic")
+            path.write_text(".subckt core col x_l\nX2 x_l xl_side sky130_fd_pr__cap_mim_m3_1 l=14.8 w=5\n.ends\n")
+            self.assertEqual(modelbench.core_view(path), "extracted")
+            path.write_text(".subckt ota a b\n.ends\n")
+            with self.assertRaises(modelbench.BenchFailure):
+                modelbench.core_view(path)
+
+
 @unittest.skipUnless(shutil.which("ngspice"), "ngspice is not installed")
 class Runs(unittest.TestCase):
     def setUp(self):

@@ -22,9 +22,9 @@ VSELI sel_idle 0 0
 VRSTI rst_idle 0 {vdd}
 
 * READ PIXEL IN THE DARK
-* Both rows release the reset at clock 4. The first row is selected throughout. The second is parked and
-* deselected until clock 8, as a row released during another row's sleep, so its select edge lands on a
-* floating photodiode.
+* Both rows release the reset at clock 4 and wait as a chained row waits for its read. The first row is selected
+* throughout. The second is parked and deselected until its read, as a row released during other rows, so its
+* select edge lands on a floating photodiode.
 XPIX vdd 0 pd sel rst_b col pixel3t
 XPH pd 0 photo
 
