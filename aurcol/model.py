@@ -36,6 +36,8 @@ class Parameters:
     bank_mismatch_pct: float = 0.15  # sigma of the short bank's gain against the long bank's
     dark_current: float = 2.06e-15  # A on silicon out of pd, the corner's dark current plus the node's own, can be negative
     long_offset_v: float = 0.0  # delivered, long capture only, the select edge's kick on pd
+    short_bank_gain: float | None = None  # k_eff of bank S read first, None for bank_gain
+    short_offset_v: float | None = None  # delivered S1 - S0 of bank S read first with no charge, None for output_offset_v
     trip_e: float | None = None  # collected long charge at which the comparator trips, None for the well
     clip_v: float | None = None  # delivered value of a sample whose column has bottomed out
     t_long: float = 30e-3  # s
@@ -76,6 +78,12 @@ class Parameters:
             raise ModelError(f"trip_e = {self.trip_e} must be a positive number")
         if self.conversion_gain_uv * 1e-6 * self.trip > self.swing_v:
             raise ModelError(f"a trip at {self.trip:.0f} e- lies beyond the {self.swing_v:.3f} V swing")
+        for name in ("short_bank_gain", "short_offset_v"):
+            value = getattr(self, name)
+            if value is not None and not math.isfinite(value):
+                raise ModelError(f"{name} = {value} is not a number")
+        if self.short_bank_gain is not None and self.short_bank_gain <= 0:
+            raise ModelError(f"short_bank_gain = {self.short_bank_gain} must be positive")
         if self.clip_v is not None and not (math.isfinite(self.clip_v) and self.clip_v > self.output_offset_v):
             raise ModelError(f"clip_v = {self.clip_v} must be a number above the output offset")
         if int(self.ratio) != self.ratio or self.ratio < 2:
@@ -135,12 +143,16 @@ def delivered(charge, parameters):
 
 
 def delivered_pick(current, parameters):
-    """S1 - S0 of the picked sample in volts, with the long capture's offset and the column's own clip."""
+    """S1 - S0 of the picked sample in volts: each bank's own gain and offset, the long capture's select kick,
+    and the column's own clip."""
     long = long_picked(current, parameters)
     charge = raw_charge(current, parameters.t_long if long else parameters.t_short, parameters)
-    value = parameters.output_offset_v + parameters.delivered_gain * charge
     if long:
-        value += parameters.long_offset_v
+        value = parameters.output_offset_v + parameters.long_offset_v + parameters.delivered_gain * charge
+    else:
+        gain = parameters.bank_gain if parameters.short_bank_gain is None else parameters.short_bank_gain
+        offset = parameters.output_offset_v if parameters.short_offset_v is None else parameters.short_offset_v
+        value = offset + parameters.conversion_gain_uv * 1e-6 * gain * charge
     if parameters.clip_v is not None:
         value = min(value, parameters.clip_v)
     return value

@@ -18,6 +18,7 @@ COMPRESSION = 1000  # bench currents over silicon currents
 CLOCK = 62.5e-9
 EDGE = 1e-9
 RAMP_CURRENT = 1e-9  # pixel deck ramp, added to the corner dark current
+RAMP_RELEASE = 2e-6
 RAMP_START = 2.125e-6
 PARALLEL = 2
 SAMPLES = 10  # fixed-seed mismatch runs of the core deck, seeds 1 to 10
@@ -28,9 +29,12 @@ COLBIAS = "XBIAS {supply} 0 iref vbn vbnc vbp vbpc vcl vth colbias"
 
 # CORE DECK ROWS
 CORE_CLOCKS = 144
-PD_RESET_DROP = 0.1  # reset level below vdd, V
-PD_STEP = 0.25  # pd step of the gain row, V
+PD_STEP = 0.25  # pd step of the gain rows, V
 PD_BOTTOM = 0.0  # pd of the bottomed row, V
+# (pd drop, bank S read first) of each row: still and stepped with bank L first, the same with bank S first, and
+# a bottomed column. Mismatch samples run the first two.
+CORE_ROWS = [(0.0, False), (PD_STEP, False), (0.0, True), (PD_STEP, True), (None, True)]
+BLOCK_STEP = 10e-9  # largest step of the block transients
 
 # KICK DECK ROWS
 KICK_RELEASE = 4
@@ -46,6 +50,10 @@ SHARED_LINES = ["pwr", "park", "cl_l", "hd_l", "cl_s", "hd_s", "cmp", "orst", "o
 DARK_CLOCKS = 8  # light off before each clamp opening
 SAMPLE_DELAY = 20e-9  # an ADC sample is read this long after its switch opens
 IDLE_PIXELS = 8  # with the bench rows, 15 pixels besides the one read
+# A row picked short gets at most this many wells of light in its long capture. Two wells leave the column near
+# 0.3 V, far past the trip, while holding pd on its forward clamp over the long window cost the transient most of
+# its steps.
+LONG_CAP_WELLS = 2
 
 # TRIP STAIRCASE
 TRIP_CLOCKS = 42
@@ -134,8 +142,38 @@ def render(template, folder, name, **fields):
     return path
 
 
+def merged_fingers(text):
+    """A kit cell's SPICE with its identical parallel fingers folded into one instance with m.
+
+    The fingers have the same gate, bulk, model and size and join the same two nodes, so one instance with m is the
+    same circuit, at a fraction of the device evaluations that a long transient spends on the array's line drivers.
+    """
+    order, groups = [], {}
+    for row in text.splitlines():
+        words = row.split()
+        if not (words and words[0][0] in "xX" and len(words) >= 6 and words[5].startswith("sky130_fd_pr__")):
+            order.append(row)
+            continue
+        if any(word.lower().startswith("m=") for word in words[6:]):
+            order.append(row)
+            continue
+        key = (frozenset((words[1], words[3])), words[2], words[4], words[5], tuple(words[6:]))
+        if key not in groups:
+            groups[key] = [words, 0]
+            order.append(key)
+        groups[key][1] += 1
+    lines = []
+    for entry in order:
+        if isinstance(entry, str):
+            lines.append(entry)
+        else:
+            words, count = groups[entry]
+            lines.append(" ".join(words) + (f" m={count}" if count > 1 else ""))
+    return "\n".join(lines)
+
+
 def kit_cells(names, folder):
-    """The kit's own SPICE of the named standard cells, as one file in the run's folder."""
+    """The kit's own SPICE of the named standard cells, fingers folded, as one file in the run's folder."""
     try:
         text = KIT_LIBRARY.read_text()
     except OSError as error:
@@ -145,7 +183,7 @@ def kit_cells(names, folder):
         match = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends", text, re.M | re.S)
         if not match:
             raise BenchFailure(f"the kit has no {name}")
-        parts.append(match.group(0))
+        parts.append(merged_fingers(match.group(0)))
     path = Path(folder, "kit_cells.spice")
     path.write_text("\n\n".join(parts) + "\n")
     return path
@@ -357,57 +395,78 @@ def column_swing(samples, start):
 
 # BLOCK FIGURES
 def core_figures(values, rows):
-    """Offset, both bank gains and their mismatch from the core deck's still row (0) and step row (1), and the
-    bottomed column's delivered level from row 2 where it was run."""
+    """Bank figures of the core deck's rows, in the order of CORE_ROWS.
+
+    Rows 0 and 1 (still and stepped, bank L read first) give bank L's offset and gain, and bank S's gain read
+    second for the mismatch. Rows 2 and 3 give bank S's offset and gain read first, as a short pick is read, and
+    row 4 the delivered level of a bottomed column.
+    """
     def row(index):
         try:
             return {name: values[f"{name}_r{index}"] for name in ("s0", "s1", "s2", "cl0", "cl1", "cs0", "cs1")}
         except KeyError as error:
             raise BenchFailure(f"the core deck printed no {error.args[0]}") from None
 
+    def gain(still, step, sample, column):
+        moved = (step[column + "1"] - step[column + "0"]) - (still[column + "1"] - still[column + "0"])
+        if not moved > 0.05:
+            raise BenchFailure(f"the step row moved the column by only {moved:.4f} V")
+        value = ((step[sample] - step["s0"]) - (still[sample] - still["s0"])) / moved
+        if not 0.2 < value < 1:
+            raise BenchFailure(f"bank gain {value:.4f} is outside any working bank")
+        return value
+
     still, step = row(0), row(1)
-    column_long = (step["cl1"] - step["cl0"]) - (still["cl1"] - still["cl0"])
-    column_short = (step["cs1"] - step["cs0"]) - (still["cs1"] - still["cs0"])
-    if not (column_long > 0.05 and column_short > 0.05):
-        raise BenchFailure(f"the step row moved the column by only {column_long:.4f} V and {column_short:.4f} V")
+    gain_long = gain(still, step, "s1", "cl")
+    gain_second = gain(still, step, "s2", "cs")
     offset = still["s1"] - still["s0"]
-    gain_long = ((step["s1"] - step["s0"]) - offset) / column_long
-    gain_short = ((step["s2"] - step["s0"]) - (still["s2"] - still["s0"])) / column_short
-    if not (0.2 < gain_long < 1 and 0.2 < gain_short < 1):
-        raise BenchFailure(f"bank gains {gain_long:.4f} and {gain_short:.4f} are outside any working bank")
     figures = {
         "offset": offset,
         "gain_long": gain_long,
-        "gain_short": gain_short,
         "offset_column_mv": 1e3 * offset / gain_long,
-        "mismatch_pct": 100 * (gain_long / gain_short - 1),
+        "mismatch_pct": 100 * (gain_long / gain_second - 1),
     }
     if rows > 2:
-        bottom = row(2)
-        figures["clip"] = bottom["s2"] - bottom["s0"]
+        still, step, bottom = row(2), row(3), row(4)
+        figures["offset_short"] = still["s1"] - still["s0"]
+        figures["gain_short"] = gain(still, step, "s1", "cs")
+        figures["clip"] = bottom["s1"] - bottom["s0"]
     return figures
 
 
-def core_deck(folder, name, header, netlist, vdd, rows):
-    """The core deck: a still row, a row stepped by PD_STEP in front of both banks, and a bottomed row."""
-    reset = vdd - PD_RESET_DROP
-    drops = [0.0, PD_STEP, reset - PD_BOTTOM][:rows]
+def phases(kinds, short_bank):
+    """Output phases of one bank over the core deck's rows: the first phase in rows that read it first."""
+    spans = []
+    for index, (_, short_first) in enumerate(kinds):
+        start, end = (87.25, 112) if short_first == short_bank else (113.25, 138)
+        spans.append(((index * CORE_CLOCKS + start) * CLOCK, (index * CORE_CLOCKS + end) * CLOCK))
+    return spans
+
+
+def core_deck(folder, name, header, netlist, reset, rows):
+    """The core deck on the row table, its pd driven through 20k from the pixel's reset level."""
+    kinds = CORE_ROWS[:rows]
     points = [(0.0, reset)]
-    for index, drop in enumerate(drops):
+    for index, (drop, _) in enumerate(kinds):
         base = index * CORE_CLOCKS
-        if drop:
-            points += [((base - 8) * CLOCK, reset - drop), ((base + 17) * CLOCK, reset),
-                       ((base + 40) * CLOCK, reset - drop), ((base + 66) * CLOCK, reset)]
+        level = PD_BOTTOM if drop is None else reset - drop
+        if level != reset:
+            points += [((base - 8) * CLOCK, level), ((base + 17) * CLOCK, reset),
+                       ((base + 40) * CLOCK, level), ((base + 66) * CLOCK, reset)]
     stop = rows * CORE_CLOCKS * CLOCK
+    awake = row_pulses([(0, 36), (49, 138)], rows, CORE_CLOCKS)
     controls = [
+        line("pwr", awake, stop),
+        line("sel", awake, stop, complement=False),
+        line("park", row_pulses([(36, 49), (138, CORE_CLOCKS)], rows, CORE_CLOCKS), stop, complement=False),
         line("cl_l", row_pulses([(0, 16)], rows, CORE_CLOCKS), stop),
         line("hd_l", row_pulses([(0, 35)], rows, CORE_CLOCKS), stop),
         line("cl_s", row_pulses([(36, 65)], rows, CORE_CLOCKS), stop),
         line("hd_s", row_pulses([(36, 84)], rows, CORE_CLOCKS), stop),
         line("cmp", row_pulses([(85, 86)], rows, CORE_CLOCKS), stop, complement=False),
         line("orst", row_pulses([(0, 87), (112.25, 113), (138, CORE_CLOCKS)], rows, CORE_CLOCKS), stop),
-        line("out_l", row_pulses([(87.25, 112)], rows, CORE_CLOCKS), stop),
-        line("out_s", row_pulses([(113.25, 138)], rows, CORE_CLOCKS), stop),
+        line("out_l", phases(kinds, False), stop),
+        line("out_s", phases(kinds, True), stop),
         line("adc", row_pulses([(50, 86), (87, 111), (113, 137)], rows, CORE_CLOCKS), stop),
     ]
     names = []
@@ -417,51 +476,89 @@ def core_deck(folder, name, header, netlist, vdd, rows):
                   (f"s2_r{index}", "v(adcap)", base + 137.32), (f"cl0_r{index}", "v(col)", base + 16),
                   (f"cl1_r{index}", "v(col)", base + 35), (f"cs0_r{index}", "v(col)", base + 65),
                   (f"cs1_r{index}", "v(col)", base + 84)]
-    deck = render("core.sp", folder, name, HEADER=header, NETLIST=netlist, ROOT=ROOT, COLBIAS=COLBIAS.format(supply="vdd", sleep="0"),
-                  PD=levels(points), CONTROLS="\n".join(controls), STOP=f"{stop:.6e}", MEASURES=measures(names))
+    deck = render("core.sp", folder, name, HEADER=header, NETLIST=netlist, ROOT=ROOT,
+                  COLBIAS=COLBIAS.format(supply="vdd", sleep="0"), PD=levels(points), CONTROLS="\n".join(controls),
+                  STOP=f"{stop:.6e}", STEP=f"{BLOCK_STEP:.3e}", MEASURES=measures(names))
     return deck, [entry[0] for entry in names]
 
 
-def kick_deck(folder, common, wait):
-    """Two dark reads released at clock 4 and sampled as the chain samples a long capture, the second row parked
-    and deselected for the given wait in clocks, as a row released during other rows' reads."""
-    clamp = KICK_RELEASE + wait + 16
-    row_clocks = clamp + 48
-    stop = 2 * row_clocks * CLOCK
-    second = row_clocks * CLOCK
-    selected = second + (KICK_RELEASE + wait) * CLOCK
+def reset_level(samples, release, count=10):
+    """pd at the reset release, from the ramp's first samples drawn back to the release."""
+    if len(samples) < count:
+        raise BenchFailure(f"the pixel curve has fewer than {count} samples")
+    head = samples[:count]
+    slope = (head[-1][1] - head[0][1]) / (head[-1][0] - head[0][0])
+    if slope >= 0:
+        raise BenchFailure("the photodiode does not fall under the ramp")
+    return head[0][1] - slope * (head[0][0] - release)
+
+
+def kick_rows(wait):
+    """(release, clamp, sleeps) of the kick deck's four dark reads, in clocks from each row's start.
+
+    A long read released selected, the same released deselected until its row starts as in the chain, a short read
+    deselected over the mid-row sleep as in the row table, and the same selected throughout.
+    """
+    long_clamp = KICK_RELEASE + wait + 16
+    short_clamp = KICK_RELEASE + 32
+    return [(KICK_RELEASE, long_clamp, []),
+            (KICK_RELEASE, long_clamp, [(0, KICK_RELEASE + wait)]),
+            (KICK_RELEASE, short_clamp, [(KICK_RELEASE + 3, short_clamp - 16)]),
+            (KICK_RELEASE, short_clamp, [])]
+
+
+def kick_deck(folder, common, kit, wait):
+    """Dark reads that differ only in the select edges that a chained row puts on its floating photodiode."""
+    rows = kick_rows(wait)
+    starts, base = [], 0
+    for _, clamp, _ in rows:
+        starts.append(base)
+        base += clamp + 48
+    stop = base * CLOCK
+
+    def spans(pick):
+        return [((start + a) * CLOCK, (start + b) * CLOCK) for start, row in zip(starts, rows) for a, b in pick(row)]
+
+    asleep = spans(lambda row: row[2])
+    awake = []
+    for start, (_, clamp, sleeps) in zip(starts, rows):
+        edges = [0] + [edge for span in sleeps for edge in span] + [clamp + 48]
+        awake += [((start + a) * CLOCK, (start + b) * CLOCK) for a, b in zip(edges[0::2], edges[1::2]) if b > a]
     controls = [
-        control_line("rst_b", False, [KICK_RELEASE, clamp + 1, clamp + 17], 2, row_clocks),
-        line("sel", [(0, second), (selected, stop)], stop, complement=False),
-        line("pwr", [(0, second), (selected, stop)], stop),
-        line("park", [(second, selected)], stop, complement=False),
-        control_line("cl", True, [clamp], 2, row_clocks),
-        control_line("hd", True, [clamp + 19], 2, row_clocks),
-        control_line("orst", True, [clamp + 22, clamp + 47], 2, row_clocks),
-        control_line("out", False, [clamp + 22.25, clamp + 47], 2, row_clocks),
-        control_line("adc", True, [clamp + 21, clamp + 22, clamp + 46], 2, row_clocks),
+        line("rst_in", spans(lambda row: [(row[0], row[1] + 1), (row[1] + 17, row[1] + 48)]), stop,
+             complement=False),
+        line("sel_in", awake, stop, complement=False),
+        line("pwr", awake, stop),
+        line("park", asleep, stop, complement=False),
+        line("cl", spans(lambda row: [(0, row[1])]), stop),
+        line("hd", spans(lambda row: [(0, row[1] + 19)]), stop),
+        line("orst", spans(lambda row: [(0, row[1] + 22), (row[1] + 47, row[1] + 48)]), stop),
+        line("out", spans(lambda row: [(row[1] + 22.25, row[1] + 47)]), stop),
+        line("adc", spans(lambda row: [(0, row[1] + 21), (row[1] + 22, row[1] + 46)]), stop),
     ]
     names = []
-    for index in range(2):
-        base = index * row_clocks
-        names += [(f"s0_r{index}", "v(adcap)", base + clamp + 21.32), (f"s1_r{index}", "v(adcap)", base + clamp + 46.32)]
-    names += [("pd_before", "v(pd)", row_clocks + KICK_RELEASE + wait - 0.1),
-              ("pd_after", "v(pd)", row_clocks + KICK_RELEASE + wait + 4)]
-    deck = render("kick.sp", folder, "model_kick.sp", IDLE=idle_pixels(), CONTROLS="\n".join(controls),
-                  STOP=f"{stop:.6e}", MEASURES=measures(names), COLBIAS=COLBIAS.format(supply="vdd", sleep="0"), **common)
+    for index, (start, (release, clamp, _)) in enumerate(zip(starts, rows)):
+        names += [(f"s0_r{index}", "v(adcap)", start + clamp + 21.32), (f"s1_r{index}", "v(adcap)", start + clamp + 46.32)]
+    names += [("pd_before", "v(pd)", starts[1] + KICK_RELEASE + wait - 0.1),
+              ("pd_after", "v(pd)", starts[1] + KICK_RELEASE + wait + 4)]
+    deck = render("kick.sp", folder, "model_kick.sp", IDLE=idle_pixels(), CONTROLS="\n".join(controls), KIT=kit,
+                  STEP=f"{BLOCK_STEP:.3e}", STOP=f"{stop:.6e}", MEASURES=measures(names),
+                  COLBIAS=COLBIAS.format(supply="vdd", sleep="0"), **common)
     return deck, [entry[0] for entry in names]
 
 
 def kick_figures(values):
-    """The select edge's kick at the delivered output and on pd."""
-    plain = values["s1_r0"] - values["s0_r0"]
-    kicked = values["s1_r1"] - values["s0_r1"]
-    return kicked - plain, values["pd_before"] - values["pd_after"]
+    """The select edges' offsets at the delivered output, long and short capture, and the long one's step on pd."""
+    try:
+        delivered = [values[f"s1_r{index}"] - values[f"s0_r{index}"] for index in range(4)]
+        pd = values["pd_before"] - values["pd_after"]
+    except KeyError as error:
+        raise BenchFailure(f"the kick deck printed no {error.args[0]}") from None
+    return delivered[1] - delivered[0], delivered[2] - delivered[3], pd
 
 
-def trip_deck(folder, name, common, vdd, drops):
+def trip_deck(folder, name, common, reset, drops):
     """A staircase of pd drops in front of bank L, one comparator decision a row."""
-    reset = vdd - PD_RESET_DROP
     rows = len(drops)
     points = [(0.0, reset)]
     for index, drop in enumerate(drops):
@@ -486,6 +583,7 @@ def trip_deck(folder, name, common, vdd, drops):
         names += [(f"c0_r{index}", "v(col)", base + 16), (f"c1_r{index}", "v(col)", base + 35),
                   (f"sat_r{index}", "v(sat)", base + 38.5)]
     deck = render("trip.sp", folder, name, CONTROLS="\n".join(controls), STOP=f"{stop:.6e}", PD=levels(points),
+                  STEP=f"{BLOCK_STEP:.3e}",
                   MEASURES=measures(names), COLBIAS=COLBIAS.format(supply="vdd", sleep="0"), **common)
     return deck, [entry[0] for entry in names]
 
@@ -657,6 +755,8 @@ def row_light(current, times, parameters, idark, node_at):
             windows.append((times[release], end, 0.0))
             continue
         charge = model.raw_charge(current, time, parameters)
+        if release == "release" and not model.long_picked(current, parameters):
+            charge = min(charge, LONG_CAP_WELLS * parameters.q_sat)
         dark = read_dark_charge(charge, idark, node_at, light_clocks, signal_clocks,
                                 (times[hold] - times[reset]) / CLOCK)
         light = light_current(charge, dark, light_clocks)
@@ -798,30 +898,36 @@ def measure(settings):
     if len(waits) != 1:
         raise BenchFailure(f"rows wait {sorted(waits)} clocks deselected, not one wait")
 
-    # BLOCK RUNS
+    # PIXEL RAMP
+    # Its reset level is the one that the driven decks hold pd at.
     ramp_stop = RAMP_START + 2.5 * model.Parameters().q_sat * model.ELECTRON / RAMP_CURRENT
     pixel_deck = render("pixel.sp", folder, "model_pixel.sp", IDLE=idle_pixels(), STOP=f"{ramp_stop:.4e}",
-                        RAMP=f"{RAMP_CURRENT:.4e}", CURVE="model_curve.txt", COLBIAS=COLBIAS.format(supply="vdd", sleep="0"),
+                        RAMP=f"{RAMP_CURRENT:.4e}", CURVE="model_curve.txt", RELEASE=f"{RAMP_RELEASE:.4e}",
+                        SAMPLE=f"{RAMP_START:.4e}", COLBIAS=COLBIAS.format(supply="vdd", sleep="0"), KIT=kit,
                         **common)
+    run(pixel_deck, ["curve_written"])
+    samples_curve = read_curve(folder / "model_curve.txt")
+    reset = reset_level(samples_curve, RAMP_RELEASE)
+
+    # BLOCK RUNS
     leak_deck = render("leak.sp", folder, "model_leak.sp", TOP=f"{vdd + 0.02:.4f}", BOTTOM=f"{vdd - 0.9:.4f}",
                        LEAK="model_leak.txt", COLBIAS=COLBIAS.format(supply="vdd", sleep="0"), **common)
-    core, core_names = core_deck(folder, "model_core.sp", header, netlist, vdd, 3)
-    kick, kick_names = kick_deck(folder, common, waits.pop())
+    core, core_names = core_deck(folder, "model_core.sp", header, netlist, reset, len(CORE_ROWS))
+    kick, kick_names = kick_deck(folder, common, kit, waits.pop())
     noise_deck = adopt(ROOT / "benches" / "noise.sp", folder / "noise", settings, ("core", "cdsbank", "satcomp",
                                                                                   "pixel3t", "colsink", "ota",
                                                                                   "colbias"))
     first_drops = [TRIP_FIRST[0] + (TRIP_FIRST[1] - TRIP_FIRST[0]) * row / (TRIP_ROWS - 1) for row in range(TRIP_ROWS)]
     trip_common = dict(common, KIT=kit)
-    trip_first, trip_names = trip_deck(folder, "model_trip1.sp", trip_common, vdd, first_drops)
+    trip_first, trip_names = trip_deck(folder, "model_trip1.sp", trip_common, reset, first_drops)
     samples = []
     for seed in range(1, SAMPLES + 1):
         seeded = mismatch_header(header, seed, folder)
-        samples.append(core_deck(folder, f"model_core_seed{seed}.sp", seeded, netlist, vdd, 2))
+        samples.append(core_deck(folder, f"model_core_seed{seed}.sp", seeded, netlist, reset, 2))
 
     with ThreadPoolExecutor(PARALLEL) as pool:
         jobs = {
             "trip1": pool.submit(run, trip_first, trip_names),
-            "pixel": pool.submit(run, pixel_deck, ["curve_written"]),
             "leak": pool.submit(run, leak_deck, ["leak_written"]),
             "core": pool.submit(run, core, core_names),
             "kick": pool.submit(run, kick, kick_names),
@@ -830,7 +936,7 @@ def measure(settings):
         sample_jobs = [pool.submit(run, deck, names) for deck, names in samples]
         first = trip_decisions(jobs["trip1"].result(), TRIP_ROWS, vdd)
         second_drops = finer_drops(first_drops, first)
-        trip_second, _ = trip_deck(folder, "model_trip2.sp", trip_common, vdd, second_drops)
+        trip_second, _ = trip_deck(folder, "model_trip2.sp", trip_common, reset, second_drops)
         second_job = pool.submit(run, trip_second, trip_names)
         results = {name: job.result() for name, job in jobs.items()}
         sample_results = [job.result() for job in sample_jobs]
@@ -839,7 +945,6 @@ def measure(settings):
     # PIXEL
     node_sweep, leak = bench_node(read_leak(folder / "model_leak.txt"),
                                   vdd - replica_drop(ROOT / "benches" / "photodiode.spice"))
-    samples_curve = read_curve(folder / "model_curve.txt")
     curve = charge_curve(samples_curve, RAMP_START, RAMP_CURRENT + idark, node_sweep)
     q_sat = model.Parameters().q_sat
     gain, capacitance, linearity = fit_conversion(curve, q_sat)
@@ -853,10 +958,12 @@ def measure(settings):
     sources["node_ff"] = "model_pixel.sp, photodiode fall against the ramp's charge"
 
     # BANKS
-    bank = core_figures(results["core"], 3)
+    bank = core_figures(results["core"], len(CORE_ROWS))
     sources["k_eff"] = "model_core.sp, bank L's delivered step over the column step"
     sources["output_offset_mv"] = "model_core.sp, bank L's delivered S1 - S0 with pd still"
-    sources["clip_mv"] = "model_core.sp, bank S's delivered S2 - S0 with pd driven to 0 V"
+    sources["k_eff_short"] = "model_core.sp, bank S's delivered step read first, as a short pick"
+    sources["short_offset_mv"] = "model_core.sp, bank S's delivered S1 - S0 read first with pd still"
+    sources["clip_mv"] = "model_core.sp, bank S's delivered S1 - S0 with pd driven to 0 V"
     mismatch = [core_figures(values, 2) for values in sample_results]
     offset_fpn = spread([figure["offset_column_mv"] for figure in mismatch])
     bank_mismatch = spread([figure["mismatch_pct"] for figure in mismatch])
@@ -864,8 +971,9 @@ def measure(settings):
     sources["bank_mismatch_pct"] = f"model_core_seed1.sp to seed{SAMPLES}, sigma of bank L's gain over bank S's"
 
     # SELECT KICK, NOISE, NODE CURRENT
-    kick_v, kick_pd = kick_figures(results["kick"])
-    sources["long_offset_mv"] = "model_kick.sp, dark read released deselected less one released selected"
+    kick_v, short_kick_v, kick_pd = kick_figures(results["kick"])
+    sources["long_offset_mv"] = "model_kick.sp, dark long read released deselected less one released selected"
+    sources["short_kick_mv"] = "model_kick.sp, dark short read deselected over the sleep less one selected throughout"
     terms = noise_figures(noise_deck.parent, settings["SIGNOFF_TEMP"] + 273.15)
     sources["read_noise_uv"] = "noise/run.sp, the noise deck through the project's noise estimate"
     dark_current = idark / COMPRESSION + leak
@@ -889,6 +997,8 @@ def measure(settings):
         bank_mismatch_pct=bank_mismatch,
         dark_current=dark_current,
         long_offset_v=kick_v,
+        short_bank_gain=bank["gain_short"],
+        short_offset_v=bank["offset_short"] + short_kick_v,
         trip_e=trip_e,
         clip_v=bank["clip"],
     ).check()
@@ -922,10 +1032,13 @@ def measure(settings):
         "k_eff": parameters.bank_gain,
         "k_eff_short": bank["gain_short"],
         "output_offset_mv": 1e3 * parameters.output_offset_v,
+        "short_offset_mv": 1e3 * bank["offset_short"],
+        "reset_level_v": reset,
         "clip_mv": 1e3 * parameters.clip_v,
         "offset_fpn_mv": offset_fpn,
         "bank_mismatch_pct": bank_mismatch,
         "long_offset_mv": 1e3 * kick_v,
+        "short_kick_mv": 1e3 * short_kick_v,
         "kick_pd_mv": 1e3 * kick_pd,
         "read_noise_uv": parameters.read_noise_uv,
         "dark_current_fa": parameters.dark_current * 1e15,

@@ -201,6 +201,13 @@ class DeliveredPick(unittest.TestCase):
         current = 16 * 20000 * model.ELECTRON / 30e-3
         self.assertAlmostEqual(model.delivered_pick(current, self.values), 0.002 + 0.1, delta=1e-12)
 
+    def test_short_sample_takes_its_own_bank(self):
+        values = model.with_changes(self.values, short_bank_gain=0.4, short_offset_v=-0.001)
+        current = 16 * 20000 * model.ELECTRON / 30e-3
+        self.assertAlmostEqual(model.delivered_pick(current, values), -0.001 + 0.4 * 10e-6 * 20000, delta=1e-12)
+        long = 20000 * model.ELECTRON / 30e-3
+        self.assertAlmostEqual(model.delivered_pick(long, values), 0.002 + 0.01 + 0.1, delta=1e-12)
+
     def test_bottomed_column_clips(self):
         current = 16 * 200000 * model.ELECTRON / 30e-3
         self.assertEqual(model.delivered_pick(current, self.values), 0.5)
@@ -242,7 +249,8 @@ class Checks(unittest.TestCase):
     def test_bad_parameters_fail(self):
         for changes in (dict(conversion_gain_uv=0.0), dict(bank_gain=-0.5), dict(ratio=15.5),
                         dict(dark_current=float("nan")), dict(read_noise_uv=-1.0), dict(swing_v=0.3),
-                        dict(long_offset_v=float("inf"))):
+                        dict(long_offset_v=float("inf")), dict(short_bank_gain=0.0),
+                        dict(short_offset_v=float("nan"))):
             with self.subTest(**changes), self.assertRaises(model.ModelError):
                 parameters(**changes)
 

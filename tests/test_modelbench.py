@@ -204,25 +204,30 @@ class Files(unittest.TestCase):
             modelbench.render("kick.sp", self.folder.name, "kick.sp", HEADER="h", NETLIST="n", ROOT="r")
 
 
-def core_values(gain_long=0.65, gain_short=0.64, offset=0.001, column=0.2, rows=2, clip=0.55):
-    """Printed values of a core deck: a still row, a row that steps the column in front of both banks, a bottomed row."""
+def core_values(gain_long=0.65, gain_short=0.64, offset=0.001, column=0.2, rows=2, clip=0.55, short_offset=-0.0005):
+    """Printed values of a core deck in the rows of CORE_ROWS: still and stepped with bank L read first, the same
+    with bank S read first, and a bottomed column."""
     values = {}
     for index in range(rows):
-        step = column if index == 1 else 0.0
+        step = column if index in (1, 3) else 0.0
+        long = (offset + gain_long * step)
+        short = (short_offset + gain_short * step)
+        first, second = (short, long) if index >= 2 else (long, short)
         values.update({f"s0_r{index}": 1.0, f"cl0_r{index}": 0.9 - step, f"cl1_r{index}": 0.9,
                        f"cs0_r{index}": 0.9 - step, f"cs1_r{index}": 0.9,
-                       f"s1_r{index}": 1.0 + offset + gain_long * step, f"s2_r{index}": 1.0 + 0.002 + gain_short * step})
-    if rows > 2:
-        values["s2_r2"] = 1.0 + clip
+                       f"s1_r{index}": 1.0 + first, f"s2_r{index}": 1.0 + second})
+    if rows > 4:
+        values["s1_r4"] = 1.0 + clip
     return values
 
 
 class Banks(unittest.TestCase):
     def test_known_gains_offset_and_mismatch(self):
-        figures = modelbench.core_figures(core_values(rows=3), 3)
+        figures = modelbench.core_figures(core_values(rows=5), 5)
         self.assertAlmostEqual(figures["gain_long"], 0.65, delta=1e-9)
         self.assertAlmostEqual(figures["gain_short"], 0.64, delta=1e-9)
         self.assertAlmostEqual(figures["offset"], 0.001, delta=1e-12)
+        self.assertAlmostEqual(figures["offset_short"], -0.0005, delta=1e-12)
         self.assertAlmostEqual(figures["offset_column_mv"], 1 / 0.65, delta=1e-9)
         self.assertAlmostEqual(figures["mismatch_pct"], 100 * (0.65 / 0.64 - 1), delta=1e-9)
         self.assertAlmostEqual(figures["clip"], 0.55, delta=1e-12)
@@ -243,17 +248,55 @@ class Banks(unittest.TestCase):
         with self.assertRaises(modelbench.BenchFailure):
             modelbench.core_figures(values, 2)
         with self.assertRaises(modelbench.BenchFailure):
-            modelbench.core_figures(core_values(), 3)
+            modelbench.core_figures(core_values(), 5)
+
+
+class ResetLevel(unittest.TestCase):
+    def test_ramp_drawn_back_to_the_release(self):
+        samples = [(2.125e-6 + index * 1e-8, 1.8 - 0.0625e6 * (0.125e-6 + index * 1e-8), 0.9) for index in range(20)]
+        self.assertAlmostEqual(modelbench.reset_level(samples, 2e-6), 1.8, delta=1e-9)
+        self.assertAlmostEqual(modelbench.reset_level(samples, 2.125e-6), 1.8 - 0.0078125, delta=1e-9)
+
+    def test_rising_or_short_curve_fails(self):
+        rising = [(index * 1e-8, 1.0 + index * 1e-3, 0.9) for index in range(20)]
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.reset_level(rising, 0.0)
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.reset_level(rising[:5], 0.0)
+
+
+class Phases(unittest.TestCase):
+    def test_bank_read_first_gets_the_first_phase(self):
+        kinds = [(0.0, False), (0.0, True)]
+        long = modelbench.phases(kinds, False)
+        short = modelbench.phases(kinds, True)
+        self.assertAlmostEqual(long[0][0], 87.25 * 62.5e-9, delta=1e-15)
+        self.assertAlmostEqual(short[0][0], 113.25 * 62.5e-9, delta=1e-15)
+        self.assertAlmostEqual(short[1][0], (144 + 87.25) * 62.5e-9, delta=1e-15)
+        self.assertAlmostEqual(long[1][1], (144 + 138) * 62.5e-9, delta=1e-15)
 
 
 class Kick(unittest.TestCase):
-    def test_kick_is_the_deselected_read_less_the_selected_one(self):
-        values = {"s0_r0": 0.8, "s1_r0": 0.81, "s0_r1": 0.8, "s1_r1": 0.822, "pd_before": 1.70, "pd_after": 1.68}
-        delivered, pd = modelbench.kick_figures(values)
-        self.assertAlmostEqual(delivered, 0.012, delta=1e-12)
+    def test_kicks_are_differences_of_their_own_reference_rows(self):
+        values = {"s0_r0": 0.8, "s1_r0": 0.81, "s0_r1": 0.8, "s1_r1": 0.822, "s0_r2": 0.8, "s1_r2": 0.7985,
+                  "s0_r3": 0.8, "s1_r3": 0.8005, "pd_before": 1.70, "pd_after": 1.68}
+        long, short, pd = modelbench.kick_figures(values)
+        self.assertAlmostEqual(long, 0.012, delta=1e-12)
+        self.assertAlmostEqual(short, -0.002, delta=1e-12)
         self.assertAlmostEqual(pd, 0.02, delta=1e-12)
         swapped = dict(values, s1_r0=0.822, s1_r1=0.81)
         self.assertAlmostEqual(modelbench.kick_figures(swapped)[0], -0.012, delta=1e-12)
+
+    def test_missing_row_fails(self):
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.kick_figures({"s0_r0": 0.8, "s1_r0": 0.81})
+
+    def test_rows_sleep_as_the_chain_does(self):
+        rows = modelbench.kick_rows(466)
+        self.assertEqual(rows[0], (4, 486, []))
+        self.assertEqual(rows[1], (4, 486, [(0, 470)]))
+        self.assertEqual(rows[2], (4, 36, [(7, 20)]))
+        self.assertEqual(rows[3], (4, 36, []))
 
 
 def staircase(steps, decisions, vdd=1.8):
@@ -371,6 +414,20 @@ class DeckText(unittest.TestCase):
             settings = {"SIGNOFF_HEADER": "/h/header.spice", "SIGNOFF_NETLIST": str(cells)}
             text = modelbench.adopt(deck, Path(folder, "run"), settings, ()).read_text()
             self.assertIn("let a = v(xcore.xl_side) - v(xcore.xs.side)", text)
+
+    def test_parallel_fingers_fold_into_m(self):
+        text = (".subckt inv A VGND VNB VPB VPWR Y\n"
+                "X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
+                "X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
+                "X2 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n"
+                "X3 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u\n"
+                "X4 Y B VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
+                ".ends\n")
+        lines = modelbench.merged_fingers(text).splitlines()
+        self.assertEqual(lines[1], "X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u m=2")
+        self.assertEqual(lines[2], "X2 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u")
+        self.assertEqual(len(lines), 6)
+        self.assertEqual(lines[-1], ".ends")
 
     @unittest.skipUnless(modelbench.KIT_LIBRARY.is_file(), "the kit's standard cells are not installed")
     def test_kit_cells_are_copied_and_unknown_ones_fail(self):
@@ -494,6 +551,12 @@ class ChainLight(unittest.TestCase):
         (_, _, plain), _ = modelbench.row_light(current, TIMES, self.values, 0.0, lambda charge: 0.0)
         (_, _, dark), _ = modelbench.row_light(current, TIMES, self.values, 1e-12, lambda charge: 0.0)
         self.assertAlmostEqual((plain - dark) * 474, 1e-12 * 480, delta=1e-20)
+
+    def test_long_light_of_a_row_picked_short_is_capped(self):
+        current = 20 * 40000 * model.ELECTRON / 30e-3
+        (_, _, long), (_, _, short) = modelbench.row_light(current, TIMES, self.values, 0.0, lambda charge: 0.0)
+        self.assertAlmostEqual(long * 474 * CLOCK / model.ELECTRON, modelbench.LONG_CAP_WELLS * 40000, delta=1e-6)
+        self.assertAlmostEqual(short * 24 * CLOCK / model.ELECTRON, 20 * 40000 / 16, delta=1e-6)
 
     def test_dark_row_has_no_light_and_too_little_charge_fails(self):
         windows = modelbench.row_light(0.0, TIMES, self.values, 1e-12, lambda charge: 0.0)

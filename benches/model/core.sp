@@ -49,7 +49,7 @@ XADC adcap 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   $ 2 pF
 .control
 set num_threads=1
 save v(adcap) v(col)
-tran 1n @STOP@ 0 2n
+tran 1n @STOP@ 0 @STEP@
 @MEASURES@
 .endc
 .end

@@ -5,6 +5,9 @@ model block: the select edge's kick on a photodiode released with its row desele
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/photodiode.spice
+.include @ROOT@/build/copy319_column.spice
+.include @ROOT@/build/copy319_pixel3t.spice
+.include @KIT@
 
 * The default gmin of 1e-12 S across the kit photodiode draws pA, as much as a dark current.
 .option gmin=1e-16
@@ -20,6 +23,16 @@ RIREF irefsrc iref 1k
 * STATIC LINES
 VSELI sel_idle 0 0
 VRSTI rst_idle 0 {vdd}
+
+* ROW LINES AS THE ARRAY DRIVES THEM
+* A kit buffer drives each row line with the row's other 319 pixels on it, so that the reset and select edges, and
+* the charge that they put on pd, are those of the chained transient.
+XDSEL sel_in 0 0 vdd vdd sel sky130_fd_sc_hd__buf_4
+XDRST rst_in 0 0 vdd vdd rst_b sky130_fd_sc_hd__buf_4
+XPIXM vdd 0 pdm sel rst_b colm copy319_pixel3t
+XDARKM pdm 0 photo m=319
+XSINKM vdd 0 colm vbn vbnc pwr park vcl copy319_colsink
+CWIREM colm 0 {319*240f}
 
 * READ PIXEL IN THE DARK
 * Both rows release the reset at clock 4 and wait as a chained row waits for its read. The first row is selected
@@ -50,7 +63,7 @@ XADC adcap 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   $ 2 pF
 .control
 set num_threads=1
 save v(adcap) v(pd)
-tran 1n @STOP@ 0 2n
+tran 1n @STOP@ 0 @STEP@
 @MEASURES@
 .endc
 .end

@@ -5,9 +5,12 @@ model block: charge-to-column curve of the read pixel on a loaded column
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/photodiode.spice
+.include @ROOT@/build/copy319_column.spice
+.include @ROOT@/build/copy319_pixel3t.spice
+.include @KIT@
 
 .param iph_ramp=@RAMP@   $ 62 mV/us on 16 fF at 1 nA, the column lags by a nearly constant 1 mV
-.param t_release=2u t_sample=2.125u t_stop=@STOP@
+.param t_release=@RELEASE@ t_sample=@SAMPLE@ t_stop=@STOP@
 .csparam t_sample={t_sample} t_stop={t_stop}
 
 * The default gmin of 1e-12 S across the kit photodiode draws pA, as much as a dark current.
@@ -22,14 +25,22 @@ RIREF irefsrc iref 1k
 @COLBIAS@
 
 * ROW AND COLUMN CONTROLS
-VSEL selsrc 0 {vdd}
-RSEL selsrc sel 1k
-VRST rstsrc 0 PULSE(0 {vdd} {t_release} 5n 5n 1 2)
-RRST rstsrc rst_b 1k
+VSEL sel_in 0 {vdd}
+VRST rst_in 0 PULSE(0 {vdd} {t_release} 5n 5n 1 2)
 VPWR pwr 0 {vdd}
 VPARK park 0 0
 VSELI sel_idle 0 0
 VRSTI rst_idle 0 {vdd}
+
+* ROW LINES AS THE ARRAY DRIVES THEM
+* A kit buffer drives each row line with the row's other 319 pixels on it, so that the reset and select edges, and
+* the charge that they put on pd, are those of the chained transient.
+XDSEL sel_in 0 0 vdd vdd sel sky130_fd_sc_hd__buf_4
+XDRST rst_in 0 0 vdd vdd rst_b sky130_fd_sc_hd__buf_4
+XPIXM vdd 0 pdm sel rst_b colm copy319_pixel3t
+XDARKM pdm 0 photo m=319
+XSINKM vdd 0 colm vbn vbnc pwr park vcl copy319_colsink
+CWIREM colm 0 {319*240f}
 
 * READ PIXEL
 XPIX vdd 0 pd sel rst_b col pixel3t

@@ -43,7 +43,7 @@ XLOAD sat 0 0 vdd vdd sat_load sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save v(col) v(sat) v(x_l)
-tran 1n @STOP@ 0 2n
+tran 1n @STOP@ 0 @STEP@
 @MEASURES@
 .endc
 .end
