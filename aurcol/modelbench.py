@@ -31,9 +31,11 @@ COLBIAS = "XBIAS {supply} 0 iref vbn vbnc vbp vbpc vcl vth colbias"
 CORE_CLOCKS = 144
 PD_STEP = 0.25  # pd step of the gain rows, V
 PD_BOTTOM = 0.0  # pd of the bottomed row, V
-# (pd drop, bank S read first) of each row: still and stepped with bank L first, the same with bank S first, and
-# a bottomed column. Mismatch samples run the first two.
-CORE_ROWS = [(0.0, False), (PD_STEP, False), (0.0, True), (PD_STEP, True), (None, True)]
+# (pd drop in front of bank L, the same in front of bank S, bank S read first) of each row, None for pd at
+# PD_BOTTOM: still and stepped with bank L read first, then as a short pick is read, bank L bottomed so that the
+# comparator trips and bank S still, stepped and bottomed. Mismatch samples run the first two.
+CORE_ROWS = [(0.0, 0.0, False), (PD_STEP, PD_STEP, False), (None, 0.0, True), (None, PD_STEP, True),
+             (None, None, True)]
 BLOCK_STEP = 10e-9  # largest step of the block transients
 
 # KICK DECK ROWS
@@ -398,8 +400,8 @@ def core_figures(values, rows):
     """Bank figures of the core deck's rows, in the order of CORE_ROWS.
 
     Rows 0 and 1 (still and stepped, bank L read first) give bank L's offset and gain, and bank S's gain read
-    second for the mismatch. Rows 2 and 3 give bank S's offset and gain read first, as a short pick is read, and
-    row 4 the delivered level of a bottomed column.
+    second for the mismatch. Rows 2 and 3 give bank S's offset and gain read first with the comparator tripped,
+    as a short pick is read, and row 4 the delivered level of a bottomed column.
     """
     def row(index):
         try:
@@ -427,6 +429,9 @@ def core_figures(values, rows):
         "mismatch_pct": 100 * (gain_long / gain_second - 1),
     }
     if rows > 2:
+        tripped = [values.get(f"sat_r{index}") for index in range(rows)]
+        if any(level is None for level in tripped) or max(tripped[:2]) > 0.3 or min(tripped[2:]) < 1.4:
+            raise BenchFailure(f"the comparator decided {tripped} in the core deck's rows, not long, long, then short")
         still, step, bottom = row(2), row(3), row(4)
         figures["offset_short"] = still["s1"] - still["s0"]
         figures["gain_short"] = gain(still, step, "s1", "cs")
@@ -437,7 +442,7 @@ def core_figures(values, rows):
 def phases(kinds, short_bank):
     """Output phases of one bank over the core deck's rows: the first phase in rows that read it first."""
     spans = []
-    for index, (_, short_first) in enumerate(kinds):
+    for index, (_, _, short_first) in enumerate(kinds):
         start, end = (87.25, 112) if short_first == short_bank else (113.25, 138)
         spans.append(((index * CORE_CLOCKS + start) * CLOCK, (index * CORE_CLOCKS + end) * CLOCK))
     return spans
@@ -447,12 +452,12 @@ def core_deck(folder, name, header, netlist, reset, rows):
     """The core deck on the row table, its pd driven through 20k from the pixel's reset level."""
     kinds = CORE_ROWS[:rows]
     points = [(0.0, reset)]
-    for index, (drop, _) in enumerate(kinds):
+    for index, (long_drop, short_drop, _) in enumerate(kinds):
         base = index * CORE_CLOCKS
-        level = PD_BOTTOM if drop is None else reset - drop
-        if level != reset:
-            points += [((base - 8) * CLOCK, level), ((base + 17) * CLOCK, reset),
-                       ((base + 40) * CLOCK, level), ((base + 66) * CLOCK, reset)]
+        for drop, start, end in ((long_drop, base - 8, base + 17), (short_drop, base + 40, base + 66)):
+            level = PD_BOTTOM if drop is None else reset - drop
+            if level != reset:
+                points += [(start * CLOCK, level), (end * CLOCK, reset)]
     stop = rows * CORE_CLOCKS * CLOCK
     awake = row_pulses([(0, 36), (49, 138)], rows, CORE_CLOCKS)
     controls = [
@@ -472,6 +477,7 @@ def core_deck(folder, name, header, netlist, reset, rows):
     names = []
     for index in range(rows):
         base = index * CORE_CLOCKS
+        names += [(f"sat_r{index}", "v(sat)", base + 86)]
         names += [(f"s0_r{index}", "v(adcap)", base + 86.32), (f"s1_r{index}", "v(adcap)", base + 111.32),
                   (f"s2_r{index}", "v(adcap)", base + 137.32), (f"cl0_r{index}", "v(col)", base + 16),
                   (f"cl1_r{index}", "v(col)", base + 35), (f"cs0_r{index}", "v(col)", base + 65),

@@ -213,7 +213,8 @@ def core_values(gain_long=0.65, gain_short=0.64, offset=0.001, column=0.2, rows=
         long = (offset + gain_long * step)
         short = (short_offset + gain_short * step)
         first, second = (short, long) if index >= 2 else (long, short)
-        values.update({f"s0_r{index}": 1.0, f"cl0_r{index}": 0.9 - step, f"cl1_r{index}": 0.9,
+        values.update({f"sat_r{index}": 1.8 if index >= 2 else 0.0,
+                       f"s0_r{index}": 1.0, f"cl0_r{index}": 0.9 - step, f"cl1_r{index}": 0.9,
                        f"cs0_r{index}": 0.9 - step, f"cs1_r{index}": 0.9,
                        f"s1_r{index}": 1.0 + first, f"s2_r{index}": 1.0 + second})
     if rows > 4:
@@ -231,6 +232,16 @@ class Banks(unittest.TestCase):
         self.assertAlmostEqual(figures["offset_column_mv"], 1 / 0.65, delta=1e-9)
         self.assertAlmostEqual(figures["mismatch_pct"], 100 * (0.65 / 0.64 - 1), delta=1e-9)
         self.assertAlmostEqual(figures["clip"], 0.55, delta=1e-12)
+
+    def test_short_rows_without_a_trip_fail(self):
+        values = core_values(rows=5)
+        values["sat_r3"] = 0.0
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.core_figures(values, 5)
+        values = core_values(rows=5)
+        values["sat_r1"] = 1.8
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.core_figures(values, 5)
 
     def test_mismatch_changes_sign_with_the_banks(self):
         first = modelbench.core_figures(core_values(gain_long=0.65, gain_short=0.64), 2)["mismatch_pct"]
@@ -267,7 +278,7 @@ class ResetLevel(unittest.TestCase):
 
 class Phases(unittest.TestCase):
     def test_bank_read_first_gets_the_first_phase(self):
-        kinds = [(0.0, False), (0.0, True)]
+        kinds = [(0.0, 0.0, False), (None, 0.0, True)]
         long = modelbench.phases(kinds, False)
         short = modelbench.phases(kinds, True)
         self.assertAlmostEqual(long[0][0], 87.25 * 62.5e-9, delta=1e-15)

@@ -48,7 +48,7 @@ XADC adcap 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   $ 2 pF
 
 .control
 set num_threads=1
-save v(adcap) v(col)
+save v(adcap) v(col) v(sat)
 tran 1n @STOP@ 0 @STEP@
 @MEASURES@
 .endc
