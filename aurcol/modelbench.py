@@ -60,7 +60,7 @@ LONG_CAP_WELLS = 2
 # TRIP STAIRCASE
 TRIP_CLOCKS = 42
 TRIP_ROWS = 8
-TRIP_FIRST = (0.20, 0.55)  # pd drops of the first staircase, V
+TRIP_FIRST = (0.15, 0.70)  # pd drops of the first staircase, V, the well is 0.34 V (ss_cold) to 0.48 V (ff_hot)
 
 
 class BenchFailure(Exception):
