@@ -239,6 +239,24 @@ def mismatch_header(header, seed, folder):
 
 
 # RUNS
+def log_problem(text):
+    """The first line of an ngspice log that voids its run, or None.
+
+    A gmin or source stepping that fails is only a warning when a later stepping completes the operating point.
+    """
+    lines = text.splitlines()
+    stepped = any("stepping completed" in row.lower() for row in lines)
+    for row in lines:
+        lowered = row.lower()
+        if "stepping failed" in lowered:
+            if not stepped:
+                return row.strip()
+            continue
+        if lowered.startswith("error") or " failed" in lowered or "no such vector" in lowered:
+            return row.strip()
+    return None
+
+
 CPU_SECONDS = {}
 CPU_LOCK = threading.Lock()
 
@@ -255,10 +273,9 @@ def run(deck, names, log=None):
     text = log.read_text(errors="replace")
     if process.returncode != 0:
         raise BenchFailure(f"ngspice exited with {process.returncode} on {deck.name}, see {log}")
-    for row in text.splitlines():
-        lowered = row.lower()
-        if lowered.startswith("error") or " failed" in lowered or "no such vector" in lowered:
-            raise BenchFailure(f"{deck.name}: {row.strip()}")
+    problem = log_problem(text)
+    if problem:
+        raise BenchFailure(f"{deck.name}: {problem}")
     try:
         return logread.values(text, names)
     except logread.BenchError as error:

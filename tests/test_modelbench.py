@@ -635,6 +635,22 @@ class Runs(unittest.TestCase):
             modelbench.run(self.deck("rc_silent.sp"), ["half"])
 
 
+class Logs(unittest.TestCase):
+    def test_stepping_that_recovers_is_no_failure(self):
+        text = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                "Note: Starting true gmin stepping\nNote: True gmin stepping completed\nhalf = 1e-6\n")
+        self.assertIsNone(modelbench.log_problem(text))
+
+    def test_stepping_that_never_recovers_fails(self):
+        text = "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+        self.assertEqual(modelbench.log_problem(text), "Warning: Dynamic gmin stepping failed")
+
+    def test_failed_measure_and_errors_fail(self):
+        self.assertIn("failed", modelbench.log_problem("half = 1\nmeasure half failed\n"))
+        self.assertEqual(modelbench.log_problem("Error: unknown subckt\n"), "Error: unknown subckt")
+        self.assertIsNotNone(modelbench.log_problem("no such vector v(x)\n"))
+
+
 class Command(unittest.TestCase):
     def test_without_signoff_it_fails(self):
         environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF")}
