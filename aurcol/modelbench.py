@@ -52,9 +52,9 @@ SHARED_LINES = ["pwr", "park", "cl_l", "hd_l", "cl_s", "hd_s", "cmp", "orst", "o
 DARK_CLOCKS = 8  # light off before each clamp opening
 SAMPLE_DELAY = 20e-9  # an ADC sample is read this long after its switch opens
 IDLE_PIXELS = 8  # with the bench rows, 15 pixels besides the one read
-# A row picked short gets at most this many wells of light in its long capture. Two wells leave the column near
-# 0.3 V, far past the trip, while holding pd on its forward clamp over the long window cost the transient most of
-# its steps.
+# A row picked short gets at most this many wells of light in its long capture, which only the comparator reads.
+# Two wells leave the column near 0.3 V, far past the trip, and keep pd off its forward clamp, where the bench
+# photodiode has only its taper.
 LONG_CAP_WELLS = 2
 
 # TRIP STAIRCASE
@@ -106,12 +106,6 @@ def row_pulses(clocks, rows, row_clocks):
     """Absolute (start, end) times of the same pulses, given in clocks, in every row."""
     return [((row * row_clocks + start) * CLOCK, (row * row_clocks + end) * CLOCK)
             for row in range(rows) for start, end in clocks]
-
-
-def control_line(node, start_high, edges, rows, row_clocks=96):
-    """A control that starts every row at the given level and toggles at the given clocks of the row."""
-    marks = ([0.0] if start_high else []) + list(edges) + ([row_clocks] if (len(edges) + start_high) % 2 else [])
-    return line(node, row_pulses(list(zip(marks[0::2], marks[1::2])), rows, row_clocks), rows * row_clocks * CLOCK)
 
 
 def levels(points):

@@ -126,24 +126,6 @@ class Light(unittest.TestCase):
         self.assertAlmostEqual((light * 24 * 62.5e-9 + dark) / model.ELECTRON, 40000, delta=1e-6)
 
 
-class Controls(unittest.TestCase):
-    def test_edges_fall_on_their_clocks(self):
-        text = modelbench.control_line("cl", True, [48], 2)
-        line = text.splitlines()[0]
-        words = line[line.index("(") + 1:line.index(")")].split()
-        points = list(zip(map(float, words[0::2]), words[1::2]))
-        self.assertEqual(points[0], (0.0, "{vdd}"))
-        self.assertEqual(points[1], (48 * 62.5e-9, "{vdd}"))
-        self.assertEqual(points[2][1], "0")
-        self.assertEqual(points[3], (96 * 62.5e-9, "0"))
-        self.assertEqual(points[4][1], "{vdd}")
-
-    def test_complement_starts_low(self):
-        text = modelbench.control_line("rst", True, [16], 1)
-        self.assertIn("VPRST_B rst_b_src 0 PWL(0.000000e+00 0 ", text)
-        self.assertIn("RPRST_B rst_b_src rst_b 1k", text)
-
-
 class Files(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
