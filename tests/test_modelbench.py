@@ -269,6 +269,26 @@ class Phases(unittest.TestCase):
         self.assertAlmostEqual(long[1][1], (144 + 138) * 62.5e-9, delta=1e-15)
 
 
+def driven_twice(text):
+    """Nodes that a control line drives and that another source or resistor also reaches."""
+    lines = [row.split() for row in text.splitlines() if row[:1] in ("V", "R")]
+    controlled = {words[2] for words in lines if words[0].startswith("RP") and words[1].endswith("_src")}
+    return sorted(node for node in controlled
+                  for words in lines if not words[0].startswith("RP") and node in words[1:3])
+
+
+class DeckDrive(unittest.TestCase):
+    def test_no_control_line_fights_a_static_source(self):
+        with tempfile.TemporaryDirectory() as folder:
+            common = dict(HEADER="h", NETLIST="n", ROOT=ROOT)
+            decks = [modelbench.core_deck(folder, "core.sp", "h", "n", 1.8, 5)[0],
+                     modelbench.kick_deck(folder, common, "k", 466)[0],
+                     modelbench.trip_deck(folder, "trip.sp", dict(common, KIT="k"), 1.8, [0.2, 0.3])[0]]
+            for deck in decks:
+                with self.subTest(deck=deck.name):
+                    self.assertEqual(driven_twice(deck.read_text()), [])
+
+
 class Kick(unittest.TestCase):
     def test_kicks_are_differences_of_their_own_reference_rows(self):
         values = {"s0_r0": 0.8, "s1_r0": 0.81, "s0_r1": 0.8, "s1_r1": 0.822, "s0_r2": 0.8, "s1_r2": 0.7985,

@@ -16,13 +16,9 @@ CREF irefsrc 0 1p
 RIREF irefsrc iref 1k
 @COLBIAS@
 
-* STATIC LINES
-VPWR pwr 0 {vdd}
-VPWRB pwr_b 0 0
-VPARK park 0 0
-VSEL selsrc 0 {vdd}
-RSEL selsrc sel 1k
-RRST selsrc rst_b 1k
+* RESET HELD OFF
+VRSTH rsthi 0 {vdd}
+RRST rsthi rst_b 1k
 
 * COLUMN
 * pd is driven through 20k with the reset held off. Each row sets its own level in front of bank L at clock 16
