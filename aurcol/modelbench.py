@@ -642,7 +642,8 @@ def trip_bracket(decisions):
 
 
 def finer_drops(drops, decisions):
-    """pd drops of a second staircase, evenly inside the first one's bracket."""
+    """pd drops of a second staircase, evenly inside the first one's bracket. The bracket's own rows stay in the
+    search, because the trip can lie between either of them and its nearest inner row."""
     low, high = trip_bracket(decisions)
     index = [step for step, _ in decisions].index(high)
     start, end = drops[index - 1], drops[index]
@@ -997,7 +998,7 @@ def measure(settings):
     sources["dark_current_fa"] = "model_leak.sp, the corner's dark current plus the node's own at the replica's bias"
 
     # SEAM
-    low, high = trip_bracket(second)
+    low, high = trip_bracket(sorted(first + second))
     column_trip = 0.5 * (low + high)
     trip_e = trip_charge(column_trip, kick_v, bank["gain_long"], gain)
     sources["trip_e"] = "model_trip1.sp and model_trip2.sp, column step where the comparator starts to trip"

@@ -357,6 +357,13 @@ class Trip(unittest.TestCase):
         self.assertAlmostEqual(finer[0], 0.3 + 0.1 / (modelbench.TRIP_ROWS + 1), delta=1e-12)
         self.assertLess(finer[-1], 0.4)
 
+    def test_trip_above_the_finer_rows_is_found_with_the_first_bracket(self):
+        first = list(zip([0.30, 0.35, 0.40, 0.45], [False, False, True, True]))
+        finer = [(0.35 + 0.05 * (row + 1) / 9, False) for row in range(8)]
+        low, high = modelbench.trip_bracket(sorted(first + finer))
+        self.assertAlmostEqual(low, 0.35 + 0.05 * 8 / 9, delta=1e-12)
+        self.assertAlmostEqual(high, 0.40, delta=1e-12)
+
     def test_trip_charge_takes_the_kick_off(self):
         self.assertAlmostEqual(modelbench.trip_charge(0.35, 0.012, 0.6, 8e-6), (0.35 - 0.02) / 8e-6, delta=1e-6)
         self.assertAlmostEqual(modelbench.trip_charge(0.35, 0.0, 0.6, 4e-6), 0.35 / 4e-6, delta=1e-6)
