@@ -90,12 +90,12 @@ class NodeCurrent(unittest.TestCase):
 
     def test_read_dark_charge_of_a_constant_node_current(self):
         # Dark flows for 30 clocks, a constant node current for the 32 clocks of the signal less the 2 of the reset level.
-        dark = modelbench.read_dark_charge(30000, 4e-11, lambda charge: -3e-10)
+        dark = modelbench.read_dark_charge(30000, 4e-11, lambda charge: -3e-10, 24, 32)
         self.assertAlmostEqual(dark, (4e-11 * 30 - 3e-10 * 30) * 62.5e-9, delta=1e-22)
 
     def test_read_dark_charge_follows_the_node_over_the_light(self):
         # A node current rising with charge averages to its middle value over the light.
-        dark = modelbench.read_dark_charge(40000, 0.0, lambda charge: 1e-10 * charge / 40000)
+        dark = modelbench.read_dark_charge(40000, 0.0, lambda charge: 1e-10 * charge / 40000, 24, 32)
         expected = (0.5e-10 * 24 + 1e-10 * 8) * 62.5e-9
         self.assertAlmostEqual(dark, expected, delta=1e-22)
 
@@ -111,31 +111,19 @@ class Swing(unittest.TestCase):
 
 class Light(unittest.TestCase):
     def test_full_well_without_dark(self):
-        light = modelbench.light_current(40000, 0.0)
+        light = modelbench.light_current(40000, 0.0, 24)
         self.assertAlmostEqual(light, 40000 * model.ELECTRON / (24 * 62.5e-9), delta=1e-15)
+
+    def test_long_window_of_the_chain(self):
+        dark = modelbench.read_dark_charge(40000, 2e-12, lambda charge: 0.0, 472, 482)
+        self.assertAlmostEqual(dark, 2e-12 * 480 * 62.5e-9, delta=1e-22)
+        light = modelbench.light_current(40000, dark, 472)
+        self.assertAlmostEqual((light * 472 * 62.5e-9 + dark) / model.ELECTRON, 40000, delta=1e-6)
 
     def test_dark_charge_is_taken_off(self):
         dark = 1e-15
-        light = modelbench.light_current(40000, dark)
+        light = modelbench.light_current(40000, dark, 24)
         self.assertAlmostEqual((light * 24 * 62.5e-9 + dark) / model.ELECTRON, 40000, delta=1e-6)
-
-
-class Controls(unittest.TestCase):
-    def test_edges_fall_on_their_clocks(self):
-        text = modelbench.control_line("cl", True, [48], 2)
-        line = text.splitlines()[0]
-        words = line[line.index("(") + 1:line.index(")")].split()
-        points = list(zip(map(float, words[0::2]), words[1::2]))
-        self.assertEqual(points[0], (0.0, "{vdd}"))
-        self.assertEqual(points[1], (48 * 62.5e-9, "{vdd}"))
-        self.assertEqual(points[2][1], "0")
-        self.assertEqual(points[3], (96 * 62.5e-9, "0"))
-        self.assertEqual(points[4][1], "{vdd}")
-
-    def test_complement_starts_low(self):
-        text = modelbench.control_line("rst", True, [16], 1)
-        self.assertIn("VPRST_B rst_b_src 0 PWL(0.000000e+00 0 ", text)
-        self.assertIn("RPRST_B rst_b_src rst_b 1k", text)
 
 
 class Files(unittest.TestCase):
@@ -195,7 +183,443 @@ class Files(unittest.TestCase):
 
     def test_unfilled_template_fails(self):
         with self.assertRaises(modelbench.BenchFailure):
-            modelbench.render("read.sp", self.folder.name, "read.sp", HEADER="h", NETLIST="n", ROOT="r")
+            modelbench.render("kick.sp", self.folder.name, "kick.sp", HEADER="h", NETLIST="n", ROOT="r")
+
+
+def core_values(gain_long=0.65, gain_short=0.64, offset=0.001, column=0.2, rows=2, clip=0.55, short_offset=-0.0005):
+    """Printed values of a core deck in the rows of CORE_ROWS: still and stepped with bank L read first, the same
+    with bank S read first, and a bottomed column."""
+    values = {}
+    for index in range(rows):
+        step = column if index in (1, 3) else 0.0
+        long = (offset + gain_long * step)
+        short = (short_offset + gain_short * step)
+        first, second = (short, long) if index >= 2 else (long, short)
+        values.update({f"sat_r{index}": 1.8 if index >= 2 else 0.0,
+                       f"s0_r{index}": 1.0, f"cl0_r{index}": 0.9 - step, f"cl1_r{index}": 0.9,
+                       f"cs0_r{index}": 0.9 - step, f"cs1_r{index}": 0.9,
+                       f"s1_r{index}": 1.0 + first, f"s2_r{index}": 1.0 + second})
+    if rows > 4:
+        values["s1_r4"] = 1.0 + clip
+    return values
+
+
+class Banks(unittest.TestCase):
+    def test_known_gains_offset_and_mismatch(self):
+        figures = modelbench.core_figures(core_values(rows=5), 5)
+        self.assertAlmostEqual(figures["gain_long"], 0.65, delta=1e-9)
+        self.assertAlmostEqual(figures["gain_short"], 0.64, delta=1e-9)
+        self.assertAlmostEqual(figures["offset"], 0.001, delta=1e-12)
+        self.assertAlmostEqual(figures["offset_short"], -0.0005, delta=1e-12)
+        self.assertAlmostEqual(figures["offset_column_mv"], 1 / 0.65, delta=1e-9)
+        self.assertAlmostEqual(figures["mismatch_pct"], 100 * (0.65 / 0.64 - 1), delta=1e-9)
+        self.assertAlmostEqual(figures["clip"], 0.55, delta=1e-12)
+
+    def test_short_rows_without_a_trip_fail(self):
+        values = core_values(rows=5)
+        values["sat_r3"] = 0.0
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.core_figures(values, 5)
+        values = core_values(rows=5)
+        values["sat_r1"] = 1.8
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.core_figures(values, 5)
+
+    def test_mismatch_changes_sign_with_the_banks(self):
+        first = modelbench.core_figures(core_values(gain_long=0.65, gain_short=0.64), 2)["mismatch_pct"]
+        second = modelbench.core_figures(core_values(gain_long=0.64, gain_short=0.65), 2)["mismatch_pct"]
+        self.assertGreater(first, 1.5)
+        self.assertLess(second, -1.5)
+
+    def test_column_moving_the_wrong_way_fails(self):
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.core_figures(core_values(column=-0.2), 2)
+
+    def test_missing_row_fails(self):
+        values = core_values()
+        del values["s2_r1"]
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.core_figures(values, 2)
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.core_figures(core_values(), 5)
+
+
+class ResetLevel(unittest.TestCase):
+    def test_ramp_drawn_back_to_the_release(self):
+        samples = [(2.125e-6 + index * 1e-8, 1.8 - 0.0625e6 * (0.125e-6 + index * 1e-8), 0.9) for index in range(20)]
+        self.assertAlmostEqual(modelbench.reset_level(samples, 2e-6), 1.8, delta=1e-9)
+        self.assertAlmostEqual(modelbench.reset_level(samples, 2.125e-6), 1.8 - 0.0078125, delta=1e-9)
+
+    def test_rising_or_short_curve_fails(self):
+        rising = [(index * 1e-8, 1.0 + index * 1e-3, 0.9) for index in range(20)]
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.reset_level(rising, 0.0)
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.reset_level(rising[:5], 0.0)
+
+
+class Phases(unittest.TestCase):
+    def test_bank_read_first_gets_the_first_phase(self):
+        kinds = [(0.0, 0.0, False), (None, 0.0, True)]
+        long = modelbench.phases(kinds, False)
+        short = modelbench.phases(kinds, True)
+        self.assertAlmostEqual(long[0][0], 87.25 * 62.5e-9, delta=1e-15)
+        self.assertAlmostEqual(short[0][0], 113.25 * 62.5e-9, delta=1e-15)
+        self.assertAlmostEqual(short[1][0], (144 + 87.25) * 62.5e-9, delta=1e-15)
+        self.assertAlmostEqual(long[1][1], (144 + 138) * 62.5e-9, delta=1e-15)
+
+
+def driven_twice(text):
+    """Nodes that a control line drives and that another source or resistor also reaches."""
+    lines = [row.split() for row in text.splitlines() if row[:1] in ("V", "R")]
+    controlled = {words[2] for words in lines if words[0].startswith("RP") and words[1].endswith("_src")}
+    return sorted(node for node in controlled
+                  for words in lines if not words[0].startswith("RP") and node in words[1:3])
+
+
+class DeckDrive(unittest.TestCase):
+    def test_no_control_line_fights_a_static_source(self):
+        with tempfile.TemporaryDirectory() as folder:
+            common = dict(HEADER="h", NETLIST="n", ROOT=ROOT)
+            decks = [modelbench.core_deck(folder, "core.sp", "h", "n", 1.8, 5)[0],
+                     modelbench.kick_deck(folder, common, "k", 466)[0],
+                     modelbench.trip_deck(folder, "trip.sp", dict(common, KIT="k"), 1.8, [0.2, 0.3])[0]]
+            for deck in decks:
+                with self.subTest(deck=deck.name):
+                    self.assertEqual(driven_twice(deck.read_text()), [])
+
+
+class Kick(unittest.TestCase):
+    def test_kicks_are_differences_of_their_own_reference_rows(self):
+        values = {"s0_r0": 0.8, "s1_r0": 0.81, "s0_r1": 0.8, "s1_r1": 0.822, "s0_r2": 0.8, "s1_r2": 0.7985,
+                  "s0_r3": 0.8, "s1_r3": 0.8005, "pd_before": 1.70, "pd_after": 1.68}
+        long, short, pd = modelbench.kick_figures(values)
+        self.assertAlmostEqual(long, 0.012, delta=1e-12)
+        self.assertAlmostEqual(short, -0.002, delta=1e-12)
+        self.assertAlmostEqual(pd, 0.02, delta=1e-12)
+        swapped = dict(values, s1_r0=0.822, s1_r1=0.81)
+        self.assertAlmostEqual(modelbench.kick_figures(swapped)[0], -0.012, delta=1e-12)
+
+    def test_missing_row_fails(self):
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.kick_figures({"s0_r0": 0.8, "s1_r0": 0.81})
+
+    def test_rows_sleep_as_the_chain_does(self):
+        rows = modelbench.kick_rows(466)
+        self.assertEqual(rows[0], (4, 486, []))
+        self.assertEqual(rows[1], (4, 486, [(0, 470)]))
+        self.assertEqual(rows[2], (4, 36, [(7, 20)]))
+        self.assertEqual(rows[3], (4, 36, []))
+
+
+def staircase(steps, decisions, vdd=1.8):
+    values = {}
+    for index, (step, tripped) in enumerate(zip(steps, decisions)):
+        values.update({f"c0_r{index}": 0.9 - step, f"c1_r{index}": 0.9, f"sat_r{index}": vdd if tripped else 0.0})
+    return values
+
+
+class Trip(unittest.TestCase):
+    steps = [0.20, 0.25, 0.30, 0.35, 0.40]
+
+    def test_bracket_of_a_known_staircase(self):
+        decisions = modelbench.trip_decisions(staircase(self.steps, [0, 0, 0, 1, 1]), 5, 1.8)
+        low, high = modelbench.trip_bracket(decisions)
+        self.assertAlmostEqual(low, 0.30, delta=1e-12)
+        self.assertAlmostEqual(high, 0.35, delta=1e-12)
+
+    def test_bracket_at_either_end(self):
+        self.assertAlmostEqual(modelbench.trip_bracket(list(zip(self.steps, [0, 1, 1, 1, 1])))[0], 0.20, delta=1e-12)
+        self.assertAlmostEqual(modelbench.trip_bracket(list(zip(self.steps, [0, 0, 0, 0, 1])))[1], 0.40, delta=1e-12)
+
+    def test_no_bracket_fails(self):
+        for decisions in ([0, 0, 0, 0, 0], [1, 1, 1, 1, 1], [0, 1, 0, 1, 1]):
+            with self.subTest(decisions=decisions), self.assertRaises(modelbench.BenchFailure):
+                modelbench.trip_bracket(list(zip(self.steps, decisions)))
+
+    def test_falling_staircase_fails(self):
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.trip_bracket(list(zip(reversed(self.steps), [0, 0, 0, 1, 1])))
+
+    def test_undecided_or_missing_row_fails(self):
+        values = staircase(self.steps, [0, 0, 0, 1, 1])
+        values["sat_r2"] = 0.9
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.trip_decisions(values, 5, 1.8)
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.trip_decisions(staircase(self.steps, [0, 0, 0, 1, 1]), 6, 1.8)
+
+    def test_finer_staircase_lies_inside_the_bracket(self):
+        drops = [0.2, 0.3, 0.4, 0.5]
+        decisions = list(zip([0.17, 0.26, 0.35, 0.44], [False, False, True, True]))
+        finer = modelbench.finer_drops(drops, decisions)
+        self.assertEqual(len(finer), modelbench.TRIP_ROWS)
+        self.assertAlmostEqual(finer[0], 0.3 + 0.1 / (modelbench.TRIP_ROWS + 1), delta=1e-12)
+        self.assertLess(finer[-1], 0.4)
+
+    def test_trip_above_the_finer_rows_is_found_with_the_first_bracket(self):
+        first = list(zip([0.30, 0.35, 0.40, 0.45], [False, False, True, True]))
+        finer = [(0.35 + 0.05 * (row + 1) / 9, False) for row in range(8)]
+        low, high = modelbench.trip_bracket(sorted(first + finer))
+        self.assertAlmostEqual(low, 0.35 + 0.05 * 8 / 9, delta=1e-12)
+        self.assertAlmostEqual(high, 0.40, delta=1e-12)
+
+    def test_trip_charge_takes_the_kick_off(self):
+        self.assertAlmostEqual(modelbench.trip_charge(0.35, 0.012, 0.6, 8e-6), (0.35 - 0.02) / 8e-6, delta=1e-6)
+        self.assertAlmostEqual(modelbench.trip_charge(0.35, 0.0, 0.6, 4e-6), 0.35 / 4e-6, delta=1e-6)
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.trip_charge(0.35, 0.0, 0.0, 8e-6)
+
+
+class Mismatch(unittest.TestCase):
+    def test_known_sigma(self):
+        self.assertAlmostEqual(modelbench.spread([1.0, 2.0, 3.0, 4.0]), (5 / 3) ** 0.5, delta=1e-12)
+        self.assertAlmostEqual(modelbench.spread([-2.0, 2.0]), 8 ** 0.5, delta=1e-12)
+
+    def test_too_few_or_garbled_samples_fail(self):
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.spread([1.0])
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.spread([1.0, float("nan"), 2.0])
+
+    def test_header_gets_mismatch_and_seed(self):
+        with tempfile.TemporaryDirectory() as folder:
+            header = Path(folder, "header.spice")
+            header.write_text("* tt\n.param MC_MM_SWITCH=0\n.option seed=1 \n.temp 27\n")
+            text = modelbench.mismatch_header(header, 7, folder).read_text()
+            self.assertIn(".param MC_MM_SWITCH=1\n", text)
+            self.assertIn(".option seed=7\n", text)
+            self.assertNotIn("seed=1", text)
+            header.write_text("* tt\n.temp 27\n")
+            with self.assertRaises(modelbench.BenchFailure):
+                modelbench.mismatch_header(header, 7, folder)
+
+
+class DeckText(unittest.TestCase):
+    def test_pulses_toggle_at_their_times(self):
+        text = modelbench.line("cmp", [(1e-6, 2e-6)], 4e-6, complement=False)
+        self.assertEqual(text.splitlines()[0], "VPCMP cmp_src 0 PWL(0.000000e+00 0 1.000000e-06 0 1.001000e-06 {vdd} "
+                                               "2.000000e-06 {vdd} 2.001000e-06 0)")
+
+    def test_touching_pulses_merge_and_reversed_ones_fail(self):
+        text = modelbench.line("pwr", [(0.0, 1e-6), (1e-6, 2e-6)], 4e-6)
+        self.assertEqual(text.splitlines()[0], "VPPWR pwr_src 0 PWL(0.000000e+00 {vdd} 2.000000e-06 {vdd} "
+                                               "2.001000e-06 0)")
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.line("pwr", [(2e-6, 1e-6)], 4e-6)
+
+    def test_levels_step_with_one_ns_edges(self):
+        self.assertEqual(modelbench.levels([(0.0, 1.7), (1e-6, 1.45), (2e-6, 1.7)]),
+                         "0 1.7 1.000000e-06 1.7 1.001000e-06 1.45 2.000000e-06 1.45 2.001000e-06 1.7")
+
+    def test_adopted_deck_takes_the_corner_and_drops_listed_cells(self):
+        with tempfile.TemporaryDirectory() as folder:
+            deck = Path(folder, "deck.sp")
+            deck.write_text('title\n.include "cells/core.spice"\n.include "cells/column.spice"\n'
+                            '.include "benches/wire.spice"\nV1 a 0 1\n.end\n')
+            settings = {"SIGNOFF_HEADER": "/h/header.spice", "SIGNOFF_NETLIST": "/h/cells.spice"}
+            lines = modelbench.adopt(deck, Path(folder, "run"), settings, ("core",)).read_text().splitlines()
+            self.assertEqual(lines[0], "title")
+            self.assertEqual(lines[2:4], [".include /h/header.spice", ".include /h/cells.spice"])
+            self.assertNotIn("core.spice", "\n".join(lines))
+            self.assertIn(f'.include "{ROOT / "cells" / "column.spice"}"', lines)
+            self.assertIn(f'.include "{ROOT / "benches" / "wire.spice"}"', lines)
+
+    def test_probes_into_a_drawn_cell_take_its_flat_names(self):
+        with tempfile.TemporaryDirectory() as folder:
+            cells = Path(folder, "cells.spice")
+            cells.write_text(".subckt core col x_l\nX2 x_l xl_side sky130_fd_pr__cap_mim_m3_1 l=14.8 w=5\n.ends\n")
+            deck = Path(folder, "deck.sp")
+            deck.write_text("title\nlet a = v(xcore.xl.side) - v(xcore.xs.side)\n.end\n")
+            settings = {"SIGNOFF_HEADER": "/h/header.spice", "SIGNOFF_NETLIST": str(cells)}
+            text = modelbench.adopt(deck, Path(folder, "run"), settings, ()).read_text()
+            self.assertIn("let a = v(xcore.xl_side) - v(xcore.xs.side)", text)
+
+    def test_parallel_fingers_fold_into_m(self):
+        text = (".subckt inv A VGND VNB VPB VPWR Y\n"
+                "X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
+                "X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
+                "X2 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n"
+                "X3 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u\n"
+                "X4 Y B VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
+                ".ends\n")
+        lines = modelbench.merged_fingers(text).splitlines()
+        self.assertEqual(lines[1], "X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u m=2")
+        self.assertEqual(lines[2], "X2 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u")
+        self.assertEqual(len(lines), 6)
+        self.assertEqual(lines[-1], ".ends")
+
+    @unittest.skipUnless(modelbench.KIT_LIBRARY.is_file(), "the kit's standard cells are not installed")
+    def test_kit_cells_are_copied_and_unknown_ones_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            text = modelbench.kit_cells(["sky130_fd_sc_hd__inv_1"], folder).read_text()
+            self.assertTrue(text.startswith(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y"))
+            self.assertTrue(text.rstrip().endswith(".ends"))
+            with self.assertRaises(modelbench.BenchFailure):
+                modelbench.kit_cells(["sky130_fd_sc_hd__nothing_1"], folder)
+
+
+def sequence(rows=2, release_gap=10e-6, row_time=9e-6, vdd=1.8, step=10e-9, swap=False):
+    """Waveforms of a chained row sequence: each row released release_gap before its read, with the row table's
+    openings at fixed offsets into the row. swap exchanges the first two rows' selects."""
+    lead = release_gap + 1e-6
+    table = {"cl_l": 1e-6, "hd_l": 2.2e-6, "cl_s": 4e-6, "hd_s": 5.2e-6}
+    stop = lead + rows * row_time + 1e-6
+    times = [index * step for index in range(int(stop / step) + 1)]
+
+    def pulses(spans):
+        return [vdd if any(start <= time < end for start, end in spans) else 0.0 for time in times]
+
+    starts = [lead + row * row_time for row in range(rows)]
+    waves = {"time": times}
+    for name, offset in table.items():
+        waves[name] = pulses([(start, start + offset) for start in starts])
+    waves["adc"] = pulses([(start + 5.4e-6, start + 5.6e-6) for start in starts] +
+                          [(start + 5.7e-6, start + 7.1e-6) for start in starts] +
+                          [(start + 7.2e-6, start + 8.7e-6) for start in starts])
+    for row, start in enumerate(starts):
+        release = start - release_gap
+        waves[f"sel{row}"] = pulses([(start, start + row_time - 0.2e-6)])
+        resets = [(release - 1e-6, release), (start + 1.05e-6, start + 2.075e-6), (start + 4.05e-6, start + 5.075e-6)]
+        waves[f"rst_b{row}"] = [vdd - value for value in pulses(resets)]
+    if swap:
+        waves["sel0"], waves["sel1"] = waves["sel1"], waves["sel0"]
+    return waves
+
+
+class Schedule(unittest.TestCase):
+    def test_edges_of_a_known_pulse(self):
+        found = modelbench.edges([0.0, 1.0, 2.0, 3.0, 4.0], [0.0, 0.0, 1.8, 1.8, 0.0], 0.9)
+        self.assertEqual(len(found), 2)
+        self.assertAlmostEqual(found[0][0], 1.5, delta=1e-12)
+        self.assertTrue(found[0][1])
+        self.assertAlmostEqual(found[1][0], 3.5, delta=1e-12)
+        self.assertFalse(found[1][1])
+
+    def test_rows_get_their_own_edges(self):
+        schedule = modelbench.row_schedule(sequence(), 2, 1.8)
+        first, second = schedule
+        self.assertAlmostEqual(second["start"] - first["start"], 9e-6, delta=2e-8)
+        self.assertAlmostEqual(first["start"] - first["release"], 10e-6, delta=2e-8)
+        self.assertAlmostEqual(first["cl_l"] - first["start"], 1e-6, delta=2e-8)
+        self.assertAlmostEqual(first["release_l"] - first["start"], 2.075e-6, delta=2e-8)
+        self.assertAlmostEqual(first["release_s"] - first["start"], 5.075e-6, delta=2e-8)
+        self.assertLess(first["s0"], first["s1"])
+        self.assertAlmostEqual(first["s1"] - first["start"], 7.1e-6, delta=2e-8)
+        self.assertAlmostEqual(first["s2"] - first["start"], 8.7e-6, delta=2e-8)
+
+    def test_captures_in_clocks(self):
+        times = {"release": 0.0, "cl_l": 482 * 62.5e-9, "release_l": 483 * 62.5e-9, "hd_l": 485 * 62.5e-9,
+                 "cl_s": 515 * 62.5e-9, "release_s": 516 * 62.5e-9, "hd_s": 518 * 62.5e-9}
+        long, short = modelbench.capture_clocks(times)
+        self.assertAlmostEqual(long, 480, delta=1e-9)
+        self.assertAlmostEqual(short, 30, delta=1e-9)
+
+    def test_rows_out_of_order_fail(self):
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.row_schedule(sequence(swap=True), 2, 1.8)
+
+    def test_missing_row_fails(self):
+        waves = sequence()
+        waves["sel1"] = [0.0] * len(waves["time"])
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.row_schedule(waves, 2, 1.8)
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.row_schedule(sequence(), 3, 1.8)
+
+    def test_waves_round_trip_and_garbled_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder, "waves.txt")
+            path.write_text(" time v(sel0) v(cl_l)\n 0 0 1.8\n 1e-9 1.8 0\n")
+            waves = modelbench.read_waves(path, ["sel0", "cl_l"])
+            self.assertEqual(waves["sel0"], [0.0, 1.8])
+            self.assertEqual(waves["cl_l"], [1.8, 0.0])
+            with self.assertRaises(modelbench.BenchFailure):
+                modelbench.read_waves(path, ["sel1"])
+            path.write_text(" time v(sel0)\n 0 0\n 1e-9 x\n")
+            with self.assertRaises(modelbench.BenchFailure):
+                modelbench.read_waves(path, ["sel0"])
+            with self.assertRaises(modelbench.BenchFailure):
+                modelbench.read_waves(Path(folder, "none.txt"), ["sel0"])
+
+
+CLOCK = 62.5e-9
+TIMES = {"release": 0.0, "cl_l": 482 * CLOCK, "release_l": 483 * CLOCK, "hd_l": 485 * CLOCK,
+         "cl_s": 515 * CLOCK, "release_s": 516 * CLOCK, "hd_s": 518 * CLOCK}
+
+
+class ChainLight(unittest.TestCase):
+    def setUp(self):
+        self.values = model.with_changes(model.Parameters(), dark_current=0.0)
+
+    def test_windows_end_eight_clocks_before_each_clamp(self):
+        (long_start, long_end, _), (short_start, short_end, _) = modelbench.row_light(
+            1e-13, TIMES, self.values, 0.0, lambda charge: 0.0)
+        self.assertEqual(long_start, 0.0)
+        self.assertAlmostEqual(long_end, 474 * CLOCK, delta=1e-15)
+        self.assertAlmostEqual(short_start, 483 * CLOCK, delta=1e-15)
+        self.assertAlmostEqual(short_end, 507 * CLOCK, delta=1e-15)
+
+    def test_window_charge_is_the_captures_charge(self):
+        current = 1e-13
+        (_, _, long), (_, _, short) = modelbench.row_light(current, TIMES, self.values, 0.0, lambda charge: 0.0)
+        self.assertAlmostEqual(long * 474 * CLOCK, current * 30e-3, delta=1e-22)
+        self.assertAlmostEqual(short * 24 * CLOCK, current * 30e-3 / 16, delta=1e-22)
+
+    def test_bench_dark_charge_is_taken_off(self):
+        current = 1e-13
+        (_, _, plain), _ = modelbench.row_light(current, TIMES, self.values, 0.0, lambda charge: 0.0)
+        (_, _, dark), _ = modelbench.row_light(current, TIMES, self.values, 1e-12, lambda charge: 0.0)
+        self.assertAlmostEqual((plain - dark) * 474, 1e-12 * 480, delta=1e-20)
+
+    def test_long_light_of_a_row_picked_short_is_capped(self):
+        current = 20 * 40000 * model.ELECTRON / 30e-3
+        (_, _, long), (_, _, short) = modelbench.row_light(current, TIMES, self.values, 0.0, lambda charge: 0.0)
+        self.assertAlmostEqual(long * 474 * CLOCK / model.ELECTRON, modelbench.LONG_CAP_WELLS * 40000, delta=1e-6)
+        self.assertAlmostEqual(short * 24 * CLOCK / model.ELECTRON, 20 * 40000 / 16, delta=1e-6)
+
+    def test_dark_row_has_no_light_and_too_little_charge_fails(self):
+        windows = modelbench.row_light(0.0, TIMES, self.values, 1e-12, lambda charge: 0.0)
+        self.assertEqual([window[2] for window in windows], [0.0, 0.0])
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.row_light(1e-16, TIMES, self.values, 1e-10, lambda charge: 0.0)
+
+
+class ChainReads(unittest.TestCase):
+    schedule = [{"cl_l": 35.75e-6}, {"cl_l": 44.4e-6}]
+
+    def values(self, **changes):
+        values = {"cl_l_first": 35.752e-6, "s0_r0": 0.79, "s1_r0": 0.81, "sat_r0": 0.0,
+                  "s0_r1": 0.79, "s1_r1": 0.85, "sat_r1": 1.8}
+        values.update(changes)
+        return values
+
+    def test_rows_give_their_differences_and_picks(self):
+        reads = modelbench.chain_reads(self.values(), self.schedule, 1.8)
+        self.assertAlmostEqual(reads[0][0], 0.02, delta=1e-12)
+        self.assertTrue(reads[0][1])
+        self.assertAlmostEqual(reads[1][0], 0.06, delta=1e-12)
+        self.assertFalse(reads[1][1])
+
+    def test_shifted_edges_undecided_or_missing_rows_fail(self):
+        for changes in (dict(cl_l_first=35.8e-6), dict(sat_r1=0.9)):
+            with self.subTest(**changes), self.assertRaises(modelbench.BenchFailure):
+                modelbench.chain_reads(self.values(**changes), self.schedule, 1.8)
+        values = self.values()
+        del values["s1_r1"]
+        with self.assertRaises(modelbench.BenchFailure):
+            modelbench.chain_reads(values, self.schedule, 1.8)
+
+    def test_core_view_from_the_cells_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder, "cells.spice")
+            path.write_text(".subckt core col x_l\nXL vdd vss col x_l bus vcl a b c d e f cdsbank\n.ends\n")
+            self.assertEqual(modelbench.core_view(path), "schematic")
+            path.write_text(".subckt core col x_l\nX2 x_l xl_side sky130_fd_pr__cap_mim_m3_1 l=14.8 w=5\n.ends\n")
+            self.assertEqual(modelbench.core_view(path), "extracted")
+            path.write_text(".subckt ota a b\n.ends\n")
+            with self.assertRaises(modelbench.BenchFailure):
+                modelbench.core_view(path)
 
 
 @unittest.skipUnless(shutil.which("ngspice"), "ngspice is not installed")
@@ -218,6 +642,22 @@ class Runs(unittest.TestCase):
     def test_missing_value_fails(self):
         with self.assertRaises(modelbench.BenchFailure):
             modelbench.run(self.deck("rc_silent.sp"), ["half"])
+
+
+class Logs(unittest.TestCase):
+    def test_stepping_that_recovers_is_no_failure(self):
+        text = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                "Note: Starting true gmin stepping\nNote: True gmin stepping completed\nhalf = 1e-6\n")
+        self.assertIsNone(modelbench.log_problem(text))
+
+    def test_stepping_that_never_recovers_fails(self):
+        text = "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+        self.assertEqual(modelbench.log_problem(text), "Warning: Dynamic gmin stepping failed")
+
+    def test_failed_measure_and_errors_fail(self):
+        self.assertIn("failed", modelbench.log_problem("half = 1\nmeasure half failed\n"))
+        self.assertEqual(modelbench.log_problem("Error: unknown subckt\n"), "Error: unknown subckt")
+        self.assertIsNotNone(modelbench.log_problem("no such vector v(x)\n"))
 
 
 class Command(unittest.TestCase):
