@@ -1,3 +1,5 @@
+import dataclasses
+import json
 import math
 import os
 import re
@@ -27,10 +29,12 @@ LEFTOVER = re.compile(r"@[A-Z]+@")
 # The one colbias instance of every model deck. The decks fill in sleep too, for a standby port.
 COLBIAS = "XBIAS {supply} 0 iref vbn vbnc vbp vbpc vcl vth {sleep} colbias"
 
+PARAMETERS_FILE = "model_parameters.json"  # the model's parameters at the corner, for the datasheet's curves
+
 # CORE DECK ROWS
 CORE_CLOCKS = 144
 PD_STEP = 0.25  # pd step of the gain rows, V
-PD_BOTTOM = 0.0  # pd of the bottomed row, V
+PD_BOTTOM = -0.18  # pd of the bottomed row, V, where the bench photodiode's taper holds a saturated node
 # (pd drop in front of bank L, the same in front of bank S, bank S read first) of each row, None for pd at
 # PD_BOTTOM: still and stepped with bank L read first, then as a short pick is read, bank L bottomed so that the
 # comparator trips and bank S still, stepped and bottomed. Mismatch samples run the first two.
@@ -981,7 +985,7 @@ def measure(settings):
     sources["output_offset_mv"] = "model_core.sp, bank L's delivered S1 - S0 with pd still"
     sources["k_eff_short"] = "model_core.sp, bank S's delivered step read first, as a short pick"
     sources["short_offset_mv"] = "model_core.sp, bank S's delivered S1 - S0 read first with pd still"
-    sources["clip_mv"] = "model_core.sp, bank S's delivered S1 - S0 with pd driven to 0 V"
+    sources["clip_mv"] = "model_core.sp, bank S's delivered S1 - S0 with pd driven to the saturated photodiode's -0.18 V"
     mismatch = [core_figures(values, 2) for values in sample_results]
     offset_fpn = spread([figure["offset_column_mv"] for figure in mismatch])
     bank_mismatch = spread([figure["mismatch_pct"] for figure in mismatch])
@@ -1020,6 +1024,7 @@ def measure(settings):
         trip_e=trip_e,
         clip_v=bank["clip"],
     ).check()
+    (folder / PARAMETERS_FILE).write_text(json.dumps(dataclasses.asdict(parameters), indent=1) + "\n")
 
     # CHAINED TRANSIENT
     points = model.transfer_points(parameters)

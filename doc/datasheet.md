@@ -47,34 +47,75 @@ sampling edges.
 | orst, orst_b | digital in | holds the buffer input at vcl |
 | oph1, oph2 | digital in | output phases; the pick logic routes them to the banks |
 
+## colbias and its standby
+
+colbias serves the whole array: the bias lines, vcl (4/9 vdd, filtered at 7 kHz and buffered into 0.44 nF) and vth,
+which two replicas of the pixel follower set one well above vcl. It draws about 2.1 mA while awake. The sequencer's
+bias_sleep puts it in standby whenever the array sleeps. Standby cuts the feed of the line diodes, so every line
+and every tail hung from vbn stops, while the 1 uA reference, its filter and the vcl filter stay on and the
+threshold loop's capacitor floats. colbias wakes 96 clocks (6 us) ahead of each pwr rising edge, which brings vth
+back within about 0.1 mV by the comparator edge. On silicon it is then awake 221 clocks of each 30,108-clock row.
+In benches the 13-clock mid-row sleep is shorter than that lead, so colbias stays awake through every compressed
+row, and the wake bench shows the standby on silicon timing with two 1.875 ms sleeps.
+
+| Port | Direction | Function |
+|---|---|---|
+| iref | current in | 1 uA reference |
+| vbn, vbnc, vbp, vbpc | bias out | sink, cascode and buffer bias lines of every column |
+| vcl, vth | bias out | clamp level and comparator threshold |
+| sleep | digital in | standby while high, from the sequencer's bias_sleep |
+
+## Sequencer ports
+
+| Port | Direction | Function |
+|---|---|---|
+| clk, rst_n | in | 16 MHz clock, asynchronous reset released through one flop |
+| start | in | reads one frame, taken from the second clock edge after rst_n rises |
+| sat | in | comparator latch, sampled one clock after cmp |
+| pwr, park, sel, rst_b, cl_l, hd_l, cl_s, hd_s, cmp, orst, oph1, oph2, adc | out | row table of the read row |
+| row_addr | out | row being read, for the array's select and reset decoders |
+| frame_addr, frame_rst | out | row whose frame reset is held, released on the falling edge of frame_rst |
+| long_first | out | S1 is the long sample |
+| bias_sleep, busy | out | colbias standby, frame in progress |
+
 ## Main curves
 
 ![Column transfer curve](transfer.png)
 
-The delivered sample against photocurrent, with the model's curve and the transistors' reads from the model bench.
-Below the seam (about 200 fA on silicon) the long sample is delivered, above it the short one.
+The delivered sample against photocurrent at tt. The line is the model with the parameters that the model bench
+took from its own block runs at tt. The markers are the transistors' reads, eight rows of one chained transient of
+the whole column with the extracted core, the sequencer in co-simulation and the comparator deciding, with points
+at 0.9 and 1.1 of the measured seam. Below the seam the long sample is delivered, above it the short one.
 
 ![SNR against photocurrent](snr.png)
 
-The model's SNR with the read-noise, FPN and bank-mismatch budgets, with the dip where the merge moves to the short
-capture.
+The model's SNR at each corner with that corner's block-simulated parameters. The dip at the seam is larger than
+10 log10(16), because the short capture's read noise and offset count against a signal 16 times smaller.
+
+## Figures at each corner
+
+<!-- TABLES BEGIN -->
+<!-- TABLES END -->
+
+Every figure above comes from the whole run named in its first line. The model parameters are block runs of the
+model bench, on the schematic pixel and banks and on the extracted core where a deck instantiates it (the chained
+transient, the core deck and the trip staircase). The current figures come from the whole-column bench (extracted
+core) and the powerdown bench (extracted core). The read noise is an estimate from .noise plus sampled kT/C, because
+ngspice has no periodic noise analysis. The energy of a pixel read counts one silicon row: the column reads for 139
+clocks and sleeps for the rest, and colbias is awake for 221 clocks and in standby for the rest.
 
 ## Dark current and temperature
 
+![Dark share against temperature](darkshare.png)
+
 The photodiode is the kit's nwell-to-pwell junction, 3 um square, and a MIM unit makes up the 16 fF node. Its own
-leakage out of pd and the reset pfet's drain leakage into pd nearly cancel, so the node's net current is small and
-changes sign along the swing. At ff_hot it is about +30 fA at vdd and -21 fA 40 mV lower, against the corner's dark
-current of 40 fA. The pixel bench runs a pixel in real time with silicon's currents and gives these dark shares of
-the 40000 e- well:
-
-| Corner | Long capture (30 ms) | Short capture (1.875 ms) |
-|---|---|---|
-| tt, 27 C | 1.19 % | 0.07 % |
-| ss_cold, 0 C | 0.15 % | 0.01 % |
-| ff_hot, 70 C | 16.5 % | 3.44 % |
-
-The long capture keeps its range over the whole temperature range. Most of the short capture's dark charge at 70 C
-is the forward current that drains the reset kick (pd is released 20 to 30 mV above vdd).
+leakage out of pd and the reset pfet's drain leakage into pd nearly cancel, and the drain wins: a dark pixel's net
+node current flows into pd at every corner, about -21 fA at 70 C, and would hold the darkest signals at the reset
+level if it were alone. The curve is that net current of a held dark pixel swept from 0 to 70 C (darktemp bench, a
+dark pixel's pd held at vdd - 40 mV). The corner's dark current of the bench photodiode model (0.3, 2 and 40 fA at
+0, 27 and 70 C) flows the other way and is larger, so the pixel bench, which runs a pixel in real time with both,
+gives the positive dark shares in the table above. The long capture keeps most of its range over the whole
+temperature range.
 
 ## Saturated pixels
 
