@@ -363,3 +363,62 @@ is still open is also a row in signoff/pending.
   slots). Attempt 3: guarded and fenced lanes with 7 um and then 5 um units (36.8 to 49.3 fF, 45.7 fF kept).
 - Open: the row is out of reach while the banks share one common-centroid column at a 10 um pitch. A second
   metal column for the held nodes, or units stacked two a slot, would shorten the lanes and has not been drawn.
+
+## colbias standby
+
+- Seen: wake bench at tt, first standby. refclf was 2.2 mV low after each wake, and vcl drifted 0.2 to 0.3 mV through
+  the row. Cause: the reference follower's input channel holds about 40 fC of gate charge on refclf, and cutting
+  and restoring its tail pulled that charge through the 7 kHz filter (22 us). Fix: a twin of the input device that
+  runs only in standby, at the same gate-source voltage and drain level (0.1 mV left).
+- Seen: with colbias alone on lumped line loads at tt, vthref was still 6 mV low at the comparator edge with a
+  32-clock lead. Cause: vg1 was pulled to vdd in standby and the loop's 2 uA tail slews its 4 pF back at 0.5 V/us.
+  Fix: vg1 is cut from the pair by a small switch and floats on its capacitor, the two current copies are cut at
+  their sources, and the lead is 96 clocks.
+- Seen: biasstab at tt, vth - vcl moved from 0.2543 V to 0.25466 V with switches at the copies' drains. The cause
+  was not found. Fix: the switches at the sources (0.25425 V).
+- Seen: with both ends of RTH cut, vthref rose 0.2 V over the sleep. Cause: the vth buffer's 400 um2 input gate
+  couples its collapsing source into the held node. Fix: no hold, vthref recovers through RTH within the lead.
+- Seen: wake bench at ss_cold, wake_us read the whole window. Cause: the operating point with colbias's held nodes
+  floating did not converge and fell back to a transient one. Fix: the wake and powerdown benches start colbias awake
+  and put it to sleep in the transient.
+- Seen: at the ff_hot crossing with high RC, the standby threshold figure read 1.19 mV, and 0.89 mV with colbias
+  never asleep. Cause: vth lags vcl's kick at the column wake through RTH whether colbias slept or not. Fix: the
+  figure is taken against a second run with colbias awake (0.28 mV).
+- Seen: the logic bench's count of colbias's awake clocks on silicon timing was 157 a row, not 221. Cause: the
+  sequencer's BIAS_LEAD was still at its first value of 32 clocks while colbias needs 96. Fix: 96 in the sequencer
+  and its testbench.
+
+## Overlapped frames
+
+- Seen: with a 138-clock compressed row the frame release lands on clock 86 of row r + 4, the S0 edge. Fix: the
+  sequencer adds the fewest idle clocks after S2 that move the release off every sampling and cmp edge (one when
+  compressed, none on silicon).
+- Seen: oph1 and oph2 fell half a clock after orst took the bus back at clocks 112 and 138. Fix: the banks open
+  half a clock after S1 and S2, before orst, and the logic bench checks break before make.
+- Seen: the nine-row column run took 11 min 52 s at tt with a 4 ns step limit. Fix: a 40 ns d_cosim delay and a
+  32 ns step limit (232 s). The samples moved by up to 0.7 mV between step limits of 4, 16 and 32 ns, and the pick,
+  settling and current figures did not change.
+- Seen: with two release flops after rst_n, the benches' start at 160 ns was lost. Fix: one release flop. A start
+  must come at least one clock edge after rst_n rises.
+
+## Model on the chained column
+
+- Seen: model_agreement was 33.9 % at tt on the first chained run, where the both-saturated row gave 577.3 mV against
+  a 503.9 mV clip. Cause: the bank deck drove pd from vdd - 0.1 V while the pixel resets to 1.834 V, and the block
+  decks drove the row lines through 1 kOhm, while the array's kit buffers with 319 pixels on each row line give
+  faster edges and more charge onto pd. Fix: the driven decks hold pd at the reset level taken from the pixel ramp,
+  the pixel and kick decks drive their row lines with a buf_4 and the 319-pixel row load, and short picks use bank
+  S's gain and offset read first with the comparator tripped.
+- Seen: the long capture's select offset is 22.3 mV delivered at tt (19.2 at ss_cold, 27.5 at ff_hot), about twice
+  the plan's figure. pd steps by 43 mV when a row released deselected is selected. The model carries it.
+- Seen: the chained transient took 451 s at tt. Cause: each parallel finger of the kit's line drivers was its own
+  instance, about 600 of the deck's 1000 transistors. Fix: identical fingers folded into one instance with m, and a
+  20 ns step limit (205 s).
+- Seen: after the row table's sleep was added to the core deck, static pwr, park and sel sources still held those
+  lines. Fix: the static sources removed, and a test checks that no control line fights a static source.
+- Seen: at ff_hot the trip search ran off its bracket. Cause: the trip lay between the last fine row and the coarse
+  row above it. Fix: the search brackets on both staircases' rows. Two tt runs with different staircases gave
+  0.972 and 1.0015 of the well, so the comparator's decision depends on the rows before it by about 3 % of the well.
+- Open: at ff_hot the chained column's short picks read 2.2 to 2.7 mV below the model and the both-saturated row
+  3.5 mV above the core deck's clip, 1.37 % of the 255 mV full swing against 1 %. Holding the clip row's pd at
+  -0.18 V instead of 0 V changed nothing. The row is listed in signoff/pending.
