@@ -156,14 +156,19 @@ signoff/pending until then.
      - vth - vcl comes from two replicas of the pixel follower stepped by 2/9 vdd in colbias. Each column samples
        vth onto its own copy of C_H as bank L holds, so both comparator inputs are held nodes of equal
        capacitance. A 2/1 input pair brings the offset to 4 mV sigma.
-     - ``seam_threshold``, ``seam_trip``, ``seam_room_low`` and ``seam_room_high`` (all 320 comparators deciding)
-       and ``comparator_offset`` (30 samples). On the extracted core the seam rows miss at ss_cold and ff_hot and
-       are listed in signoff/pending, as is the model's half.
+     - ``seam_threshold``, ``seam_trip``, ``seam_room_low`` and ``seam_room_high`` (all 320 comparators deciding,
+       the figures computed by aurcol/seam.py from the bisection's trials) and ``comparator_offset`` (30 samples).
+       On the extracted core the seam rows miss at ss_cold and ff_hot. They are listed in signoff/pending, with
+       the analysis and three attempts in doc/notes.md (a replica that steps by a voltage cannot follow the node's
+       capacitance). The model takes the trip from its own staircase of comparator decisions and reads
+       ``model_agreement`` with points at 0.9 and 1.1 of it, the comparator deciding.
    * - 19
      - The model took read noise, FPN and bank mismatch as fixed figures, not from block runs at its corner.
      - serious
-     - Next piece of work.
-     - Listed in signoff/pending (``model_parameters``).
+     - The model bench runs the noise deck through aurcol/noise.py, 10 fixed-seed mismatch samples of a short core
+       deck, the pixel ramp, the node sweep, the select-edge deck and a comparator staircase at its corner.
+     - The model bench prints each parameter with the deck that made it. ``model_agreement`` at every corner; at
+       ff_hot it misses (1.37 %) and is listed.
    * - 20
      - The vcl buffer's heaviest load is the parked array (400 to 580 pF), where the old buffer kept 54.5 deg.
      - serious
@@ -173,14 +178,17 @@ signoff/pending until then.
    * - 21
      - colbias draws more than a milliampere at all times and no figure showed it.
      - serious
-     - row_current carries colbias's supply current over 320. The standby is the next piece of work.
-     - ``row_current`` (the column bench prints ``column_current_ua`` and ``bias_share_ua``), and the powerdown
-       bench's ``array_sleep_na_per_column``. The standby is listed.
+     - row_current carries colbias's supply current over 320. colbias stands by whenever the array sleeps, driven
+       by the sequencer's bias_sleep, and wakes 96 clocks ahead of each pwr rising edge.
+     - ``row_current``, ``array_sleep_current`` (stretch, every corner), ``wake_up`` with colbias waking from
+       standby on silicon timing, ``standby_clamp_level`` and ``standby_threshold``. The datasheet's power table
+       gives the energy of a pixel read from the same run.
    * - 22
      - The select edge kicks the photodiode into the long capture only.
      - minor
-     - Next piece of work (the model carries it).
-     - Listed with the model's parameters.
+     - The model carries the long capture's offset, measured by its select-edge deck at each corner (22.3 mV
+       delivered at tt).
+     - ``model_agreement`` on eight rows of one chained transient with the row sequence.
    * - 23
      - The kit's n+ junctions leak several times more than its p+ junctions, so x_l lost 1.3 mV over the real
        1.88 ms hold at ff_hot.
@@ -202,8 +210,8 @@ signoff/pending until then.
    * - 26
      - orst and the output phases overlap at clocks 112 and 138, against the sequencer's comment.
      - minor
-     - Next piece of work.
-     - Listed with the sequencer.
+     - The bank outputs open half a clock after S1 and S2, before orst takes the bus back.
+     - ``logic_bench`` checks the edges and break before make in both modes.
    * - 27
      - A replica junction that follows pd and is multiplied by 999 also multiplies gmin and its capacitance.
      - serious
@@ -225,10 +233,14 @@ signoff/pending until then.
    * - 30
      - A model bench with 60 mismatch runs would take 33 to 70 minutes a corner.
      - serious
-     - Next piece of work.
-     - Listed with the model's parameters.
+     - Nominal block runs, 10 mismatch samples of a short core deck, and the transfer points as eight rows of one
+       chained transient with folded driver fingers.
+     - The model bench prints ``cpu_minutes`` (6.1 to 7.2 at the three corners in its block runs). The planted fault
+       ``pixel_node_cap`` aims at the pixel bench.
    * - 31
      - The frame release at row r + 16 exists only on silicon.
      - minor
-     - Next piece of work.
-     - Listed (``frame_overlap``).
+     - The sequencer derives the lead rows and the release clock from its parameters (row r + 16 at clock 1742 on
+       silicon) and adds one idle clock to the compressed row, which moves the release to clock 90 of row r + 4.
+     - ``logic_bench`` in both modes, and ``column_overlap`` (the column bench's pixel released during the read of
+       an earlier row).
