@@ -1,4 +1,4 @@
-"""Output buffer loop margins and settling from the stability bench's sweeps and step response."""
+"""Output buffer loop margins from the stability bench's sweeps, and its settling from the settle bench's step response."""
 
 import os
 import sys
@@ -25,22 +25,20 @@ def settling(times, output, step, clip, following, band):
     return settle, recover
 
 
-def main(arguments):
+def folder_of(arguments, command):
     if arguments:
-        folder = Path(arguments[0])
-    elif "SIGNOFF_DIR" in os.environ:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        print("usage: python3 -m aurcol.stability [run folder], or with SIGNOFF_DIR set", file=sys.stderr)
-        return 2
+        return Path(arguments[0])
+    if "SIGNOFF_DIR" in os.environ:
+        return Path(os.environ["SIGNOFF_DIR"])
+    raise BenchError(f"usage: python3 -m {command} [run folder], or with SIGNOFF_DIR set")
+
+
+def main(arguments):
     try:
+        folder = folder_of(arguments, "aurcol.stability")
         loaded = read_loop(folder / "loop_adc.txt")
         phase_margin, crossing = margin(loaded)
         phase_margin_light, _ = margin(read_loop(folder / "loop_light.txt"))
-        found = values((folder / "run.log").read_text(errors="replace"), TIMES)
-        times, traces = read_columns(folder / "settle.txt", ["v(aout2)"])
-        settle, recover = settling(times, traces["v(aout2)"], found["step_s"], found["clip_s"], found["next_s"],
-                                   found["settle_band_v"])
     except (OSError, BenchError, WaveformError) as error:
         print(f"stability figures: {error}", file=sys.stderr)
         return 1
@@ -48,6 +46,19 @@ def main(arguments):
     print(f"ugf_mhz = {crossing / 1e6:.4g}")
     print(f"dc_gain_db = {dc_gain_db(loaded):.4g}")
     print(f"phase_margin_light_deg = {phase_margin_light:.4g}")
+    return 0
+
+
+def settle_main(arguments):
+    try:
+        folder = folder_of(arguments, "aurcol.settle")
+        found = values((folder / "run.log").read_text(errors="replace"), TIMES)
+        times, traces = read_columns(folder / "settle.txt", ["v(aout2)"])
+        settle, recover = settling(times, traces["v(aout2)"], found["step_s"], found["clip_s"], found["next_s"],
+                                   found["settle_band_v"])
+    except (OSError, BenchError, WaveformError) as error:
+        print(f"settle figures: {error}", file=sys.stderr)
+        return 1
     print(f"settle_us = {settle * 1e6:.4g}")
     print(f"recover_us = {recover * 1e6:.4g}")
     return 0

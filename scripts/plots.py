@@ -77,6 +77,7 @@ def transfer_curve(points, parameters, source, out):
         axis.plot([p[1] * 1e15 for p in chosen], [p[3] * 1e3 for p in chosen], marker, markersize=4, label=name)
     axis.axvline(seam * 1e15, color="gray", linestyle=":", label=f"seam {seam * 1e15:.0f} fA")
     axis.set_xscale("symlog", linthresh=100)
+    axis.set_xlim(left=0)
     axis.set_xlabel("photocurrent on silicon (fA)")
     axis.set_ylabel("delivered S1 - S0 (mV)")
     axis.set_title("Column transfer curve, " + source, fontsize=7)

@@ -59,15 +59,31 @@ def test_stability_command(tmp_path, capsys):
     assert found["phase_margin_light_deg"] == pytest.approx(exact([1e3, 2e6], 1000.0)[0], abs=0.2)
     assert found["dc_gain_db"] == pytest.approx(60.0, abs=0.01)
     assert found["ugf_mhz"] == pytest.approx(exact([1e3, 1e6], 1000.0)[1] / 1e6, rel=0.01)
+    assert "settle_us" not in found
+
+
+def test_settle_command(tmp_path, capsys):
+    write_run(tmp_path)
+    assert stability.settle_main([str(tmp_path)]) == 0
+    found = printed(capsys.readouterr().out)
     assert found["settle_us"] == pytest.approx(0.05 * math.log(0.3 / BAND), rel=0.01)
+    assert found["recover_us"] == pytest.approx(0.08 * math.log(0.3 / BAND), rel=0.01)
 
 
-@pytest.mark.parametrize("absent", ["loop_adc.txt", "loop_light.txt", "settle.txt", "run.log"])
+@pytest.mark.parametrize("absent", ["loop_adc.txt", "loop_light.txt"])
 def test_stability_missing_input_fails(tmp_path, capsys, absent):
     write_run(tmp_path)
     (tmp_path / absent).unlink()
     assert stability.main([str(tmp_path)]) != 0
     assert "phase_margin" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("absent", ["settle.txt", "run.log"])
+def test_settle_missing_input_fails(tmp_path, capsys, absent):
+    write_run(tmp_path)
+    (tmp_path / absent).unlink()
+    assert stability.settle_main([str(tmp_path)]) != 0
+    assert "settle_us" not in capsys.readouterr().out
 
 
 def test_stability_garbled_sweep_fails(tmp_path, capsys):
