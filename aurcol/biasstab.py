@@ -1,11 +1,10 @@
 """Phase margins of the colbias loops from the biasstab bench's sweeps."""
 
-import os
 import sys
 from pathlib import Path
 
 from aurcol.loop import margin, read_loop
-from aurcol.waveform import WaveformError
+from aurcol.waveform import WaveformError, run_folder
 
 SWEEPS = {
     "vcl_pm_heavy_deg": "loop_vcl_heavy.txt",
@@ -23,14 +22,8 @@ def margins(folder):
 
 
 def main(arguments):
-    if arguments:
-        folder = Path(arguments[0])
-    elif "SIGNOFF_DIR" in os.environ:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        print("usage: python3 -m aurcol.biasstab [run folder], or with SIGNOFF_DIR set", file=sys.stderr)
-        return 2
     try:
+        folder = run_folder(arguments, "aurcol.biasstab")
         found = margins(folder)
     except (OSError, WaveformError) as error:
         print(f"biasstab figures: {error}", file=sys.stderr)

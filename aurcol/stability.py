@@ -1,12 +1,10 @@
 """Output buffer loop margins from the stability bench's sweeps, and its settling from the settle bench's step response."""
 
-import os
 import sys
-from pathlib import Path
 
 from aurcol.logread import BenchError, values
 from aurcol.loop import dc_gain_db, margin, read_loop
-from aurcol.waveform import WaveformError, read_columns, settle_time, value_at
+from aurcol.waveform import WaveformError, read_columns, run_folder, settle_time, value_at
 
 SETTLED_BEFORE = 2e-9  # each settled level is read this long before its window ends
 TIMES = ["step_s", "clip_s", "next_s", "settle_band_v"]
@@ -25,17 +23,9 @@ def settling(times, output, step, clip, following, band):
     return settle, recover
 
 
-def folder_of(arguments, command):
-    if arguments:
-        return Path(arguments[0])
-    if "SIGNOFF_DIR" in os.environ:
-        return Path(os.environ["SIGNOFF_DIR"])
-    raise BenchError(f"usage: python3 -m {command} [run folder], or with SIGNOFF_DIR set")
-
-
 def main(arguments):
     try:
-        folder = folder_of(arguments, "aurcol.stability")
+        folder = run_folder(arguments, "aurcol.stability")
         loaded = read_loop(folder / "loop_adc.txt")
         phase_margin, crossing = margin(loaded)
         phase_margin_light, _ = margin(read_loop(folder / "loop_light.txt"))
@@ -51,7 +41,7 @@ def main(arguments):
 
 def settle_main(arguments):
     try:
-        folder = folder_of(arguments, "aurcol.settle")
+        folder = run_folder(arguments, "aurcol.settle")
         found = values((folder / "run.log").read_text(errors="replace"), TIMES)
         times, traces = read_columns(folder / "settle.txt", ["v(aout2)"])
         settle, recover = settling(times, traces["v(aout2)"], found["step_s"], found["clip_s"], found["next_s"],

@@ -1,11 +1,9 @@
 """Wake-up times of the column and its output buffer from the wake bench's waveform."""
 
-import os
 import sys
-from pathlib import Path
 
 from aurcol.logread import BenchError, values
-from aurcol.waveform import WaveformError, read_columns, settle_time, value_at
+from aurcol.waveform import WaveformError, read_columns, run_folder, settle_time, value_at
 
 SETTLED_BEFORE = 10e-9  # the settled level is read this long before a window ends
 TIMES = ["row_start_s", "sleep_start_s", "mid_start_s", "band_v"]
@@ -64,14 +62,8 @@ def standby_figures(times, traces, awake_times, awake, cl_l_open, cl_s_open, com
 
 
 def main(arguments):
-    if arguments:
-        folder = Path(arguments[0])
-    elif "SIGNOFF_DIR" in os.environ:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        print("usage: python3 -m aurcol.wake [run folder], or with SIGNOFF_DIR set", file=sys.stderr)
-        return 2
     try:
+        folder = run_folder(arguments, "aurcol.wake")
         found = values((folder / "run.log").read_text(errors="replace"), TIMES + EDGES)
         times, traces = read_columns(folder / "wake.txt", TRACES)
         figures = wake_figures(times, traces, found["row_start_s"], found["sleep_start_s"], found["mid_start_s"],

@@ -1,6 +1,7 @@
 """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
 
 import math
+import os
 from pathlib import Path
 
 
@@ -74,3 +75,12 @@ def settle_time(times, errors, band, start, end):
     following = last + 1
     share = (errors[last] - band) / (errors[last] - errors[following])
     return times[last] + share * (times[following] - times[last]) - start
+
+
+def run_folder(arguments, command):
+    """The run folder given on the command line, or signoff's SIGNOFF_DIR."""
+    if arguments:
+        return Path(arguments[0])
+    if "SIGNOFF_DIR" in os.environ:
+        return Path(os.environ["SIGNOFF_DIR"])
+    raise WaveformError(f"usage: python3 -m {command} [run folder], or with SIGNOFF_DIR set")

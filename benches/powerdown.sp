@@ -34,7 +34,7 @@ XBIAS vddb 0 iref vbn vbnc vbp vbpc vcl vth sleep colbias
 
 * LINE DRIVERS
 * Power-down as at the end of a row: pwr off, park on, sel off, banks holding, bus held at vcl. colbias is awake
-* at first, as in the lead before a row, and sleeps from tsleep, so the column is read both ways. An operating point
+* at first, as in the wake time before a row, and sleeps from tsleep, so the column is read both ways. An operating point
 * with colbias asleep leaves its held nodes floating and fails at ss_cold.
 .subckt driver in out out_b vdd vss
 XB in vss vss vdd vdd out sky130_fd_sc_hd__buf_2

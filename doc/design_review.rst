@@ -240,7 +240,7 @@ signoff/pending until then.
    * - 31
      - The frame release at row r + 16 exists only on silicon.
      - minor
-     - The sequencer derives the lead rows and the release clock from its parameters (row r + 16 at clock 1742 on
+     - The sequencer derives the number of lead-in rows and the release clock from its parameters (row r + 16 at clock 1742 on
        silicon) and adds one idle clock to the compressed row, which moves the release to clock 90 of row r + 4.
      - ``logic_bench`` in both modes, and ``column_overlap`` (the column bench's pixel released during the read of
        an earlier row).

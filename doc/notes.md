@@ -373,11 +373,11 @@ is still open is also a row in signoff/pending.
 - Seen: with colbias alone on lumped line loads at tt, vthref was still 6 mV low at the comparator edge with a
   32-clock lead. Cause: vg1 was pulled to vdd in standby and the loop's 2 uA tail slews its 4 pF back at 0.5 V/us.
   Fix: vg1 is cut from the pair by a small switch and floats on its capacitor, the two current copies are cut at
-  their sources, and the lead is 96 clocks.
+  their sources, and colbias wakes 96 clocks ahead.
 - Seen: biasstab at tt, vth - vcl moved from 0.2543 V to 0.25466 V with switches at the copies' drains. The cause
   was not found. Fix: the switches at the sources (0.25425 V).
 - Seen: with both ends of RTH cut, vthref rose 0.2 V over the sleep. Cause: the vth buffer's 400 um2 input gate
-  couples its collapsing source into the held node. Fix: no hold, vthref recovers through RTH within the lead.
+  couples its collapsing source into the held node. Fix: no hold, vthref recovers through RTH within those 96 clocks.
 - Seen: wake bench at ss_cold, wake_us read the whole window. Cause: the operating point with colbias's held nodes
   floating did not converge and fell back to a transient one. Fix: the wake and powerdown benches start colbias awake
   and put it to sleep in the transient.
