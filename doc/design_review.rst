@@ -235,7 +235,7 @@ signoff/pending until then.
      - serious
      - Nominal block runs, 10 mismatch samples of a short core deck, and the transfer points as eight rows of one
        chained transient with folded driver fingers.
-     - The model bench prints ``cpu_minutes``, 5.3 to 5.5 at the three corners in the clean-clone run of 7150aa6.
+     - The model bench prints ``cpu_minutes``, 4.85 to 5.09 at the three corners in the clean-clone run of 4a52b46.
        The planted fault ``pixel_node_cap`` aims at the pixel bench.
    * - 31
      - The frame release at row r + 16 exists only on silicon.
