@@ -2,10 +2,8 @@
 """Draws the datasheet's curves and writes its generated tables from the last whole sign-off run. Both are generated."""
 
 import argparse
-import datetime
 import json
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -17,6 +15,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from aurcol import darktemp, model  # noqa: E402
 from aurcol.logread import BenchError, values  # noqa: E402
+
+import results  # noqa: E402  (scripts/results.py, beside this script)
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 BEGIN, END = "<!-- TABLES BEGIN -->", "<!-- TABLES END -->"
@@ -181,12 +181,9 @@ def main():
     arguments = parser.parse_args()
     run = Path(arguments.run)
     try:
-        report = json.loads((run / "report.json").read_text())
-        commit = subprocess.run(["git", "-C", str(run), "rev-parse", "--short", "HEAD"], capture_output=True,
-                                text=True).stdout.strip()
-        stamp = datetime.datetime.fromtimestamp((run / "report.json").stat().st_mtime, datetime.timezone.utc)
-        source = (f"`signoff run signoff/aurcol.toml` of {stamp:%Y-%m-%d %H:%M} UTC on commit "
-                  f"{commit or 'an uncommitted tree'}, whose verdict was SIGNOFF {report['verdict']}")
+        commit, stamp = results.origin(run)
+        source = (f"`signoff run signoff/aurcol.toml` of {stamp:%Y-%m-%d %H:%M} UTC on commit {commit}, "
+                  f"whose verdict was SIGNOFF {results.verdict(run / 'report.json')}")
         runs = {corner: model_run(run, corner) for corner in CORNERS}
         clocks = values((run / "spec" / "logic" / "tt" / "command.log").read_text(), CLOCKS)
         limits = tomllib.loads(Path("signoff/aurcol.limits.toml").read_text())
@@ -203,7 +200,7 @@ def main():
             raise BenchError(f"{sheet} has no {BEGIN} ... {END} block")
         head, rest = document.split(BEGIN, 1)
         sheet.write_text(head + BEGIN + "\n" + text + "\n" + END + rest.split(END, 1)[1])
-    except (OSError, KeyError, ValueError, BenchError, model.ModelError, darktemp.SweepError) as error:
+    except (OSError, KeyError, ValueError, BenchError, model.ModelError, darktemp.SweepError, results.ResultsError) as error:
         sys.exit(f"plots: {error}")
     print(f"transfer.png, snr.png, darkshare.png and the datasheet's tables from {run}")
 
