@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 RTL := rtl/rowseq.sv
 
-.PHONY: all deps cosim cosim-order copies logic gmid layout column crossings plots test clean
+.PHONY: all deps cosim cosim-order copies logic gmid layout column crossings converge plots test clean
 
 all: cosim copies
 
@@ -68,6 +68,15 @@ crossings: all layout
 	    > $(BUILD)/crossings/$$bench.$$corner.log 2>&1; \
 	  grep -E "^(row |$$bench )" $(BUILD)/crossings/$$bench.$$corner.log; \
 	done; done
+	@signoff sim crossings/aurcol-crossings.toml seam --corner ff_hot_low_supply > $(BUILD)/crossings/seam.ff_hot_low_supply.log 2>&1; \
+	  grep -E "^(row |seam )" $(BUILD)/crossings/seam.ff_hot_low_supply.log
+
+# SOLVER CONVERGENCE
+# The decks that compare absolute levels between runs or edges, at their worst corner, against the same decks at
+# reltol 1e-4, outside CI. doc/notes.md records the result.
+converge: all layout
+	@mkdir -p $(BUILD)
+	$(PYTHON) scripts/converge.py > $(BUILD)/converge.txt; status=$$?; cat $(BUILD)/converge.txt; exit $$status
 
 # DATASHEET CURVES AND README RESULTS, FROM THE LAST WHOLE RUN
 plots:

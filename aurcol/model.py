@@ -35,9 +35,9 @@ class Parameters:
     offset_fpn_mv: float = 0.8  # sigma at the column line after CDS
     bank_mismatch_pct: float = 0.15  # sigma of the short bank's gain against the long bank's
     dark_current: float = 2.06e-15  # A on silicon out of pd, the corner's dark current plus the node's own, can be negative
-    long_offset_v: float = 0.0  # delivered, long capture only, the select edge's kick on pd
+    long_offset_v: float = 0.0  # delivered, a dark long read's offset beyond bank L's own (select edge's kick, releases)
     short_bank_gain: float | None = None  # k_eff of bank S read first, None for bank_gain
-    short_offset_v: float | None = None  # delivered S1 - S0 of bank S read first with no charge, None for output_offset_v
+    short_offset_v: float | None = None  # delivered S1 - S0 of a dark short pick with no charge, None for output_offset_v
     trip_e: float | None = None  # collected long charge at which the comparator trips, None for the well
     clip_v: float | None = None  # delivered value of a sample whose column has bottomed out
     t_long: float = 30e-3  # s

@@ -42,8 +42,8 @@ CORE_ROWS = [(0.0, 0.0, False), (PD_STEP, PD_STEP, False), (None, 0.0, True), (N
              (None, None, True)]
 BLOCK_STEP = 10e-9  # largest step of the block transients
 
-# KICK DECK ROWS
-KICK_RELEASE = 4
+# RELEASE DECK
+RELEASE_FIRST = 2  # clock of the first frame release
 
 # CHAINED TRANSIENT
 BENCH_ROWS = 8  # rows of the compressed sequencer's d_cosim build
@@ -54,12 +54,21 @@ SCHEDULE_STOP = 200e-6
 SHARED_LINES = ["pwr", "park", "cl_l", "hd_l", "cl_s", "hd_s", "cmp", "orst", "oph1", "oph2", "adc", "lf", "busy",
                 "bias_sleep"]
 DARK_CLOCKS = 8  # light off before each clamp opening
+LIGHT_DELAY = 5e-9  # the short light starts this long after hd_l's crossing, once the edge is past
+# Breakpoints about every rst_b release, from before a 5 ns driver edge to past the row line's own edge. Gear
+# integration at ngspice's default tolerance took the reset pfet's kick on pd 7.7 mV short at ff_hot without them.
+RELEASE_BREAKS = [-3e-9 + 0.5e-9 * index for index in range(16)]
 SAMPLE_DELAY = 20e-9  # an ADC sample is read this long after its switch opens
 IDLE_PIXELS = 8  # with the bench rows, 15 pixels besides the one read
 # A row picked short gets at most this many wells of light in its long capture, which only the comparator reads.
 # Two wells leave the column near 0.3 V, far past the trip, and keep pd off its forward clamp, where the bench
 # photodiode has only its taper.
 LONG_CAP_WELLS = 2
+
+# The conversion gain is fitted where the transfer points' picks fall, from the short pick just above the seam to
+# the top short pick. The ramp's first 5 % of the well is left out, because the column still settles from the
+# release there.
+FIT_SPAN = (0.05, 0.9)
 
 # TRIP STAIRCASE
 TRIP_CLOCKS = 42
@@ -228,7 +237,7 @@ def mismatch_header(header, seed, folder):
     """The corner's header with the kit's mismatch switched on and the given seed, as signoff's samples run."""
     text = Path(header).read_text()
     text, switched = re.subn(r"^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1", text, flags=re.M)
-    text, seeded = re.subn(r"^\.option seed=\S+\s*$", f".option seed={seed}", text, flags=re.M)
+    text, seeded = re.subn(r"^(\.option\b.*?\bseed=)\S+", rf"\g<1>{seed}", text, flags=re.M | re.I)
     if switched != 1 or seeded != 1:
         raise BenchFailure(f"{header} has no MC_MM_SWITCH=0 or seed line to change")
     path = Path(folder, f"header_seed{seed}.spice")
@@ -372,15 +381,17 @@ def charge_curve(samples, start, current, leak=None):
     return points
 
 
-def fit_conversion(points, q_sat):
-    """Conversion gain at the column, V/e-, as the least-squares slope of the column's fall against charge up to q_sat.
+def fit_conversion(points, q_sat, span=FIT_SPAN):
+    """Conversion gain at the column, V/e-, as the least-squares slope of the column's fall against charge over the
+    given shares of q_sat.
 
     Returns the gain, the node capacitance from the photodiode's fall, and the largest residual as a share of
     the fall over the range.
     """
-    points = [point for point in points if point[0] <= q_sat]
-    if len(points) < 10 or points[-1][0] < 0.9 * q_sat:
-        raise BenchFailure(f"the pixel curve reaches only {points[-1][0] if points else 0:.0f} e- of {q_sat:.0f}")
+    reached = points[-1][0] if points else 0.0
+    points = [point for point in points if span[0] * q_sat <= point[0] <= span[1] * q_sat]
+    if len(points) < 10 or reached < span[1] * q_sat:
+        raise BenchFailure(f"the pixel curve reaches only {reached:.0f} e- of {span[1] * q_sat:.0f}")
     count = len(points)
     mean_charge = sum(point[0] for point in points) / count
 
@@ -415,7 +426,7 @@ def core_figures(values, rows):
     """Bank figures of the core deck's rows, in the order of CORE_ROWS.
 
     Rows 0 and 1 (still and stepped, bank L read first) give bank L's offset and gain, and bank S's gain read
-    second for the mismatch. Rows 2 and 3 give bank S's offset and gain read first with the comparator tripped,
+    second for the mismatch. Rows 2 and 3 give bank S's gain read first with the comparator tripped,
     as a short pick is read, and row 4 the delivered level of a bottomed column.
     """
     def row(index):
@@ -448,7 +459,6 @@ def core_figures(values, rows):
         if any(level is None for level in tripped) or max(tripped[:2]) > 0.3 or min(tripped[2:]) < 1.4:
             raise BenchFailure(f"the comparator decided {tripped} in the core deck's rows, not long, long, then short")
         still, step, bottom = row(2), row(3), row(4)
-        figures["offset_short"] = still["s1"] - still["s0"]
         figures["gain_short"] = gain(still, step, "s1", "cs")
         figures["clip"] = bottom["s1"] - bottom["s0"]
     return figures
@@ -503,79 +513,71 @@ def core_deck(folder, name, header, netlist, reset, rows):
     return deck, [entry[0] for entry in names]
 
 
-def reset_level(samples, release, count=10):
-    """pd at the reset release, from the ramp's first samples drawn back to the release."""
-    if len(samples) < count:
-        raise BenchFailure(f"the pixel curve has fewer than {count} samples")
-    head = samples[:count]
-    slope = (head[-1][1] - head[0][1]) / (head[-1][0] - head[0][0])
-    if slope >= 0:
-        raise BenchFailure("the photodiode does not fall under the ramp")
-    return head[0][1] - slope * (head[0][0] - release)
+def release_deck(folder, common, kit, q_sat, wait):
+    """Two rows of the row table on a floating photodiode with real reset releases, as the chain reads them.
 
-
-def kick_rows(wait):
-    """(release, clamp, sleeps) of the kick deck's four dark reads, in clocks from each row's start.
-
-    A long read released selected, the same released deselected until its row starts as in the chain, a short read
-    deselected over the mid-row sleep as in the row table, and the same selected throughout.
+    The first is a dark long read whose frame release comes wait clocks before its row starts, with the row
+    deselected and the column parked in between. The second is a short pick: its long capture is lit to
+    LONG_CAP_WELLS wells so that the comparator trips, its short capture is dark, and bank S is read first.
     """
-    long_clamp = KICK_RELEASE + wait + 16
-    short_clamp = KICK_RELEASE + 32
-    return [(KICK_RELEASE, long_clamp, []),
-            (KICK_RELEASE, long_clamp, [(0, KICK_RELEASE + wait)]),
-            (KICK_RELEASE, short_clamp, [(KICK_RELEASE + 3, short_clamp - 16)]),
-            (KICK_RELEASE, short_clamp, [])]
+    rows = 2
+    lead = RELEASE_FIRST + wait
+    stop = (lead + rows * CORE_CLOCKS) * CLOCK
 
+    def spans(clocks, first=()):
+        return [(start * CLOCK, end * CLOCK) for start, end in first] + [
+            ((lead + row * CORE_CLOCKS + start) * CLOCK, (lead + row * CORE_CLOCKS + end) * CLOCK)
+            for row in range(rows) for start, end in clocks]
 
-def kick_deck(folder, common, kit, wait):
-    """Dark reads that differ only in the select edges that a chained row puts on its floating photodiode."""
-    rows = kick_rows(wait)
-    starts, base = [], 0
-    for _, clamp, _ in rows:
-        starts.append(base)
-        base += clamp + 48
-    stop = base * CLOCK
-
-    def spans(pick):
-        return [((start + a) * CLOCK, (start + b) * CLOCK) for start, row in zip(starts, rows) for a, b in pick(row)]
-
-    asleep = spans(lambda row: row[2])
-    awake = []
-    for start, (_, clamp, sleeps) in zip(starts, rows):
-        edges = [0] + [edge for span in sleeps for edge in span] + [clamp + 48]
-        awake += [((start + a) * CLOCK, (start + b) * CLOCK) for a, b in zip(edges[0::2], edges[1::2]) if b > a]
+    awake = spans([(0, 36), (49, 138)])
+    released = spans([(33, 66), (82, CORE_CLOCKS + 17)], first=[(RELEASE_FIRST, lead + 17)])
+    shift = lead * CLOCK
+    phase = {bank: [(start + shift, end + shift) for start, end in phases([(0.0, 0.0, False), (None, 0.0, True)], bank)]
+             for bank in (False, True)}
     controls = [
-        line("rst_in", spans(lambda row: [(row[0], row[1] + 1), (row[1] + 17, row[1] + 48)]), stop,
-             complement=False),
-        line("sel_in", awake, stop, complement=False),
         line("pwr", awake, stop),
-        line("park", asleep, stop, complement=False),
-        line("cl", spans(lambda row: [(0, row[1])]), stop),
-        line("hd", spans(lambda row: [(0, row[1] + 19)]), stop),
-        line("orst", spans(lambda row: [(0, row[1] + 22), (row[1] + 47, row[1] + 48)]), stop),
-        line("out", spans(lambda row: [(row[1] + 22.25, row[1] + 47)]), stop),
-        line("adc", spans(lambda row: [(0, row[1] + 21), (row[1] + 22, row[1] + 46)]), stop),
+        line("sel_in", awake, stop, complement=False),
+        line("park", spans([(36, 49), (138, CORE_CLOCKS)], first=[(0, lead)]), stop, complement=False),
+        line("rst_in", released, stop, complement=False),
+        line("cl_l", spans([(0, 16)]), stop),
+        line("hd_l", spans([(0, 35)]), stop),
+        line("cl_s", spans([(36, 65)]), stop),
+        line("hd_s", spans([(36, 84)]), stop),
+        line("cmp", spans([(85, 86)]), stop, complement=False),
+        line("orst", spans([(0, 87), (112.25, 113), (138, CORE_CLOCKS)], first=[(0, lead)]), stop),
+        line("out_l", phase[False], stop),
+        line("out_s", phase[True], stop),
+        line("adc", spans([(50, 86), (87, 111), (113, 137)]), stop),
     ]
-    names = []
-    for index, (start, (release, clamp, _)) in enumerate(zip(starts, rows)):
-        names += [(f"s0_r{index}", "v(adcap)", start + clamp + 21.32), (f"s1_r{index}", "v(adcap)", start + clamp + 46.32)]
-    names += [("pd_before", "v(pd)", starts[1] + KICK_RELEASE + wait - 0.1),
-              ("pd_after", "v(pd)", starts[1] + KICK_RELEASE + wait + 4)]
-    deck = render("kick.sp", folder, "model_kick.sp", IDLE=idle_pixels(), CONTROLS="\n".join(controls), KIT=kit,
+    light_start = lead + 84
+    light_end = lead + CORE_CLOCKS + 16 - DARK_CLOCKS
+    light = LONG_CAP_WELLS * q_sat * model.ELECTRON / ((light_end - light_start) * CLOCK)
+    names = [("pd_deselected", "v(pd)", lead - 0.1), ("pd_selected", "v(pd)", lead + 4)]
+    for index in range(rows):
+        base = lead + index * CORE_CLOCKS
+        names += [(f"sat_r{index}", "v(sat)", base + 86), (f"s0_r{index}", "v(adcap)", base + 86.32),
+                  (f"s1_r{index}", "v(adcap)", base + 111.32), (f"pd_hold_r{index}", "v(pd)", base + 35)]
+    deck = render("release.sp", folder, "model_release.sp", IDLE=idle_pixels(), CONTROLS="\n".join(controls), KIT=kit,
+                  BREAKS=release_breaks([start for start, _ in released], stop),
+                  LIGHT=levels([(0.0, 0.0), (light_start * CLOCK, light * 1e9), (light_end * CLOCK, 0.0)]),
                   STEP=f"{BLOCK_STEP:.3e}", STOP=f"{stop:.6e}", MEASURES=measures(names),
                   COLBIAS=COLBIAS.format(supply="vdd", sleep="0"), **common)
     return deck, [entry[0] for entry in names]
 
 
-def kick_figures(values):
-    """The select edges' offsets at the delivered output, long and short capture, and the long one's step on pd."""
+def release_figures(values, vdd):
+    """pd where a resolved release leaves it at bank L's hold, the delivered dark long read and short pick, and the
+    select edge's step on the floating pd."""
     try:
-        delivered = [values[f"s1_r{index}"] - values[f"s0_r{index}"] for index in range(4)]
-        pd = values["pd_before"] - values["pd_after"]
+        tripped = [values["sat_r0"], values["sat_r1"]]
+        reads = [values[f"s1_r{index}"] - values[f"s0_r{index}"] for index in range(2)]
+        hold = values["pd_hold_r1"]
+        kick = values["pd_deselected"] - values["pd_selected"]
     except KeyError as error:
-        raise BenchFailure(f"the kick deck printed no {error.args[0]}") from None
-    return delivered[1] - delivered[0], delivered[2] - delivered[3], pd
+        raise BenchFailure(f"the release deck printed no {error.args[0]}") from None
+    if tripped[0] > 0.1 * vdd or tripped[1] < 0.9 * vdd:
+        raise BenchFailure(f"the comparator decided {tripped} in the release deck's rows, not long then short")
+    return {"hold": hold, "long": reads[0], "short": reads[1], "kick_pd": kick}
 
 
 def trip_deck(folder, name, common, reset, drops):
@@ -654,11 +656,12 @@ def finer_drops(drops, decisions):
     return [start + (end - start) * (row + 1) / (TRIP_ROWS + 1) for row in range(TRIP_ROWS)]
 
 
-def trip_charge(column_step, kick, bank_gain, conversion_gain):
-    """Collected long charge in electrons at which the comparator trips, the select kick taken off."""
+def trip_charge(column_step, long_offset, bank_gain, conversion_gain):
+    """Collected long charge in electrons at which the comparator trips, with the long capture's own offset (the
+    select edge's kick and the releases, delivered) taken off."""
     if not (bank_gain > 0 and conversion_gain > 0):
         raise BenchFailure("trip charge needs positive gains")
-    return (column_step - kick / bank_gain) / conversion_gain
+    return (column_step - long_offset / bank_gain) / conversion_gain
 
 
 def spread(values):
@@ -766,25 +769,32 @@ def capture_clocks(times):
 # CHAIN
 def row_light(current, times, parameters, idark, node_at):
     """(start, end, current) of a row's long and short light windows, each ending DARK_CLOCKS before its clamp
-    opens, and carrying the model's charge of that capture less the bench's own dark charge."""
+    opens, and carrying the model's charge of that capture less the bench's own dark charge.
+
+    The long light starts at the frame release and the short light as bank L holds, because light in the two
+    clocks from the short capture's release to that hold would leave bank L's reset level short of it.
+    """
     windows = []
-    for release, clamp, reset, hold, time in (("release", "cl_l", "release_l", "hd_l", parameters.t_long),
-                                              ("release_l", "cl_s", "release_s", "hd_s", parameters.t_short)):
+    for release, start, clamp, reset, hold, time in (
+            ("release", "release", "cl_l", "release_l", "hd_l", parameters.t_long),
+            ("release_l", "hd_l", "cl_s", "release_s", "hd_s", parameters.t_short)):
+        first = times[start] + (LIGHT_DELAY if start != release else 0.0)
         signal_clocks = (times[clamp] - times[release]) / CLOCK
-        light_clocks = signal_clocks - DARK_CLOCKS
+        lead_clocks = (first - times[release]) / CLOCK
         end = times[clamp] - DARK_CLOCKS * CLOCK
+        light_clocks = (end - first) / CLOCK
         if current == 0:
-            windows.append((times[release], end, 0.0))
+            windows.append((first, end, 0.0))
             continue
         charge = model.raw_charge(current, time, parameters)
         if release == "release" and not model.long_picked(current, parameters):
             charge = min(charge, LONG_CAP_WELLS * parameters.q_sat)
         dark = read_dark_charge(charge, idark, node_at, light_clocks, signal_clocks,
-                                (times[hold] - times[reset]) / CLOCK)
+                                (times[hold] - times[reset]) / CLOCK, lead_clocks)
         light = light_current(charge, dark, light_clocks)
         if light < 0:
             raise BenchFailure(f"{current * 1e15:.2f} fA needs {light:.3e} A of light, below the bench's own dark charge")
-        windows.append((times[release], end, light))
+        windows.append((first, end, light))
     return windows
 
 
@@ -798,6 +808,15 @@ def core_view(netlist):
     if not match:
         raise BenchFailure(f"{netlist} holds no core")
     return "schematic" if re.search(r"^x\S*\s.*\scdsbank\s*$", match.group(0), re.M) else "extracted"
+
+
+def release_breaks(releases, stop):
+    """A source of no effect whose PWL corners put a breakpoint every 0.5 ns across each rst_b release, so that the
+    solver takes every release with the same steps."""
+    times = sorted(time for time in {round(release + offset, 12) for release in releases for offset in RELEASE_BREAKS}
+                   if 0 < time < stop)
+    words = ["0 0"] + [f"{time:.6e} {1e-3 * (index % 2):g}" for index, time in enumerate(times, start=1)]
+    return f"VBREAK breaks 0 PWL({' '.join(words)})\nRBREAK breaks 0 1meg"
 
 
 def chain_deck(folder, common, kit, schedule, lights, vdd):
@@ -828,7 +847,9 @@ def chain_deck(folder, common, kit, schedule, lights, vdd):
     lines.append(f"meas tran cl_l_first when v(cl_l)={vdd / 2:.4g} fall=1")
     values.append("cl_l_first")
     stop = schedule[-1]["s2"] + 0.5e-6
-    deck = render("chain.sp", folder, "model_chain.sp", KIT=kit, VVP=COSIM, DELAY=f"{COSIM_DELAY:.3e}",
+    releases = sorted(times[name] for times in schedule for name in ("release", "release_l", "release_s"))
+    deck = render("chain.sp", folder, "model_chain.sp", BREAKS=release_breaks(releases, stop), KIT=kit, VVP=COSIM,
+                  DELAY=f"{COSIM_DELAY:.3e}",
                   DIGITAL=" ".join(f"d_{name}" for name in names), SOURCES=" ".join(sources), ROWS="\n".join(rows),
                   IDLE="\n".join(idle), COPIES="\n".join(copies), COLBIAS=COLBIAS.format(supply="vddb", sleep="bias_sleep"),
                   STOP=f"{stop:.6e}", STEP=f"{CHAIN_STEP:.3e}", MEASURES="\n".join(lines), **common)
@@ -853,15 +874,20 @@ def chain_reads(values, schedule, vdd):
 
 
 # LIGHT
-def read_dark_charge(charge, idark, node_at, light_clocks, signal_clocks, reset_clocks=2):
+def read_dark_charge(charge, idark, node_at, light_clocks, signal_clocks, reset_clocks=2, lead_clocks=0.0):
     """Charge in coulombs that the corner's dark current and the node's own current leave in one CDS difference.
 
-    node_at(q) is the node's current after q electrons. The light raises q evenly over its window, then the node
-    waits at the full charge until the clamp opens. The reset level carries reset_clocks of both currents.
+    node_at(q) is the node's current after q electrons. The node waits dark for lead_clocks after the release, the
+    light raises q evenly over its window, then the node waits at the full charge until the clamp opens. The reset
+    level carries reset_clocks of both currents.
     """
+    if lead_clocks < 0 or lead_clocks + light_clocks > signal_clocks:
+        raise BenchFailure(f"a light of {light_clocks:.2f} clocks after {lead_clocks:.2f} does not fit a capture of "
+                           f"{signal_clocks:.2f}")
     steps = 20
     during = sum(node_at(charge * (index + 0.5) / steps) for index in range(steps)) / steps
-    node = during * light_clocks + node_at(charge) * (signal_clocks - light_clocks) - node_at(0.0) * reset_clocks
+    node = (node_at(0.0) * (lead_clocks - reset_clocks) + during * light_clocks
+            + node_at(charge) * (signal_clocks - light_clocks - lead_clocks))
     return (idark * (signal_clocks - reset_clocks) + node) * CLOCK
 
 
@@ -907,7 +933,7 @@ def measure(settings):
     sources = {}
 
     # SCHEDULE
-    # The sequencer alone gives every row's edges, which place the chain's light windows and the kick deck's wait.
+    # The sequencer alone gives every row's edges, which place the chain's light windows and the release deck's wait.
     lines = sequencer_lines(BENCH_ROWS)
     run(schedule_deck(folder, vdd, BENCH_ROWS), ["schedule_written"])
     schedule = row_schedule(read_waves(folder / "model_schedule.txt", lines), BENCH_ROWS, vdd)
@@ -921,7 +947,6 @@ def measure(settings):
         raise BenchFailure(f"rows wait {sorted(waits)} clocks deselected, not one wait")
 
     # PIXEL RAMP
-    # Its reset level is the one that the driven decks hold pd at.
     ramp_stop = RAMP_START + 2.5 * model.Parameters().q_sat * model.ELECTRON / RAMP_CURRENT
     pixel_deck = render("pixel.sp", folder, "model_pixel.sp", IDLE=idle_pixels(), STOP=f"{ramp_stop:.4e}",
                         RAMP=f"{RAMP_CURRENT:.4e}", CURVE="model_curve.txt", RELEASE=f"{RAMP_RELEASE:.4e}",
@@ -929,32 +954,35 @@ def measure(settings):
                         **common)
     run(pixel_deck, ["curve_written"])
     samples_curve = read_curve(folder / "model_curve.txt")
-    reset = reset_level(samples_curve, RAMP_RELEASE)
 
     # BLOCK RUNS
+    # The release deck comes first, because the driven decks hold pd where its resolved release leaves pd at the
+    # hold.
+    release, release_names = release_deck(folder, common, kit, model.Parameters().q_sat, waits.pop())
     leak_deck = render("leak.sp", folder, "model_leak.sp", TOP=f"{vdd + 0.02:.4f}", BOTTOM=f"{vdd - 0.9:.4f}",
                        LEAK="model_leak.txt", COLBIAS=COLBIAS.format(supply="vdd", sleep="0"), **common)
-    core, core_names = core_deck(folder, "model_core.sp", header, netlist, reset, len(CORE_ROWS))
-    kick, kick_names = kick_deck(folder, common, kit, waits.pop())
     noise_deck = adopt(ROOT / "benches" / "noise.sp", folder / "noise", settings, ("core", "cdsbank", "satcomp",
                                                                                   "pixel3t", "colsink", "ota",
                                                                                   "colbias"))
     first_drops = [TRIP_FIRST[0] + (TRIP_FIRST[1] - TRIP_FIRST[0]) * row / (TRIP_ROWS - 1) for row in range(TRIP_ROWS)]
     trip_common = dict(common, KIT=kit)
-    trip_first, trip_names = trip_deck(folder, "model_trip1.sp", trip_common, reset, first_drops)
-    samples = []
-    for seed in range(1, SAMPLES + 1):
-        seeded = mismatch_header(header, seed, folder)
-        samples.append(core_deck(folder, f"model_core_seed{seed}.sp", seeded, netlist, reset, 2))
 
     with ThreadPoolExecutor(PARALLEL) as pool:
+        release_job = pool.submit(run, release, release_names)
         jobs = {
-            "trip1": pool.submit(run, trip_first, trip_names),
             "leak": pool.submit(run, leak_deck, ["leak_written"]),
-            "core": pool.submit(run, core, core_names),
-            "kick": pool.submit(run, kick, kick_names),
             "noise": pool.submit(run, noise_deck, ["c_x_on_f"], noise_deck.parent / "run.log"),
         }
+        dark_reads = release_figures(release_job.result(), vdd)
+        reset = dark_reads["hold"]
+        core, core_names = core_deck(folder, "model_core.sp", header, netlist, reset, len(CORE_ROWS))
+        trip_first, trip_names = trip_deck(folder, "model_trip1.sp", trip_common, reset, first_drops)
+        jobs["trip1"] = pool.submit(run, trip_first, trip_names)
+        jobs["core"] = pool.submit(run, core, core_names)
+        samples = []
+        for seed in range(1, SAMPLES + 1):
+            seeded = mismatch_header(header, seed, folder)
+            samples.append(core_deck(folder, f"model_core_seed{seed}.sp", seeded, netlist, reset, 2))
         sample_jobs = [pool.submit(run, deck, names) for deck, names in samples]
         first = trip_decisions(jobs["trip1"].result(), TRIP_ROWS, vdd)
         second_drops = finer_drops(first_drops, first)
@@ -975,7 +1003,8 @@ def measure(settings):
     node_mid = interpolate(node_sweep, interpolate(charge_to_pd, q_sat / 2))
     if gain * q_sat > col_swing:
         q_sat = col_swing / gain
-    sources["conversion_gain_uv"] = "model_pixel.sp, least-squares slope of the column against the ramp's charge"
+    sources["conversion_gain_uv"] = (f"model_pixel.sp, least-squares slope of the column against the ramp's charge "
+                                     f"over {FIT_SPAN[0]:g} to {FIT_SPAN[1]:g} of the well, where the picks fall")
     sources["column_swing_v"] = "model_pixel.sp, column fall over the photodiode's 1 % linear swing"
     sources["node_ff"] = "model_pixel.sp, photodiode fall against the ramp's charge"
 
@@ -984,7 +1013,6 @@ def measure(settings):
     sources["k_eff"] = "model_core.sp, bank L's delivered step over the column step"
     sources["output_offset_mv"] = "model_core.sp, bank L's delivered S1 - S0 with pd still"
     sources["k_eff_short"] = "model_core.sp, bank S's delivered step read first, as a short pick"
-    sources["short_offset_mv"] = "model_core.sp, bank S's delivered S1 - S0 read first with pd still"
     sources["clip_mv"] = "model_core.sp, bank S's delivered S1 - S0 with pd driven to the saturated photodiode's -0.18 V"
     mismatch = [core_figures(values, 2) for values in sample_results]
     offset_fpn = spread([figure["offset_column_mv"] for figure in mismatch])
@@ -992,19 +1020,30 @@ def measure(settings):
     sources["offset_fpn_mv"] = f"model_core_seed1.sp to seed{SAMPLES}, sigma of bank L's offset at the column"
     sources["bank_mismatch_pct"] = f"model_core_seed1.sp to seed{SAMPLES}, sigma of bank L's gain over bank S's"
 
-    # SELECT KICK, NOISE, NODE CURRENT
-    kick_v, short_kick_v, kick_pd = kick_figures(results["kick"])
-    sources["long_offset_mv"] = "model_kick.sp, dark long read released deselected less one released selected"
-    sources["short_kick_mv"] = "model_kick.sp, dark short read deselected over the sleep less one selected throughout"
+    # NOISE AND NODE CURRENT
     terms = noise_figures(noise_deck.parent, settings["SIGNOFF_TEMP"] + 273.15)
     sources["read_noise_uv"] = "noise/run.sp, the noise deck through the project's noise estimate"
     dark_current = idark / COMPRESSION + leak
     sources["dark_current_fa"] = "model_leak.sp, the corner's dark current plus the node's own at the replica's bias"
 
+    # OFFSETS OF THE DARK READS
+    # The release deck's dark reads carry their captures' dark charge, which the model adds itself. What the long
+    # read holds beyond bank L's own offset is the select edge's kick on the floating pd and the releases' own.
+    dark_e = [max(dark_current * time / model.ELECTRON, 0.0) for time in (model.Parameters().t_long,
+                                                                          model.Parameters().t_short)]
+    long_offset = dark_reads["long"] - gain * bank["gain_long"] * dark_e[0] - bank["offset"]
+    short_offset = dark_reads["short"] - gain * bank["gain_short"] * dark_e[1]
+    sources["long_offset_mv"] = ("model_release.sp, bank L's delivered S1 - S0 of a dark long read released "
+                                 "deselected as the chain's rows are, less the model's dark charge and bank L's offset")
+    sources["short_offset_mv"] = ("model_release.sp, bank S's delivered S1 - S0 of a dark short read with the "
+                                  "comparator tripped, less the model's dark charge")
+    sources["reset_level_v"] = "model_release.sp, pd at bank L's hold after a resolved release"
+    sources["kick_pd_mv"] = "model_release.sp, the select edge's step on the floating pd of the dark long read"
+
     # SEAM
     low, high = trip_bracket(sorted(first + second))
     column_trip = 0.5 * (low + high)
-    trip_e = trip_charge(column_trip, kick_v, bank["gain_long"], gain)
+    trip_e = trip_charge(column_trip, long_offset, bank["gain_long"], gain)
     sources["trip_e"] = "model_trip1.sp and model_trip2.sp, column step where the comparator starts to trip"
 
     parameters = model.Parameters(
@@ -1018,9 +1057,9 @@ def measure(settings):
         offset_fpn_mv=offset_fpn,
         bank_mismatch_pct=bank_mismatch,
         dark_current=dark_current,
-        long_offset_v=kick_v,
+        long_offset_v=long_offset,
         short_bank_gain=bank["gain_short"],
-        short_offset_v=bank["offset_short"] + short_kick_v,
+        short_offset_v=short_offset,
         trip_e=trip_e,
         clip_v=bank["clip"],
     ).check()
@@ -1055,14 +1094,13 @@ def measure(settings):
         "k_eff": parameters.bank_gain,
         "k_eff_short": bank["gain_short"],
         "output_offset_mv": 1e3 * parameters.output_offset_v,
-        "short_offset_mv": 1e3 * bank["offset_short"],
+        "short_offset_mv": 1e3 * short_offset,
         "reset_level_v": reset,
         "clip_mv": 1e3 * parameters.clip_v,
         "offset_fpn_mv": offset_fpn,
         "bank_mismatch_pct": bank_mismatch,
-        "long_offset_mv": 1e3 * kick_v,
-        "short_kick_mv": 1e3 * short_kick_v,
-        "kick_pd_mv": 1e3 * kick_pd,
+        "long_offset_mv": 1e3 * long_offset,
+        "kick_pd_mv": 1e3 * dark_reads["kick_pd"],
         "read_noise_uv": parameters.read_noise_uv,
         "dark_current_fa": parameters.dark_current * 1e15,
         "node_replica_fa": leak * 1e15,

@@ -1,6 +1,7 @@
 aurcol clamp level against the array pattern, a dark pixel read after different rows and beside lit columns
 
 .include "benches/wire.spice"
+.include "benches/breaks.spice"
 
 * The default gmin of 1e-12 S across the kit photodiode draws pA, as much as a dark current.
 .option gmin=1e-16
@@ -15,7 +16,7 @@ aurcol clamp level against the array pattern, a dark pixel read after different 
 .param trel={16*tclk}
 .param r0={trel+48*tclk}
 .param tlong={40*tclk}
-.param tshort={24*tclk}
+.param tshort={22*tclk}
 .param iph_long={lit*share*well*qe/tlong}
 .param iph_short={lit*share*well*qe/tshort}
 .param tstop={r0+139*tclk}
@@ -61,8 +62,15 @@ VADCS adcs 0 PWL(0 0 {r0+50*tclk} 0 {r0+50*tclk+1n} {vdd} {r0+86*tclk} {vdd} {r0
 + {r0+87*tclk} 0 {r0+87*tclk+1n} {vdd} {r0+111*tclk} {vdd} {r0+111*tclk+1n} 0
 + {r0+113*tclk} 0 {r0+113*tclk+1n} {vdd} {r0+137*tclk} {vdd} {r0+137*tclk+1n} 0)
 * Each capture is lit until 8 clocks before its clamp opening, so no compressed ramp draws on vcl through a clamp.
+* The short light starts as bank L holds, because light between the release and that hold would lower bank L's
+* reset level.
 VLIGHT win 0 PWL(0 0 {trel} 0 {trel+1n} {iph_long} {r0-8*tclk} {iph_long} {r0-8*tclk+1n} 0
-+ {r0+33*tclk} 0 {r0+33*tclk+1n} {iph_short} {r0+57*tclk} {iph_short} {r0+57*tclk+1n} 0)
++ {r0+35*tclk} 0 {r0+35*tclk+1n} {iph_short} {r0+57*tclk} {iph_short} {r0+57*tclk+1n} 0)
+
+* RELEASE BREAKPOINTS
+XBREAK1 0 release_breaks t={trel}
+XBREAK2 0 release_breaks t={r0+33*tclk}
+XBREAK3 0 release_breaks t={r0+82*tclk}
 
 * LINE DRIVERS, ONE PER ARRAY
 .subckt driver in out out_b vdd vss

@@ -151,13 +151,13 @@ XRWS9 rws8 wcb vss sky130_fd_pr__res_high_po_0p35 l=40
 
 * BANK REPLICA
 * RTH over RWS stands for the bank's gain k_eff from the column to x, so vthref sits a well above vcl as x_l does.
-XRTH1 vthref rth1 vss sky130_fd_pr__res_high_po_0p35 l=42   $ seven units, RTH, each 1.05 of an RWS unit, which centres the trip between ss_cold and ff_hot with a comparator that decides at its threshold
-XRTH2 rth1 rth2 vss sky130_fd_pr__res_high_po_0p35 l=42
-XRTH3 rth2 rth3 vss sky130_fd_pr__res_high_po_0p35 l=42
-XRTH4 rth3 rth4 vss sky130_fd_pr__res_high_po_0p35 l=42
-XRTH5 rth4 rth5 vss sky130_fd_pr__res_high_po_0p35 l=42
-XRTH6 rth5 rth6 vss sky130_fd_pr__res_high_po_0p35 l=42
-XRTH7 rth6 vcl vss sky130_fd_pr__res_high_po_0p35 l=42
+XRTH1 vthref rth1 vss sky130_fd_pr__res_high_po_0p35 l=44   $ seven units, RTH, each 1.1 of an RWS unit, which puts the trip's pd drop at 0.37 to 0.43 V from ff at 1.7 V to ff_hot
+XRTH2 rth1 rth2 vss sky130_fd_pr__res_high_po_0p35 l=44
+XRTH3 rth2 rth3 vss sky130_fd_pr__res_high_po_0p35 l=44
+XRTH4 rth3 rth4 vss sky130_fd_pr__res_high_po_0p35 l=44
+XRTH5 rth4 rth5 vss sky130_fd_pr__res_high_po_0p35 l=44
+XRTH6 rth5 rth6 vss sky130_fd_pr__res_high_po_0p35 l=44
+XRTH7 rth6 vcl vss sky130_fd_pr__res_high_po_0p35 l=44
 XCTH vthref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ 1.8 pF, filters the threshold
 
 * VTH BUFFER

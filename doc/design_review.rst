@@ -244,3 +244,103 @@ signoff/pending until then.
        silicon) and adds one idle clock to the compressed row, which moves the release to clock 90 of row r + 4.
      - ``logic_bench`` in both modes, and ``column_overlap`` (the column bench's pixel released during the read of
        an earlier row).
+
+Review of the drawn core, the model on the chained column and the standby
+--------------------------------------------------------------------------
+
+The column with its drawn core was read as a design review: cells, benches, the sequencer, the layout script, the
+model bench and the pending list, with the model's decks rerun at ff_hot and tt in full waveforms. The review of the
+plan that followed added findings 39 to 43. Findings 33, 36, 37, 38 and 40 and the parts of 42 and 43 that belong to
+the programmable ratio are later work and are marked so; each is covered by a row or test of that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The seam rows judge the trip as a share of a fixed 40000 e- well, but a 3T pixel's well is a voltage and the
+       node moves from 13.4 fF (ff_hot) to 18.9 fF (ss_cold). The trips that missed the band were pd drops within
+       6 % of 0.4 V.
+     - serious
+     - The trip is judged as a pd drop (0.34 to 0.44 V) with 16 mV of held x_l below it and 0.1 V of linear column
+       swing above it. The four fixed-charge rows stay printed with out_of_reach and their three attempts. No charge
+       replica is built.
+     - ``seam_drop``, ``seam_drop_room`` and ``seam_linear_room`` at every corner, and the seam bench at ff, 1.7 V and
+       70 C in doc/crossings.md.
+   * - 33
+     - Bank S's dummy input floats its source, and the gain bench mixes bank and read slot. The extracted core's
+       nominal long-to-short difference of -0.81 % at tt is unexplained.
+     - serious
+     - Later work: the dummy copies the input device's state, the core bench steps over the column's real range, the
+       gain bench reads each bank in the S1 slot.
+     - Later work: a project row on the nominal long-to-short gain difference, at most 0.2 % on the extracted core.
+   * - 34
+     - The model's decks resolved the reset releases unevenly (a kick of 40.5 mV on a breakpoint, 37.6 to 39.2 mV
+       off one), the driven core deck held pd at an extrapolated 1.9355 V where a resolved release leaves 1.945 V,
+       and the chain's short light started two clocks before bank L held.
+     - serious
+     - A breakpoint every 0.5 ns across every reset release in the chain, the release deck and the seam and pattern
+       benches. The driven decks hold pd where the release deck's resolved release leaves it at the hold. The short
+       light of the chain and the pattern bench starts as bank L holds.
+     - ``model_agreement`` at every corner. ``make converge`` at reltol 1e-4, recorded in doc/notes.md.
+   * - 35
+     - One conversion gain fitted over the whole ramp, and bank S's offset taken from a driven read, left about 1 mV
+       on the short picks at ff_hot.
+     - minor
+     - The gain is fitted over 0.05 to 0.9 of the well, where the picks fall. Both banks' dark offsets come from dark
+       reads with real releases on the extracted core, as the chain reads them.
+     - ``model_agreement`` at every corner; the model bench prints each parameter with its deck.
+   * - 36
+     - On silicon row_addr moves while sel is high at the row boundary, and the frame and awake counts in the
+       datasheet are off.
+     - minor
+     - Later work: one clock with sel low at every row boundary.
+     - Later work: ``logic_bench`` checks the silicon boundary.
+   * - 37
+     - vth_s holds 1.88 ms with no leakage balance and droops about 0.37 mV.
+     - minor
+     - Later work: a balance device on vth_s.
+     - Later work: the droop bench prints vth_s, with a project row.
+   * - 38
+     - The datasheet gives a sleeping column's current below zero, a measurement artefact.
+     - minor
+     - Later work: a settled window with the solver's own currents accounted.
+     - Later work: the powerdown bench.
+   * - 39
+     - A band of 0.34 to 0.44 V with 15 mV of room at both edges is not reachable with a replica stepped by 2/9 vdd
+       and a 15 mV offset limit.
+     - serious
+     - The upper edge is judged by linearity (0.1 V of linear room), the lower by 16 mV of held room. The replica's
+       resistor ratio was raised 4.8 % so that the trip stays above the lower edge's room at ff, 1.7 V and 70 C.
+     - ``seam_drop``, ``seam_drop_room``, ``seam_linear_room``; doc/crossings.md for the low-supply crossing.
+   * - 40
+     - The kit's Magic extraction has no device for the nwell-to-pwell junction, so a drawn pixel would lose about
+       4.5 fF of node.
+     - serious
+     - Later work: the junction moves into the bench photodiode model.
+     - Later work: ``pixel_node`` on the extracted pixel.
+   * - 41
+     - A tolerance rule for every deck within ten times reltol would cost 2 to 3 times the CPU time of a CI already
+       at 30 minutes.
+     - serious
+     - Breakpoints on every release in the decks that compare absolute levels between runs or edges. Convergence
+       runs at reltol 1e-4 are a make target outside CI.
+     - ``make converge``, recorded in doc/notes.md. The CI time of the whole run.
+   * - 42
+     - An 8-bit row slot counter cannot index a ratio-32 frame.
+     - serious
+     - Later work: a 9-bit slot index, and no release address of 240 or more.
+     - Later work: ``logic_bench`` at ratio 32.
+   * - 43
+     - At ratio 8 bank L and vth_s hold 3.75 ms; the silicon row with its boundary clock is 30,109 clocks; the
+       model's 213.6 fA test must stay in electrons; the fourth ratio code needs a meaning.
+     - minor
+     - The model's saturation test stays in electrons (40000 e- in 30 ms). The rest is later work, with the
+       programmable ratio.
+     - tests/test_model.py (213.6 fA). Later work: the droop rows at the longest hold and ``logic_bench``.
+

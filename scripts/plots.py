@@ -31,7 +31,8 @@ MODEL_ROWS = [
     ("offset_fpn_mv", "Offset FPN at the column line, 10 samples", "mV", "{:.3f}"),
     ("bank_mismatch_pct", "Bank gain mismatch, 10 samples", "%", "{:.3f}"),
     ("dark_current_fa", "Net dark current out of pd, silicon", "fA", "{:.2f}"),
-    ("long_offset_mv", "Long capture's select-edge offset, delivered", "mV", "{:.2f}"),
+    ("long_offset_mv", "Dark long read's offset beyond bank L's own (select edge and releases), delivered", "mV", "{:.2f}"),
+    ("short_offset_mv", "Dark short read's offset, delivered", "mV", "{:.2f}"),
     ("trip_well", "Comparator trip, share of the well", "", "{:.3f}"),
     ("seam_fa", "Seam photocurrent, silicon", "fA", "{:.1f}"),
     ("dr_db", "Dynamic range, dual capture", "dB", "{:.1f}"),
@@ -42,6 +43,16 @@ MODEL_ROWS = [
 POWER_NAMES = ["column_current_ua", "bias_share_ua"]
 STANDBY_NAMES = ["idle_standby_na", "bias_ua", "bias_standby_ua", "array_sleep_na_per_column"]
 DARK_NAMES = ["node_current_fa", "dark_long_pct", "dark_short_pct"]
+SEAM_ROWS = [
+    ("node_ff", "pd node capacitance, from the trials' pd fall", "fF", "{:.2f}"),
+    ("trip_drop_v", "Trip as a pd drop (limit 0.34 to 0.44 V)", "V", "{:.3f}"),
+    ("drop_room_mv", "Held x_l from a 0.34 V drop to the trip (limit 16 mV)", "mV", "{:.1f}"),
+    ("column_swing_v", "Linear column swing", "V", "{:.3f}"),
+    ("trip_excursion_v", "Column excursion at the trip, select edge included", "V", "{:.3f}"),
+    ("linear_room_v", "Linear room above the trip (limit 0.1 V)", "V", "{:.3f}"),
+    ("comparator_offset_mv", "Comparator's decision against vth, at x_l", "mV", "{:.1f}"),
+    ("trip_well", "Trip, share of a fixed 40000 e- well (out of reach)", "", "{:.3f}"),
+]
 CLOCKS = ["compressed_clocks_per_row", "silicon_clocks_per_row", "silicon_bias_awake_clocks_per_row"]
 CLOCK = 62.5e-9
 COLUMNS = 320
@@ -163,6 +174,13 @@ def tables(run, figures_by_corner, powers, source):
             ("energy_nj", "Energy a pixel read (one 1.88 ms row)", "nJ", "{:.3f}")]
     for name, text, unit, form in rows:
         lines.append(f"| {text} | {unit} | " + " | ".join(form.format(p[name]) for p in powers.values()) + " |")
+
+    lines += ["", "**Seam, all 320 comparators deciding on the vth line (seam bench)**", "",
+              "| Figure | Unit | " + " | ".join(figures_by_corner) + " |", "|---|---|" + "---|" * len(figures_by_corner)]
+    seams = {corner: values(Path(run, "spec", "seam", corner, "post.log").read_text(), [name for name, *_ in SEAM_ROWS])
+             for corner in figures_by_corner}
+    for name, text, unit, form in SEAM_ROWS:
+        lines.append(f"| {text} | {unit} | " + " | ".join(form.format(seam[name]) for seam in seams.values()) + " |")
 
     lines += ["", "**Dark charge of a pixel read in real time (pixel bench), share of the 40000 e- well**", "",
               "| Corner | Net node current at the replica's bias (fA) | Long capture, 30 ms | Short capture, 1.875 ms |",

@@ -44,6 +44,8 @@ def status(row, value):
     if value is None:
         return "not measured"
     good = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+    if not good and row.get("out_of_reach"):
+        return "missed (out of reach)"
     return ("met" if good else "missed") + (" (stretch)" if row.get("stretch") else "")
 
 

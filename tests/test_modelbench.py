@@ -2,6 +2,7 @@ import os
 import shutil
 import subprocess
 import sys
+import re
 import tempfile
 import unittest
 from pathlib import Path
@@ -54,9 +55,24 @@ class Conversion(unittest.TestCase):
 
     def test_bow_gives_a_known_residual(self):
         # A bow b x^2 over x in [0, 1] leaves b/6 at the ends from its least-squares line.
-        _, _, linearity = modelbench.fit_conversion(ramp_points(pixel_curve(bow=0.01, count=4001)), 40000)
+        _, _, linearity = modelbench.fit_conversion(ramp_points(pixel_curve(bow=0.01, count=4001)), 40000, (0, 1))
         fall = 8.7e-6 * 40000 + 0.01
         self.assertAlmostEqual(linearity, 100 * (0.01 / 6) / fall, delta=0.01)
+
+    def test_settling_at_the_top_is_left_out(self):
+        # The column lags 3 mV at the release and catches up over the first 2 % of the well.
+        samples = [(time, pd, col - 0.003 * max(0.0, 1 - CURRENT * (time - START) / model.ELECTRON / 800))
+                   for time, pd, col in pixel_curve(count=4001)]
+        gain, _, _ = modelbench.fit_conversion(ramp_points(samples), 40000)
+        self.assertAlmostEqual(gain, 8.7e-6, delta=1e-10)
+        whole, _, _ = modelbench.fit_conversion(ramp_points(samples), 40000, (0, 1))
+        self.assertGreater(abs(whole - 8.7e-6), 1e-9)
+
+    def test_fit_stops_at_its_span(self):
+        # A column that bottoms out above 0.9 of the well leaves the fitted gain alone.
+        samples = [(time, pd, max(col, 0.9 - 8.7e-6 * 37000)) for time, pd, col in pixel_curve(count=4001)]
+        gain, _, _ = modelbench.fit_conversion(ramp_points(samples), 40000)
+        self.assertAlmostEqual(gain, 8.7e-6, delta=1e-10)
 
     def test_rising_column_fails(self):
         samples = [(time, pd, 1.8 - col) for time, pd, col in pixel_curve()]
@@ -98,6 +114,18 @@ class NodeCurrent(unittest.TestCase):
         dark = modelbench.read_dark_charge(40000, 0.0, lambda charge: 1e-10 * charge / 40000, 24, 32)
         expected = (0.5e-10 * 24 + 1e-10 * 8) * 62.5e-9
         self.assertAlmostEqual(dark, expected, delta=1e-22)
+
+    def test_read_dark_charge_with_a_dark_lead(self):
+        # The node waits 2 dark clocks before a 22-clock light, then 8 clocks at the full charge.
+        dark = modelbench.read_dark_charge(40000, 0.0, lambda charge: 1e-10 * charge / 40000, 22, 32, lead_clocks=2)
+        self.assertAlmostEqual(dark, (0.5e-10 * 22 + 1e-10 * 8) * 62.5e-9, delta=1e-22)
+        constant = modelbench.read_dark_charge(40000, 0.0, lambda charge: 1e-10, 22, 32, lead_clocks=2)
+        self.assertAlmostEqual(constant, 1e-10 * 30 * 62.5e-9, delta=1e-22)
+
+    def test_light_that_does_not_fit_its_capture_fails(self):
+        for light, lead in ((31, 2), (10, -1)):
+            with self.subTest(light=light, lead=lead), self.assertRaises(modelbench.BenchFailure):
+                modelbench.read_dark_charge(40000, 0.0, lambda charge: 0.0, light, 32, lead_clocks=lead)
 
 
 class Swing(unittest.TestCase):
@@ -183,7 +211,7 @@ class Files(unittest.TestCase):
 
     def test_unfilled_template_fails(self):
         with self.assertRaises(modelbench.BenchFailure):
-            modelbench.render("kick.sp", self.folder.name, "kick.sp", HEADER="h", NETLIST="n", ROOT="r")
+            modelbench.render("release.sp", self.folder.name, "release.sp", HEADER="h", NETLIST="n", ROOT="r")
 
 
 def core_values(gain_long=0.65, gain_short=0.64, offset=0.001, column=0.2, rows=2, clip=0.55, short_offset=-0.0005):
@@ -210,7 +238,6 @@ class Banks(unittest.TestCase):
         self.assertAlmostEqual(figures["gain_long"], 0.65, delta=1e-9)
         self.assertAlmostEqual(figures["gain_short"], 0.64, delta=1e-9)
         self.assertAlmostEqual(figures["offset"], 0.001, delta=1e-12)
-        self.assertAlmostEqual(figures["offset_short"], -0.0005, delta=1e-12)
         self.assertAlmostEqual(figures["offset_column_mv"], 1 / 0.65, delta=1e-9)
         self.assertAlmostEqual(figures["mismatch_pct"], 100 * (0.65 / 0.64 - 1), delta=1e-9)
         self.assertAlmostEqual(figures["clip"], 0.55, delta=1e-12)
@@ -244,18 +271,63 @@ class Banks(unittest.TestCase):
             modelbench.core_figures(core_values(), 5)
 
 
-class ResetLevel(unittest.TestCase):
-    def test_ramp_drawn_back_to_the_release(self):
-        samples = [(2.125e-6 + index * 1e-8, 1.8 - 0.0625e6 * (0.125e-6 + index * 1e-8), 0.9) for index in range(20)]
-        self.assertAlmostEqual(modelbench.reset_level(samples, 2e-6), 1.8, delta=1e-9)
-        self.assertAlmostEqual(modelbench.reset_level(samples, 2.125e-6), 1.8 - 0.0078125, delta=1e-9)
+class ReleaseBreaks(unittest.TestCase):
+    def test_corners_every_half_nanosecond_about_each_release(self):
+        text = modelbench.release_breaks([1e-6, 2e-6], 3e-6)
+        words = re.search(r"PWL\(([^)]*)\)", text).group(1).split()
+        times = [float(word) for word in words[0::2]][1:]
+        self.assertEqual(len(times), 2 * len(modelbench.RELEASE_BREAKS))
+        self.assertAlmostEqual(times[0], 1e-6 - 3e-9, delta=1e-15)
+        self.assertAlmostEqual(times[15], 1e-6 + 4.5e-9, delta=1e-15)
+        self.assertTrue(all(0.49e-9 < b - a < 0.51e-9 for a, b in zip(times[:15], times[1:16])))
+        self.assertTrue(all(b > a for a, b in zip(times, times[1:])))
 
-    def test_rising_or_short_curve_fails(self):
-        rising = [(index * 1e-8, 1.0 + index * 1e-3, 0.9) for index in range(20)]
-        with self.assertRaises(modelbench.BenchFailure):
-            modelbench.reset_level(rising, 0.0)
-        with self.assertRaises(modelbench.BenchFailure):
-            modelbench.reset_level(rising[:5], 0.0)
+    def test_corners_stay_inside_the_run_and_never_repeat(self):
+        text = modelbench.release_breaks([1e-9, 2e-6, 2e-6 + 1e-9], 2e-6 + 2e-9)
+        times = [float(word) for word in re.search(r"PWL\(([^)]*)\)", text).group(1).split()[0::2]][1:]
+        self.assertTrue(all(0 < time < 2e-6 + 2e-9 for time in times))
+        self.assertEqual(len(times), len(set(times)))
+
+
+class ReleaseFigures(unittest.TestCase):
+    values = {"sat_r0": 0.0, "sat_r1": 1.8, "s0_r0": 0.84, "s1_r0": 0.865, "s0_r1": 0.84, "s1_r1": 0.8416,
+              "pd_hold_r0": 1.9446, "pd_hold_r1": 1.9447, "pd_deselected": 1.93, "pd_selected": 1.88}
+
+    def test_levels_and_reads(self):
+        figures = modelbench.release_figures(self.values, 1.8)
+        self.assertAlmostEqual(figures["hold"], 1.9447, delta=1e-12)
+        self.assertAlmostEqual(figures["long"], 0.025, delta=1e-12)
+        self.assertAlmostEqual(figures["short"], 0.0016, delta=1e-12)
+        self.assertAlmostEqual(figures["kick_pd"], 0.05, delta=1e-12)
+        swapped = dict(self.values, s1_r0=0.8416, s1_r1=0.865)
+        figures = modelbench.release_figures(swapped, 1.8)
+        self.assertAlmostEqual(figures["long"], 0.0016, delta=1e-12)
+        self.assertAlmostEqual(figures["short"], 0.025, delta=1e-12)
+
+    def test_rows_decided_the_wrong_way_fail(self):
+        for changes in (dict(sat_r0=1.8), dict(sat_r1=0.0), dict(sat_r1=0.9)):
+            with self.subTest(**changes), self.assertRaises(modelbench.BenchFailure):
+                modelbench.release_figures(dict(self.values, **changes), 1.8)
+
+    def test_missing_value_fails(self):
+        for name in ("pd_hold_r1", "pd_selected", "s0_r0"):
+            values = dict(self.values)
+            del values[name]
+            with self.subTest(name=name), self.assertRaises(modelbench.BenchFailure):
+                modelbench.release_figures(values, 1.8)
+
+    def test_rows_follow_the_chain(self):
+        with tempfile.TemporaryDirectory() as folder:
+            deck, names = modelbench.release_deck(folder, dict(HEADER="h", NETLIST="n", ROOT=ROOT), "k", 40000, 466)
+            text = deck.read_text()
+        lead = modelbench.RELEASE_FIRST + 466
+        release = re.search(r"^VPRST_IN \S+ 0 PWL\(([^)]*)\)", text, re.M).group(1).split()
+        rising = [float(time) for time, level, after in zip(release[0::2], release[1::2], release[3::2])
+                  if level == "0" and after == "{vdd}"]
+        self.assertAlmostEqual(rising[0], modelbench.RELEASE_FIRST * CLOCK, delta=1e-15)
+        self.assertAlmostEqual(rising[1], (lead + 33) * CLOCK, delta=1e-15)
+        self.assertIn("s1_r1", names)
+        self.assertIn(f"at={(lead + 35) * CLOCK:.6e}", text)
 
 
 class Phases(unittest.TestCase):
@@ -282,34 +354,11 @@ class DeckDrive(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             common = dict(HEADER="h", NETLIST="n", ROOT=ROOT)
             decks = [modelbench.core_deck(folder, "core.sp", "h", "n", 1.8, 5)[0],
-                     modelbench.kick_deck(folder, common, "k", 466)[0],
+                     modelbench.release_deck(folder, common, "k", 40000, 466)[0],
                      modelbench.trip_deck(folder, "trip.sp", dict(common, KIT="k"), 1.8, [0.2, 0.3])[0]]
             for deck in decks:
                 with self.subTest(deck=deck.name):
                     self.assertEqual(driven_twice(deck.read_text()), [])
-
-
-class Kick(unittest.TestCase):
-    def test_kicks_are_differences_of_their_own_reference_rows(self):
-        values = {"s0_r0": 0.8, "s1_r0": 0.81, "s0_r1": 0.8, "s1_r1": 0.822, "s0_r2": 0.8, "s1_r2": 0.7985,
-                  "s0_r3": 0.8, "s1_r3": 0.8005, "pd_before": 1.70, "pd_after": 1.68}
-        long, short, pd = modelbench.kick_figures(values)
-        self.assertAlmostEqual(long, 0.012, delta=1e-12)
-        self.assertAlmostEqual(short, -0.002, delta=1e-12)
-        self.assertAlmostEqual(pd, 0.02, delta=1e-12)
-        swapped = dict(values, s1_r0=0.822, s1_r1=0.81)
-        self.assertAlmostEqual(modelbench.kick_figures(swapped)[0], -0.012, delta=1e-12)
-
-    def test_missing_row_fails(self):
-        with self.assertRaises(modelbench.BenchFailure):
-            modelbench.kick_figures({"s0_r0": 0.8, "s1_r0": 0.81})
-
-    def test_rows_sleep_as_the_chain_does(self):
-        rows = modelbench.kick_rows(466)
-        self.assertEqual(rows[0], (4, 486, []))
-        self.assertEqual(rows[1], (4, 486, [(0, 470)]))
-        self.assertEqual(rows[2], (4, 36, [(7, 20)]))
-        self.assertEqual(rows[3], (4, 36, []))
 
 
 def staircase(steps, decisions, vdd=1.8):
@@ -388,8 +437,11 @@ class Mismatch(unittest.TestCase):
             header.write_text("* tt\n.param MC_MM_SWITCH=0\n.option seed=1 \n.temp 27\n")
             text = modelbench.mismatch_header(header, 7, folder).read_text()
             self.assertIn(".param MC_MM_SWITCH=1\n", text)
-            self.assertIn(".option seed=7\n", text)
+            self.assertRegex(text, r"(?m)^\.option seed=7\s*$")
             self.assertNotIn("seed=1", text)
+            header.write_text("* tt\n.param MC_MM_SWITCH=0\n.option seed=1 reltol=1e-4\n")
+            text = modelbench.mismatch_header(header, 7, folder).read_text()
+            self.assertIn(".option seed=7 reltol=1e-4\n", text)
             header.write_text("* tt\n.temp 27\n")
             with self.assertRaises(modelbench.BenchFailure):
                 modelbench.mismatch_header(header, 7, folder)
@@ -557,14 +609,14 @@ class ChainLight(unittest.TestCase):
             1e-13, TIMES, self.values, 0.0, lambda charge: 0.0)
         self.assertEqual(long_start, 0.0)
         self.assertAlmostEqual(long_end, 474 * CLOCK, delta=1e-15)
-        self.assertAlmostEqual(short_start, 483 * CLOCK, delta=1e-15)
+        self.assertAlmostEqual(short_start, 485 * CLOCK + modelbench.LIGHT_DELAY, delta=1e-15)
         self.assertAlmostEqual(short_end, 507 * CLOCK, delta=1e-15)
 
     def test_window_charge_is_the_captures_charge(self):
         current = 1e-13
         (_, _, long), (_, _, short) = modelbench.row_light(current, TIMES, self.values, 0.0, lambda charge: 0.0)
         self.assertAlmostEqual(long * 474 * CLOCK, current * 30e-3, delta=1e-22)
-        self.assertAlmostEqual(short * 24 * CLOCK, current * 30e-3 / 16, delta=1e-22)
+        self.assertAlmostEqual(short * (22 * CLOCK - modelbench.LIGHT_DELAY), current * 30e-3 / 16, delta=1e-22)
 
     def test_bench_dark_charge_is_taken_off(self):
         current = 1e-13
@@ -576,7 +628,8 @@ class ChainLight(unittest.TestCase):
         current = 20 * 40000 * model.ELECTRON / 30e-3
         (_, _, long), (_, _, short) = modelbench.row_light(current, TIMES, self.values, 0.0, lambda charge: 0.0)
         self.assertAlmostEqual(long * 474 * CLOCK / model.ELECTRON, modelbench.LONG_CAP_WELLS * 40000, delta=1e-6)
-        self.assertAlmostEqual(short * 24 * CLOCK / model.ELECTRON, 20 * 40000 / 16, delta=1e-6)
+        self.assertAlmostEqual(short * (22 * CLOCK - modelbench.LIGHT_DELAY) / model.ELECTRON, 20 * 40000 / 16,
+                               delta=1e-6)
 
     def test_dark_row_has_no_light_and_too_little_charge_fails(self):
         windows = modelbench.row_light(0.0, TIMES, self.values, 1e-12, lambda charge: 0.0)

@@ -30,6 +30,12 @@ def test_status_follows_the_bound():
     assert results.status({"min": 2.5}, None) == "not measured"
 
 
+def test_status_of_a_row_out_of_reach():
+    row = {"min": 0.85, "max": 1.1, "out_of_reach": ["one", "two", "three"]}
+    assert results.status(row, 1.17) == "missed (out of reach)"
+    assert results.status(row, 0.95) == "met"
+
+
 def test_missing_values_file_fails(tmp_path):
     with pytest.raises(results.ResultsError):
         results.read_values(tmp_path / "values.csv")

@@ -28,6 +28,9 @@ CREF iref 0 1p
 * BIAS, ONE PER ARRAY
 @COLBIAS@
 
+* RELEASE BREAKPOINTS
+@BREAKS@
+
 * RESET AND START
 VRSTS rsts 0 PWL(0 0 100n 0 101n {vdd})
 VSTARTS starts 0 PWL(0 0 160n 0 161n {vdd} 230n {vdd} 231n 0)

@@ -117,15 +117,20 @@ subcircuit instance).
 | stability, biasstab | ota_phase_margin and project rows | loop gain of the output buffer and of the vcl and vth buffers, phase margins in aurcol/loop.py |
 | darktemp | none | net node current of a held dark pixel from 0 to 70 C, for the datasheet (aurcol/darktemp.py) |
 | pixel, comparator | project rows | node capacitance, follower gain, photodiode leakage, comparator decision |
-| model | model_agreement | block runs for every model parameter, then eight rows of one chained transient of the column with the comparator deciding |
+| model | model_agreement | block runs for every model parameter (a release deck with real resets on the row table gives the dark offsets and the reset level), then eight rows of one chained transient of the column with the comparator deciding |
 | droop | project rows | bank L holding through the real 1.875 ms sleep, at mid-swing and near saturation |
 | cmpoffset | project row | comparator offset from a slow ramp, 30 mismatch samples a corner |
-| seam | project rows | bisection of the photocurrent at which all 320 comparators call the long sample saturated (aurcol/seam.py) |
+| seam | project rows | bisection of the photocurrent at which all 320 comparators call the long sample saturated, judged as a pd drop with the held and linear room beside it (aurcol/seam.py) |
 | pattern | project rows | a dark pixel read after a saturated row, a dark row and a lit array, with vcl at each clamp opening (aurcol/pattern.py) |
 | logic, flow | logic and flow rows | the sequencer's testbench in Icarus in both modes, and the stock OpenROAD flow timed at slow and fast on the kit's maximum and minimum RC rules |
 
 The drawn core has its own configuration, signoff/core.toml (kind analog): DRC, LVS, the bank gain match of the
 extracted core from benches/core.sp, and a planted layout fault. `make layout` draws it.
+
+Decks that compare absolute levels between runs or edges (the model's chain and release decks, the seam and
+pattern benches) put a breakpoint every 0.5 ns across every reset release, because Gear integration at ngspice's
+default tolerance took the reset kick up to 7.7 mV short. `make converge` reruns them at reltol 1e-4 outside CI, and
+doc/notes.md records the result.
 
 Three bench limits must be kept in mind. The kit junction's model stops ngspice at about 0.22 to 0.27 V of forward
 bias, so the bench photodiode model tapers its current near -0.18 V and a saturated pixel settles there rather than
@@ -150,6 +155,7 @@ make logic      # sequencer testbench in Icarus
 make plots      # README results table, datasheet curves and tables from the last whole run (build/signoff/aurcol)
 make layout     # the drawn core (build/layout/core.gds)
 make crossings  # each block's shortest bench at the crossing corners, outside CI (doc/crossings.md)
+make converge   # the level-comparing decks at reltol 1e-4 against the default, outside CI (build/converge.txt)
 ```
 
 Every build product goes to build/. Benches are plain ngspice decks in benches/, judged by

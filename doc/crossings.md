@@ -37,7 +37,18 @@ and -2.4 to -2.5 % at the fast ones, against about -0.2 % on the schematic core.
 only the spread under mismatch, which stays within its limit. That layout coupled each held node's lane to the other
 bank's side node. The shielded layout that followed was not run at the crossings.
 
-The seam and pattern benches were not run at the crossings, since they are whole-array runs rather than block
-benches. One seam run at ff, 70 C and 1.7 V, made while colbias was designed (before the threshold sample and the
-drawn core), put the threshold at 0.793 of the well, below the band, because the replica's step follows vdd while
-the well does not. That case is listed in signoff/pending (seam_low_supply).
+## Seam at the low-supply crossing
+
+The seam bench is a whole-array run, so it runs at one crossing only, ff_hot_low_supply, where the replica's step
+of 2/9 vdd is smallest and the fast corner's select kick largest (`make crossings` runs it last). The seam rows in
+the pixel's own terms were judged there on the extracted core with RTH's units at 44 um:
+
+| Row | Limit | ff_hot_low_supply |
+|---|---|---|
+| seam_drop | 0.34 to 0.44 V | 0.371 V |
+| seam_drop_room | at least 16 mV | 16.9 mV |
+| seam_linear_room | at least 0.1 V | 0.261 V |
+
+The same run puts the trip at 0.809 of a fixed 40000 e- well (seam_trip, out of reach), with the node at 13.8 fF.
+With RTH's units at 42 um the crossing gave 0.353 V and 7.2 mV, and the units were lengthened for it
+(doc/notes.md, "Seam at ff, 1.7 V and 70 C"). The pattern bench was not run at the crossings.

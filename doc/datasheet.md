@@ -92,6 +92,22 @@ at 0.9 and 1.1 of the measured seam. Below the seam the long sample is delivered
 The model's SNR at each corner with that corner's block-simulated parameters. The dip at the seam is larger than
 10 log10(16), because the short capture's read noise and offset count against a signal 16 times smaller.
 
+## The seam
+
+The comparator trips where the held long sample reaches vth, which colbias sets one replica step above vcl. The
+replica is a copy of the pixel's follower and select whose gate steps 2/9 vdd below the reset level, and a resistor
+ratio stands for the bank's gain. A 3T pixel's well is a voltage on its node, so the trip is specified as a pd drop,
+the collected charge (light and the net dark current) over the node capacitance. It must lie within 0.34 to 0.44 V,
+with at least 16 mV of held x_l between a 0.34 V drop and the trip (the comparator's 15 mV offset limit and about
+1 mV of droop and kick) and at least 0.1 V of linear column swing above the largest long sample that the comparator
+can keep. The select edge's kick counts against that swing.
+
+The kit's capacitor corners move the node from 13.4 fF (ff_hot) to 18.9 fF (ss_cold), so a fixed 40000 e- is a drop
+of 0.34 to 0.48 V. The trip as a share of that fixed charge (seam_trip, seam_threshold, seam_room_low and
+seam_room_high) therefore leaves the 0.85 to 1.1 band at ss_cold whatever the threshold's scale, and those rows stay
+printed and out of reach. The trip's pd drop follows the supply through the replica's step and the kick, and it is
+lowest at the fast corner at 1.7 V (doc/crossings.md).
+
 ## Figures at each corner
 
 <!-- TABLES BEGIN -->
@@ -172,15 +188,14 @@ bench that instantiates the core simulates that netlist.
 
 ## Figures not met
 
-The clean-clone run named above leaves these rows of the specification's table unmet. Each is listed in
-signoff/pending with its reason, and doc/notes.md keeps the attempts.
+The clean-clone run named above leaves these rows unmet. Each is out of reach after analysis and three recorded
+attempts, stays printed and is listed in signoff/pending with its reason. doc/notes.md keeps the attempts.
 
 | Row | Limit | Worst figure | Cause |
 |---|---|---|---|
-| seam_trip | 0.85 to 1.1 of the well | 1.103 at ss_cold | vth steps the replica by a voltage, while the well is a charge on a node that moves from 13.4 fF (ff_hot) to 18.9 fF (ss_cold) |
-| seam_threshold | 0.85 to 1.1 | 1.149 at ss_cold | as above |
-| seam_room_low, seam_room_high | at least 15 mV | 7.2 mV at ff_hot, -0.6 mV at ss_cold | as above |
-| model_agreement | at most 1 % | 1.37 % at ff_hot | short picks read 2.2 to 2.7 mV below the model and the both-saturated row 3.5 mV above it |
+| seam_trip | 0.85 to 1.1 of a fixed 40000 e- well | @SEAM_TRIP@ | the well is a voltage on a node that moves from 13.4 fF (ff_hot) to 18.9 fF (ss_cold), while vth steps a replica by a voltage |
+| seam_threshold | 0.85 to 1.1 | @SEAM_THRESHOLD@ | as above |
+| seam_room_low, seam_room_high | at least 15 mV | @SEAM_ROOMS@ | as above |
 | held_node_wiring (core) | at most 5 % of C_H | 14.7 % | the lanes that reach units spread over the whole array, beside the guards that the pattern row needs |
 
 ## Saturated pixels

@@ -419,6 +419,95 @@ is still open is also a row in signoff/pending.
 - Seen: at ff_hot the trip search ran off its bracket. Cause: the trip lay between the last fine row and the coarse
   row above it. Fix: the search brackets on both staircases' rows. Two tt runs with different staircases gave
   0.972 and 1.0015 of the well, so the comparator's decision depends on the rows before it by about 3 % of the well.
-- Open: at ff_hot the chained column's short picks read 2.2 to 2.7 mV below the model and the both-saturated row
+- Seen: at ff_hot the chained column's short picks read 2.2 to 2.7 mV below the model and the both-saturated row
   3.5 mV above the core deck's clip, 1.37 % of the 255 mV full swing against 1 %. Holding the clip row's pd at
-  -0.18 V instead of 0 V changed nothing. The row is listed in signoff/pending.
+  -0.18 V instead of 0 V changed nothing. The causes and fixes are in the notes that follow.
+
+## Reset releases and the solver's steps
+
+- Seen: with a breakpoint every 0.5 ns across each reset release, the chain's short picks at ff_hot moved from
+  -2.2 to -2.7 mV against the model to -1.0 to -1.2 mV, and its dark row from 51.68 to 52.58 mV (model bench at
+  ff_hot, one run each way).
+- Seen: a block deck on the row table with Gear integration left pd at 1.9369 V at bank L's hold after a release at
+  ff_hot. The same deck gave 1.9441 V with the trapezoidal rule, 1.9436 V with Gear at reltol 1e-4, 1.9446 V with
+  the trapezoidal rule at reltol 1e-4, and 1.9450 V with Gear and the breakpoints. The chain with breakpoints
+  gives 1.9447 V.
+- Cause: the reset pfet's kick on pd comes within the row line's few-ns edge. At ngspice's default tolerance Gear
+  takes that edge in steps that leave the kick up to 7.7 mV short, and how short depends on where the steps fall.
+- Fix: every deck that compares absolute levels between runs or edges puts breakpoints every 0.5 ns from before
+  each release's source edge to past the row line's own edge: the chain and the release deck of the model bench
+  (modelbench.release_breaks), and the seam and pattern benches (benches/breaks.spice). benches/core.sp has no
+  reset release. The other model decks drive pd or hold the reset off.
+
+## Reset level of the driven decks
+
+- Seen: with the releases resolved, the both-saturated row read 4.6 mV above the core deck's clip at ff_hot
+  (1.80 % of full swing).
+- Cause: the driven decks held pd at the pixel ramp's reset level drawn back to the release, 1.9355 V, where a
+  resolved release leaves 1.945 V at the hold. The clip is the bottomed column against the reset level, so it moved
+  with it.
+- Fix: the model bench runs a release deck first, a pixel on the row table with real releases and the extracted
+  core, and the driven decks hold pd at its level at bank L's hold (1.9454 V at ff_hot). The clip row then agrees
+  within 0.53 mV.
+
+## Short light before bank L holds
+
+- Seen: every long pick of the chain read about 0.5 % of its charge low.
+- Cause: the short capture's light started at its release, two compressed clocks before bank L holds the long
+  capture's reset level, so that level carried 2 of the 30 clocks of short light. On silicon the same two clocks
+  are 4 parts per million of the long capture.
+- Fix: the chain's short light starts 5 ns after hd_l's crossing and the pattern bench's as hd_l opens, with the
+  charge of the capture kept. The column bench keeps its constant light, because its photocurrents leave every
+  capture whose level it reads dark or saturated.
+
+## Offsets of the dark reads
+
+- Seen: with the releases resolved and the clip mended, the short picks still read 0.7 to 1.1 mV below the model at
+  ff_hot.
+- Cause: bank S's offset came from a driven read with the reset held off (+0.41 mV), while a dark short read with
+  real releases and the comparator tripped gives -0.46 mV once the model's own dark charge is taken off.
+- Fix: the release deck reads a dark long row released deselected, as the chain's rows are, and a short pick with a
+  dark short capture. Both banks' dark offsets come from it, less the model's dark charge. The long offset is then
+  27.47 mV at ff_hot, against 27.44 mV from the kick deck that it replaces.
+- Open: the chain's dark row still reads 0.85 to 0.94 mV above the model at every corner, about 0.35 % of full
+  swing, although the release deck reads the same row. The chain has the other 319 columns' banks on vcl and
+  colbias sleeping between rows, which the release deck has not. It is within the row's limit.
+
+## Fit range of the conversion gain
+
+- Seen: the least-squares gain over the whole ramp (10.517 uV/e- at ff_hot) left the long picks up to 1.4 mV off.
+  A line through the ramp's first point gave 10.26 uV/e- and 2.5 %.
+- Cause: the column still settles from the release over the first few percent of the well (the secant over the
+  first 5 % is 7.4 uV/e-), and the follower's gain falls near the top of the range.
+- Fix: the gain is fitted over 0.05 to 0.9 of the well, where the transfer points' picks fall (10.538 uV/e- at
+  ff_hot). Recomputed on the same chain, the error fell from 0.54 % to 0.39 %.
+
+## Seam bench's swing copy
+
+- Seen: a DC sweep of a copy of the pixel with pd forced, after the trials, had not finished after 6 minutes at tt,
+  with gmin stepping at every point.
+- Cause: the held nodes float in a DC analysis, and the benches' gmin of 1e-16 leaves them nearly unconnected.
+- Fix: the copy is released at the start of each trial and ramped down by a constant light.
+- Seen: ramped through the whole trial at 2.5 nA, the copy's linear swing was 0.603 V at tt against 0.854 V from the
+  swing bench.
+- Cause: the array's wake and mid-row sleep move the shared bias lines, and the copy's column follows them.
+- Fix: a 5 nA ramp judged only before the row starts (0.831 V at tt).
+
+## Trip counted with the node's own current
+
+- Seen: the fixed-charge rows count only the corner's dark current in the collected charge, 0.19 of the well over
+  the long capture at ff_hot, while the node's own current flows in at -21 fA on silicon and takes about 0.1 of
+  the well back.
+- Fix: seam_drop counts the net dark current, with the node's current read from the photodiode model's
+  replica source. The fixed-charge rows keep their old count and stay printed, out of reach.
+
+## Seam at ff, 1.7 V and 70 C
+
+- Seen: seam_drop_room was 7.2 mV at the crossing (trip at a pd drop of 0.353 V), while ss_cold gave 16.9 mV, tt
+  29.3 mV and ff_hot 37.3 mV.
+- Cause: the replica's step of 2/9 vdd and the select edge's kick both follow the supply, and the crossing has the
+  fast corner's kick at the lowest supply.
+- Fix: RTH's units from 42 to 44 um, which raises the threshold 4.8 %. The trip is now at 0.371 V with 16.9 mV of
+  room at the crossing, and 0.391 V (ss_cold), 0.410 V (tt) and 0.427 V (ff_hot) at the table's corners. The
+  fixed-charge trip moved from 1.103 to 1.166 of the well at ss_cold and from 0.877 to 0.921 at ff_hot.
+
