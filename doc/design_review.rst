@@ -158,17 +158,18 @@ signoff/pending until then.
        capacitance. A 2/1 input pair brings the offset to 4 mV sigma.
      - ``seam_threshold``, ``seam_trip``, ``seam_room_low`` and ``seam_room_high`` (all 320 comparators deciding,
        the figures computed by aurcol/seam.py from the bisection's trials) and ``comparator_offset`` (30 samples).
-       On the extracted core the seam rows miss at ss_cold and ff_hot. They are listed in signoff/pending, with
-       the analysis and three attempts in doc/notes.md (a replica that steps by a voltage cannot follow the node's
-       capacitance). The model takes the trip from its own staircase of comparator decisions and reads
+       On the extracted core the fixed-charge rows miss at ss_cold; they are out of reach, with the analysis and
+       three attempts in doc/attempts (a replica that steps by a voltage cannot follow the node's capacitance), and
+       finding 32 judges the trip as a pd drop instead. The model takes the trip from its own staircase of comparator decisions and reads
        ``model_agreement`` with points at 0.9 and 1.1 of it, the comparator deciding.
    * - 19
      - The model took read noise, FPN and bank mismatch as fixed figures, not from block runs at its corner.
      - serious
      - The model bench runs the noise deck through aurcol/noise.py, 10 fixed-seed mismatch samples of a short core
-       deck, the pixel ramp, the node sweep, the select-edge deck and a comparator staircase at its corner.
-     - The model bench prints each parameter with the deck that made it. ``model_agreement`` at every corner; at
-       ff_hot it misses (1.37 %) and is listed.
+       deck, the pixel ramp, the node sweep, a release deck with real resets and a comparator staircase at its
+       corner.
+     - The model bench prints each parameter with the deck that made it. ``model_agreement`` at every corner, met
+       since the repairs of findings 34 and 35.
    * - 20
      - The vcl buffer's heaviest load is the parked array (400 to 580 pF), where the old buffer kept 54.5 deg.
      - serious
@@ -235,7 +236,8 @@ signoff/pending until then.
      - serious
      - Nominal block runs, 10 mismatch samples of a short core deck, and the transfer points as eight rows of one
        chained transient with folded driver fingers.
-     - The model bench prints ``cpu_minutes``, 4.85 to 5.09 at the three corners in the clean-clone run of 4a52b46.
+     - The model bench prints ``cpu_minutes``, 8.76 to 8.93 at the three corners in the clean-clone run of 08ba1f7,
+       with the release deck and the breakpoints of finding 34.
        The planted fault ``pixel_node_cap`` aims at the pixel bench.
    * - 31
      - The frame release at row r + 16 exists only on silicon.

@@ -41,7 +41,8 @@ bank's side node. The shielded layout that followed was not run at the crossings
 
 The seam bench is a whole-array run, so it runs at one crossing only, ff_hot_low_supply, where the replica's step
 of 2/9 vdd is smallest and the fast corner's select kick largest (`make crossings` runs it last). The seam rows in
-the pixel's own terms were judged there on the extracted core with RTH's units at 44 um:
+the pixel's own terms were judged there on the extracted core with RTH's units at 44 um, in a run of the tree of
+commit c995d63:
 
 | Row | Limit | ff_hot_low_supply |
 |---|---|---|
