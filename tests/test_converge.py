@@ -50,16 +50,16 @@ def test_missing_garbled_or_empty_values_fail():
 
 
 def test_points_and_swing_from_the_model_log():
-    points, swing = converge.read_points(CASES / "command.log")
+    points, swing = converge.read_points(CASES / "model_points.txt")
     assert points == {"dark": pytest.approx(52.594), "above_seam": pytest.approx(14.511)}
     assert swing == pytest.approx(254.97)
 
 
 def test_log_without_points_or_swing_fails(tmp_path):
-    text = (CASES / "command.log").read_text()
+    text = (CASES / "model_points.txt").read_text()
     for broken in (text.replace("full_swing_mv", "swing"), "\n".join(line for line in text.splitlines()
                                                                      if not line.startswith("* point"))):
-        path = tmp_path / "command.log"
+        path = tmp_path / "model_points.txt"
         path.write_text(broken)
         with pytest.raises(converge.ConvergeError):
             converge.read_points(path)
