@@ -473,6 +473,36 @@ def phases(kinds, short_bank):
     return spans
 
 
+def row_spans(clocks, rows, lead=0, first=()):
+    """Absolute (start, end) times of the first spans, then of the same pulses in clocks of every row from lead on."""
+    return [(start * CLOCK, end * CLOCK) for start, end in first] + [
+        ((lead + row * CORE_CLOCKS + start) * CLOCK, (lead + row * CORE_CLOCKS + end) * CLOCK)
+        for row in range(rows) for start, end in clocks]
+
+
+def row_table(kinds, lead, select, stop):
+    """Control lines of the row table over the rows of kinds, the first starting at clock lead. The column is
+    parked with the buffer input at vcl before it. select names the line that the row's select follows."""
+    rows = len(kinds)
+    before = [(0, lead)] if lead else []
+    awake = row_spans([(0, 36), (49, 138)], rows, lead)
+    shift = lead * CLOCK
+    return [
+        line("pwr", awake, stop),
+        line(select, awake, stop, complement=False),
+        line("park", row_spans([(36, 49), (138, CORE_CLOCKS)], rows, lead, before), stop, complement=False),
+        line("cl_l", row_spans([(0, 16)], rows, lead), stop),
+        line("hd_l", row_spans([(0, 35)], rows, lead), stop),
+        line("cl_s", row_spans([(36, 65)], rows, lead), stop),
+        line("hd_s", row_spans([(36, 84)], rows, lead), stop),
+        line("cmp", row_spans([(85, 86)], rows, lead), stop, complement=False),
+        line("orst", row_spans([(0, 87), (112.25, 113), (138, CORE_CLOCKS)], rows, lead, before), stop),
+        line("out_l", [(start + shift, end + shift) for start, end in phases(kinds, False)], stop),
+        line("out_s", [(start + shift, end + shift) for start, end in phases(kinds, True)], stop),
+        line("adc", row_spans([(50, 86), (87, 111), (113, 137)], rows, lead), stop),
+    ]
+
+
 def core_deck(folder, name, header, netlist, reset, rows):
     """The core deck on the row table, its pd driven through 20k from the pixel's reset level."""
     kinds = CORE_ROWS[:rows]
@@ -484,21 +514,7 @@ def core_deck(folder, name, header, netlist, reset, rows):
             if level != reset:
                 points += [(start * CLOCK, level), (end * CLOCK, reset)]
     stop = rows * CORE_CLOCKS * CLOCK
-    awake = row_pulses([(0, 36), (49, 138)], rows, CORE_CLOCKS)
-    controls = [
-        line("pwr", awake, stop),
-        line("sel", awake, stop, complement=False),
-        line("park", row_pulses([(36, 49), (138, CORE_CLOCKS)], rows, CORE_CLOCKS), stop, complement=False),
-        line("cl_l", row_pulses([(0, 16)], rows, CORE_CLOCKS), stop),
-        line("hd_l", row_pulses([(0, 35)], rows, CORE_CLOCKS), stop),
-        line("cl_s", row_pulses([(36, 65)], rows, CORE_CLOCKS), stop),
-        line("hd_s", row_pulses([(36, 84)], rows, CORE_CLOCKS), stop),
-        line("cmp", row_pulses([(85, 86)], rows, CORE_CLOCKS), stop, complement=False),
-        line("orst", row_pulses([(0, 87), (112.25, 113), (138, CORE_CLOCKS)], rows, CORE_CLOCKS), stop),
-        line("out_l", phases(kinds, False), stop),
-        line("out_s", phases(kinds, True), stop),
-        line("adc", row_pulses([(50, 86), (87, 111), (113, 137)], rows, CORE_CLOCKS), stop),
-    ]
+    controls = row_table(kinds, 0, "sel", stop)
     names = []
     for index in range(rows):
         base = index * CORE_CLOCKS
@@ -520,35 +536,12 @@ def release_deck(folder, common, kit, q_sat, wait):
     deselected and the column parked in between. The second is a short pick: its long capture is lit to
     LONG_CAP_WELLS wells so that the comparator trips, its short capture is dark, and bank S is read first.
     """
-    rows = 2
+    kinds = [(0.0, 0.0, False), (None, 0.0, True)]
+    rows = len(kinds)
     lead = RELEASE_FIRST + wait
     stop = (lead + rows * CORE_CLOCKS) * CLOCK
-
-    def spans(clocks, first=()):
-        return [(start * CLOCK, end * CLOCK) for start, end in first] + [
-            ((lead + row * CORE_CLOCKS + start) * CLOCK, (lead + row * CORE_CLOCKS + end) * CLOCK)
-            for row in range(rows) for start, end in clocks]
-
-    awake = spans([(0, 36), (49, 138)])
-    released = spans([(33, 66), (82, CORE_CLOCKS + 17)], first=[(RELEASE_FIRST, lead + 17)])
-    shift = lead * CLOCK
-    phase = {bank: [(start + shift, end + shift) for start, end in phases([(0.0, 0.0, False), (None, 0.0, True)], bank)]
-             for bank in (False, True)}
-    controls = [
-        line("pwr", awake, stop),
-        line("sel_in", awake, stop, complement=False),
-        line("park", spans([(36, 49), (138, CORE_CLOCKS)], first=[(0, lead)]), stop, complement=False),
-        line("rst_in", released, stop, complement=False),
-        line("cl_l", spans([(0, 16)]), stop),
-        line("hd_l", spans([(0, 35)]), stop),
-        line("cl_s", spans([(36, 65)]), stop),
-        line("hd_s", spans([(36, 84)]), stop),
-        line("cmp", spans([(85, 86)]), stop, complement=False),
-        line("orst", spans([(0, 87), (112.25, 113), (138, CORE_CLOCKS)], first=[(0, lead)]), stop),
-        line("out_l", phase[False], stop),
-        line("out_s", phase[True], stop),
-        line("adc", spans([(50, 86), (87, 111), (113, 137)]), stop),
-    ]
+    released = row_spans([(33, 66), (82, CORE_CLOCKS + 17)], rows, lead, first=[(RELEASE_FIRST, lead + 17)])
+    controls = row_table(kinds, lead, "sel_in", stop) + [line("rst_in", released, stop, complement=False)]
     light_start = lead + 84
     light_end = lead + CORE_CLOCKS + 16 - DARK_CLOCKS
     light = LONG_CAP_WELLS * q_sat * model.ELECTRON / ((light_end - light_start) * CLOCK)

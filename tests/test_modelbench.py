@@ -271,6 +271,20 @@ class Banks(unittest.TestCase):
             modelbench.core_figures(core_values(), 5)
 
 
+class RowTable(unittest.TestCase):
+    def test_lead_shifts_every_line_and_parks_before_the_first_row(self):
+        kinds = [(0.0, 0.0, False), (None, 0.0, True)]
+        plain = modelbench.row_table(kinds, 0, "sel", 400 * CLOCK)
+        led = modelbench.row_table(kinds, 10, "sel", 400 * CLOCK)
+        self.assertEqual(len(plain), len(led))
+        cl_l = re.search(r"PWL\(([^)]*)\)", led[3]).group(1).split()
+        self.assertAlmostEqual(float(cl_l[2]), 10 * CLOCK, delta=1e-15)
+        self.assertAlmostEqual(float(cl_l[6]), 26 * CLOCK, delta=1e-15)
+        park = re.search(r"PWL\(([^)]*)\)", led[2]).group(1).split()
+        self.assertEqual(park[1], "{vdd}")
+        self.assertEqual(re.search(r"PWL\(([^)]*)\)", plain[2]).group(1).split()[1], "0")
+
+
 class ReleaseBreaks(unittest.TestCase):
     def test_corners_every_half_nanosecond_about_each_release(self):
         text = modelbench.release_breaks([1e-6, 2e-6], 3e-6)
