@@ -509,7 +509,7 @@ is still open is also a row in signoff/pending.
   fast corner's kick at the lowest supply.
 - Fix: RTH's units from 42 to 44 um, which raises the threshold 4.8 %. The trip is now at 0.371 V with 16.9 mV of
   room at the crossing (doc/crossings.md), and 0.391 V (ss_cold), 0.410 V (tt) and 0.427 V (ff_hot) at the table's
-  corners (clean-clone run of 7fd6a98). The fixed-charge trip moved from 1.103 to 1.166 of the well at ss_cold and
+  corners (clean-clone run of 5924eb7). The fixed-charge trip moved from 1.103 to 1.166 of the well at ss_cold and
   from 0.877 to 0.921 at ff_hot, where seam_room_low is now met (18.6 mV) and seam_room_high misses at tt too
   (12.9 mV).
 
@@ -539,8 +539,8 @@ Every figure converged. The model bench took 8.3 CPU-minutes at the default tole
 
 ## Whole run's time
 
-- Seen: the clean-clone CI of 08ba1f7 took 38.8 minutes on 8 cores, and that of 7fd6a98, with the same benches,
-  33.5 minutes, where the CI of 2a1c0bf was recorded at 29.5 minutes. In the first, the aurcol run's spec check took
+- Seen: the clean-clone CI of 08ba1f7 took 38.8 minutes on 8 cores, and those of 7fd6a98 and 5924eb7, with the
+  same benches and figures, 33.5 and 39.6 minutes, where the CI of 2a1c0bf was recorded at 29.5 minutes. In the first, the aurcol run's spec check took
   2151 s, of which the nine column runs (about 540 s each), the 90 gain samples (about 51 s each) and the 90 FPN
   samples (about 25 s each) are 68 % of the core time.
 - Measured: the three benches changed here, run at tt at commit 2a1c0bf and at c995d63 side by side on the same
