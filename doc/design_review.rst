@@ -236,9 +236,8 @@ signoff/pending until then.
      - serious
      - Nominal block runs, 10 mismatch samples of a short core deck, and the transfer points as eight rows of one
        chained transient with folded driver fingers.
-     - The model bench prints ``cpu_minutes``, 9.01 to 9.36 at the three corners in the clean-clone run of 5924eb7 (7.86 to 7.98 in that
-       of 7fd6a98),
-       with the release deck and the breakpoints of finding 34.
+     - The model bench prints ``cpu_minutes``, 9.01 to 9.36 at the three corners in the clean-clone run of
+       5924eb7 (7.86 to 7.98 in that of 7fd6a98), with the release deck and the breakpoints of finding 34.
        The planted fault ``pixel_node_cap`` aims at the pixel bench.
    * - 31
      - The frame release at row r + 16 exists only on silicon.
