@@ -1,4 +1,7 @@
 * PHOTODIODE BENCH MODEL
+* Every deck that includes this model must set .option gmin=1e-16 or lower. The gmin that ngspice puts across the
+* node replica's junctions is multiplied with the replica's current, so at ngspice's default gmin a dark pixel
+* saturates within the long capture.
 * Photocurrent and dark current are compressed 1000 times with the capture times, so the collected charge is that of silicon.
 * Both currents taper to zero as pd nears -0.18 V, because the kit junction's model stops ngspice ("timestep too small")
 * at FC times PB of forward bias (0.27 V at 27 C, 0.22 V at 70 C), where its junction charge changes form. A saturated pixel therefore settles
@@ -18,9 +21,9 @@
 * case of any bias. At tt and ss_cold the node current is under 1 fA and the error under 0.3 % of the well.
 * The forward current that drains the reset kick (pd 20 to 30 mV above vdd) is not compressed either, so benches
 * miss most of a dark short capture's charge on silicon (3.4 % of the well at ff_hot).
-* The gmin that ngspice puts across the replica's junctions is multiplied with it. At the benches' 1e-16 it adds
-* about 0.16 fA of silicon outflow, 0.08 % of the well over a long capture. Probing it with a junction of almost no
-* area was tried and dropped, because that probe's current jumped to 0.2 pA in transients.
+* At gmin=1e-16 the multiplied gmin current adds about 0.16 fA of silicon outflow, 0.08 % of the well over a long
+* capture. Probing it with a junction of almost no area was tried and dropped, because that probe's current jumped
+* to 0.2 pA in transients.
 .param replica_drop=0.04
 
 * COPIES

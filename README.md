@@ -139,7 +139,10 @@ Three bench limits must be kept in mind. The kit junction's model stops ngspice 
 bias, so the bench photodiode model tapers its current near -0.18 V and a saturated pixel settles there rather than
 near -0.4 V. The pd node's own current is compressed through a replica held 40 mV below vdd, while silicon's follows
 pd (about 8 % of the well over a long capture at ff_hot, under 0.3 % at tt). Read noise is an estimate from .noise,
-because ngspice has no periodic noise analysis.
+because ngspice has no periodic noise analysis. Every deck that includes the bench photodiode model
+(benches/photodiode.spice) must set gmin to 1e-16 or lower, because the gmin that ngspice puts across the node
+replica's junctions is multiplied with the replica's current. At ngspice's default gmin a dark pixel saturates
+within the long capture.
 
 ## Tools
 
