@@ -547,6 +547,8 @@ Every figure converged. The model bench took 8.3 CPU-minutes at the default tole
   loaded machine, took 417 and 422 s (model), 289 and 321 s (seam) and 191 and 191 s (pattern). The release deck and
   the chain's breakpoints cost what the kick deck saved, and the seam bench's swing copy and breakpoints add about
   30 s a corner. The rest of the difference lies in benches that did not change, run on this machine.
+- Seen: the clean-clone CI of 040a3b5, with the same benches and figures and no other job of the project on the
+  machine, took 11.3 minutes, its spec check 617 s. The longer times above were therefore those of a loaded machine.
 - Seen: signoff starts a bench when it reaches the first row that uses it, the locked rows first, so the seam and
   pattern benches started after every locked bench. Fix: their rows come first among the project rows, which
   shortened the spec check by 55 s.
