@@ -548,7 +548,8 @@ Every figure converged. The model bench took 8.3 CPU-minutes at the default tole
   the chain's breakpoints cost what the kick deck saved, and the seam bench's swing copy and breakpoints add about
   30 s a corner. The rest of the difference lies in benches that did not change, run on this machine.
 - Seen: the clean-clone CI of 040a3b5, with the same benches and figures and no other job of the project on the
-  machine, took 11.3 minutes, its spec check 617 s. The longer times above were therefore those of a loaded machine.
+  machine, took 11.3 minutes, its spec check 617 s. The benches being the same, the longer times above are most
+  likely the machine's load at the time. The load was not recorded.
 - Seen: signoff starts a bench when it reaches the first row that uses it, the locked rows first, so the seam and
   pattern benches started after every locked bench. Fix: their rows come first among the project rows, which
   shortened the spec check by 55 s.
