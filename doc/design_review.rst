@@ -270,8 +270,8 @@ the programmable ratio are later work and are marked so; each is covered by a ro
        6 % of 0.4 V.
      - serious
      - The trip is judged as a pd drop (0.34 to 0.44 V) with 16 mV of held x_l below it and 0.1 V of linear column
-       swing above it. The four fixed-charge rows stay printed with out_of_reach and their three attempts. No charge
-       replica is built.
+       swing above it. The four fixed-charge rows stay printed, and the three that miss carry out_of_reach with
+       their three attempts. No charge replica is built.
      - ``seam_drop``, ``seam_drop_room`` and ``seam_linear_room`` at every corner, and the seam bench at ff, 1.7 V and
        70 C in doc/crossings.md.
    * - 33
@@ -346,3 +346,105 @@ the programmable ratio are later work and are marked so; each is covered by a ro
        programmable ratio.
      - tests/test_model.py (213.6 fA). Later work: the droop rows at the longest hold and ``logic_bench``.
 
+
+Review of the signed-off column
+-------------------------------
+
+The signed-off column was read again as a design review: the seam bench and its figures, the model's release deck,
+breakpoints and fit span, the threshold resistor, the out-of-reach records, the convergence script and the pending
+list. Findings 44 and 47 are fixed. The others are later work and are marked so, each with the row or run that will
+cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 44
+     - seam_room_low carried out_of_reach although it is met at every corner (18.6 mV at ff_hot), so a later
+       regression would have stood at a release.
+     - serious
+     - out_of_reach only on the three fixed-charge rows that miss.
+     - The configuration: ``seam_room_low`` without out_of_reach, met at every corner.
+   * - 45
+     - Convergence was shown at ff_hot only, while model_agreement and the seam's rooms are worst at ss_cold and the
+       pattern rows at tt. The seam bench at ss_cold and reltol 1e-4 found no operating point, and colbias's
+       start-up from a supply ramp is not shown at every corner.
+     - serious
+     - Later work: each deck converged at the corner of its least margin, and a start-up bench that ramps vdd from 0.
+     - Later work: ``make converge`` at those corners, recorded; a start-up project row at every corner.
+   * - 46
+     - The seam's pd drop divides the collected charge by a differential node capacitance taken near the trip, so
+       seam_drop reads about 1.6 % low.
+     - serious
+     - Later work: the drop read from the trials' own pd at the trip, or as a secant.
+     - Later work: ``seam_drop`` from the measured pd at every corner, and a test with a node whose capacitance
+       varies.
+   * - 47
+     - The out-of-reach analysis allowed a spread of 1.197 as if x_l moved like pd. x_l moves 188 mV a well at
+       ss_cold and 263 mV at ff_hot, so the allowance is about 1.12 against a spread of 1.26.
+     - minor
+     - The figure corrected in the configuration's comment, doc/notes.md, the first seam attempt record and the
+       pending list. The verdict holds.
+     - Reading, and the room rows of the clean-clone run of 040a3b5 (-12.4 mV at a trip of 1.166 at ss_cold, 47.0 mV
+       at 0.921 at ff_hot), which give those slopes.
+   * - 48
+     - The conversion gain is fitted over 0.05 to 0.9 of the well, while the long pick just below the seam sits at
+       0.94 (tt) to 1.05 (ss_cold) of it.
+     - minor
+     - Later work: the span runs to the largest long pick, or its comment says what it covers.
+     - Later work: ``model_agreement`` at every corner.
+   * - 49
+     - The comparator's offset is sampled at tt only (14.45 mV 3 sigma against the 15 mV that the seam's drop room
+       assumes at every corner).
+     - serious
+     - Later work: comparator_offset sampled at every corner, and the pair sized for any corner that misses.
+     - Later work: ``comparator_offset`` at tt, ss_cold and ff_hot.
+
+Review of the column ADC plan
+-----------------------------
+
+The plan's column single-slope ADC was reviewed against the column as built. The ADC is not built yet, so every
+finding is later work, covered by a row of that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 50
+     - A ramp that starts from vcl starts from an undriven node, onto which a saturated row dumps up to 0.2 V.
+     - serious
+     - Later work: the ramp's start from colbias's filtered reference through rampgen's own follower, and an S0
+       window of about 256 clocks.
+     - Later work: a conversion after a saturated row at every corner, and the S0 window row.
+   * - 51
+     - A two-way input switch shares the comparator's input capacitance between C0 and C1 and keeps the last row's
+       level.
+     - serious
+     - Later work: the comparator's input reset to the ramp's start before each connection, break before make.
+     - Later work: the dark-after-saturated row (within 1 LSB) and the whole column's word row (within 2 LSB).
+   * - 52
+     - Converting in the next row's sleep loses the frame's last row and the pick flag.
+     - serious
+     - Later work: a trailing slot in every frame, and sat registered at its own row's S0 edge.
+     - Later work: ``logic_bench`` checks every row and its flag at every ratio.
+   * - 53
+     - A per-column 12-bit counter costs about 1.5 nJ a pixel against a 0.5 nJ budget.
+     - serious
+     - Later work: one Gray-code counter per array broadcast to per-column S0 and S1 registers.
+     - Later work: the energy row from simulation and the flow's power report.
+   * - 54
+     - A real-time conversion appended to every row of the whole-column deck adds about 1,000 s a run.
+     - serious
+     - Later work: block rows on short rampgen, adcin and sscomp decks, one whole-column ADC deck a corner, and the
+       compressed row padded so that the release follows the conversion.
+     - Later work: the CI time, and ``logic_bench`` in the compressed ADC mode.

@@ -103,9 +103,9 @@ with at least 16 mV of held x_l between a 0.34 V drop and the trip (the comparat
 can keep. The select edge's kick counts against that swing.
 
 The kit's capacitor corners move the node from 13.4 fF (ff_hot) to 18.9 fF (ss_cold), so a fixed 40000 e- is a drop
-of 0.34 to 0.48 V. The trip as a share of that fixed charge (seam_trip, seam_threshold, seam_room_low and
-seam_room_high) therefore leaves the 0.85 to 1.1 band at ss_cold whatever the threshold's scale, and those rows stay
-printed and out of reach. The trip's pd drop follows the supply through the replica's step and the kick, and it is
+of 0.34 to 0.48 V. The trip as a share of that fixed charge (seam_trip, seam_threshold and seam_room_high)
+therefore leaves the 0.85 to 1.1 band at ss_cold whatever the threshold's scale, and those rows stay printed and out
+of reach. The trip's pd drop follows the supply through the replica's step and the kick, and it is
 lowest at the fast corner at 1.7 V (doc/crossings.md).
 
 ## Figures at each corner

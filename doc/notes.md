@@ -335,8 +335,8 @@ is still open is also a row in signoff/pending.
   pd node is a charge, 40000 e- over the node's capacitance, which is 18.9 fF at ss_cold and 13.4 fF at ff_hot
   (MIM and junction corners). A voltage step therefore sets the threshold at a charge proportional to C_pd times
   vdd, 32.1 against 25.5 (fF V), a ratio of 1.26 between ss_cold and ff_hot, and the run gives 1.149 / 0.914 = 1.257.
-  With 15 mV of room at about 400 mV a well, the trip must lie within 0.8875 to 1.0625 of the well, a ratio of
-  1.197. No choice of the step's size or of the comparator's offset fits both corners, so the rows are out of reach
+  x_l moves 188 mV a well at ss_cold and 263 mV at ff_hot, so 15 mV of room at both edges keeps the trip below
+  1.020 of the well at ss_cold and above 0.907 at ff_hot, a ratio of about 1.12. No choice of the step's size or of the comparator's offset fits both corners, so the rows are out of reach
   for a replica that steps by a voltage.
 - Attempt 1: the replica resistor ratio (RTH over RWS) retuned three times (7/10, 7/9, then units 1.05 times as
   long), which centres the threshold between ss_cold and ff_hot but cannot narrow its spread.
